@@ -1,0 +1,53 @@
+gourdpulse linearity: held step against charge at codes 2, 8 and 32
+* ----------------------------------------------------------------------------
+* linearity.sp  held step from 1,000 to 100,000 electrons
+* ----------------------------------------------------------------------------
+.include ../circuits/gp_bias.sp
+.include ../circuits/gp_csa.sp
+.include ../circuits/gp_dac_array.sp
+.include ../circuits/gp_dac.sp
+.include ../circuits/gp_ota.sp
+.include ../circuits/gp_shaper.sp
+.include ../circuits/gp_pd.sp
+.include ../circuits/gp_channel.sp
+.include include/rig.sp
+
+.param qe      = 1000
+.param ipulse  = {qe * 1.602176634e-19 / 45n}
+.param release = 5u
+.param event   = {release + 150u / code}    $ three peaking times after release
+.param reading = {event + 300u / code}      $ six peaking times of hold
+
+* ---- charge and drive ----
+Iq    in 0 pwl(0 0 {event} 0 {event + 5n} {ipulse} {event + 45n} {ipulse} {event + 50n} 0)
+Vrst  rst_drive 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0)
+Rrst  rst_drive pd_rst 100
+Vtp   tp_drive 0 0
+Rtp   tp_drive tp 100
+
+.control
+set num_threads=1
+compose codes values 2 8 32
+compose charges values 1000 2000 5000 10000 20000 50000 100000
+echo "* code electrons step_v" > linearity.txt
+foreach index 0 1 2
+  let code = codes[$index]
+  alterparam code = $&code
+  foreach column 0 1 2 3 4 5 6
+    let electrons = charges[$column]
+    alterparam qe = $&electrons
+    reset
+    let event = 5u + 150u / code
+    let reading = event + 300u / code
+    let before = event - 0.1u
+    let stop = reading + 1u
+    let step = 0.2u / code
+    tran 10n $&stop 0 $&step
+    meas tran base find v(out) at=$&before
+    meas tran held find v(out) at=$&reading
+    let rise = held - base
+    echo "point $&code $&electrons $&rise" >> linearity.txt
+  end
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+gourdpulse peaking: peaking time at every code
+* ----------------------------------------------------------------------------
+* peaking.sp  peaking time against DAC code
+* ----------------------------------------------------------------------------
+.include ../circuits/gp_bias.sp
+.include ../circuits/gp_csa.sp
+.include ../circuits/gp_dac_array.sp
+.include ../circuits/gp_dac.sp
+.include ../circuits/gp_ota.sp
+.include ../circuits/gp_shaper.sp
+.include ../circuits/gp_pd.sp
+.include ../circuits/gp_channel.sp
+.include include/rig.sp
+
+.param qe     = 10000
+.param ipulse = {qe * 1.602176634e-19 / 45n}
+
+* ---- charge and drive ----
+Iq    in 0 pwl(0 0 1u 0 {1u + 5n} {ipulse} {1u + 45n} {ipulse} {1u + 50n} 0)
+Vrst  rst_drive 0 {vdd}
+Rrst  rst_drive pd_rst 100
+Vtp   tp_drive 0 0
+Rtp   tp_drive tp 100
+
+.control
+set num_threads=1
+let peaking = vector(64)
+let code = 1
+while code < 64
+  alterparam code = $&code
+  reset
+
+  * peak where the slope of sh_out falls through zero; time from the
+  * middle of the charge pulse
+  let stop = 1u + 300u / code
+  let step = 0.5u / code
+  tran $&step $&stop 0 $&step
+  let slope = deriv(v(sh_out))
+  meas tran crest when slope=0 fall=1 from=1.05u
+  let this = crest - 1.025u
+  let peaking[code] = this
+  echo "* code $&code peaking $&this"
+  let code = code + 1
+end
+
+* ---- figures ----
+let short = peaking[1]
+let long = peaking[1]
+let reversals = 0
+let code = 2
+while code < 64
+  if peaking[code] < short
+    let short = peaking[code]
+  end
+  if peaking[code] > long
+    let long = peaking[code]
+  end
+  if peaking[code] >= peaking[code - 1]
+    let reversals = reversals + 1
+  end
+  let code = code + 1
+end
+let short_us = short * 1e6
+let long_us = long * 1e6
+echo "tp_short_us = $&short_us"
+echo "tp_long_us = $&long_us"
+echo "reversals = $&reversals"
+.endc
+.end

@@ -1,0 +1,52 @@
+gourdpulse startup: channel from a supply ramp to its operating point
+* ----------------------------------------------------------------------------
+* startup.sp  supply ramp and settling of every stage
+* ----------------------------------------------------------------------------
+.include ../circuits/gp_bias.sp
+.include ../circuits/gp_csa.sp
+.include ../circuits/gp_dac_array.sp
+.include ../circuits/gp_dac.sp
+.include ../circuits/gp_ota.sp
+.include ../circuits/gp_shaper.sp
+.include ../circuits/gp_pd.sp
+.include ../circuits/gp_channel.sp
+
+* ---- supply ramp, reference and detector ----
+* The whole rig is written out here because the supply, the reference and
+* the drive all start from zero together.
+Vdd   vdd 0 pwl(0 0 10u {vdd})
+Iref  vdd iref 10u
+Rref  vdd iref 10meg
+Cref  vdd iref 1p
+Cdet  in 0 50p
+Ileak in 0 10p
+
+* ---- drive: code 8, detector held in reset ----
+Rb5   0 code5 100
+Rb4   0 code4 100
+Rb3   vdd code3 100
+Rb2   0 code2 100
+Rb1   0 code1 100
+Rb0   0 code0 100
+Rrst  vdd pd_rst 100
+Rtp   0 tp 100
+
+Xch   in out iref code5 code4 code3 code2 code1 code0 tp pd_rst vdd 0 csa_out sh_out gp_channel
+Cadc  out 0 1p
+
+.control
+set num_threads=1
+tran 1u 20m 0 10u uic
+meas tran csa_final find v(csa_out) at=20m
+meas tran shaper_final find v(sh_out) at=20m
+meas tran out_final find v(out) at=20m
+let csa_error = abs(v(csa_out) - csa_final)
+let shaper_error = abs(v(sh_out) - shaper_final)
+let out_error = abs(v(out) - out_final)
+meas tran csa_settle when csa_error=5m cross=last
+meas tran shaper_settle when shaper_error=5m cross=last
+meas tran out_settle when out_error=5m cross=last
+let settle_ms = 1e3 * max(csa_settle, max(shaper_settle, out_settle))
+echo "settle_ms = $&settle_ms"
+.endc
+.end
