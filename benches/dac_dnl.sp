@@ -20,18 +20,20 @@ Vcsa  vdd ib_csa 0
 Vpd   vdd ib_pd 0
 
 * ---- code drive ----
-V5 drive5 0 0
-V4 drive4 0 0
-V3 drive3 0 0
-V2 drive2 0 0
-V1 drive1 0 0
-V0 drive0 0 0
-R5 drive5 code5 100
-R4 drive4 code4 100
-R3 drive3 code3 100
-R2 drive2 code2 100
-R1 drive1 code1 100
-R0 drive0 code0 100
+* A binary count, one code every 2 us with 2 ns edges, so a single transient
+* visits codes 0 to 63 in order.
+Vb5   drive5 0 pulse(0 {vdd} 64u  2n 2n {64u - 2n} 128u)
+Vb4   drive4 0 pulse(0 {vdd} 32u  2n 2n {32u - 2n} 64u)
+Vb3   drive3 0 pulse(0 {vdd} 16u  2n 2n {16u - 2n} 32u)
+Vb2   drive2 0 pulse(0 {vdd} 8u   2n 2n {8u - 2n}  16u)
+Vb1   drive1 0 pulse(0 {vdd} 4u   2n 2n {4u - 2n}  8u)
+Vb0   drive0 0 pulse(0 {vdd} 2u   2n 2n {2u - 2n}  4u)
+Rb5   drive5 code5 100
+Rb4   drive4 code4 100
+Rb3   drive3 code3 100
+Rb2   drive2 code2 100
+Rb1   drive1 code1 100
+Rb0   drive0 code0 100
 
 * ---- DAC into the shaper ----
 Xdac  ib_dac code5 code4 code3 code2 code1 code0 iout vdd 0 gp_dac
@@ -41,25 +43,16 @@ Xsh   vref sh_out idac vref vdd 0 gp_shaper
 .control
 set num_threads=1
 set width=200
-op
-let supply = v(vdd)
+
+* vectors made before the first analysis live in the const plot, which every
+* later plot can still reach
 let current = vector(64)
 let code = 0
+tran 10n 128u 0 50n
 while code < 64
-  let bits = code
-  alter V0 dc = supply * (bits % 2)
-  let bits = floor(bits / 2)
-  alter V1 dc = supply * (bits % 2)
-  let bits = floor(bits / 2)
-  alter V2 dc = supply * (bits % 2)
-  let bits = floor(bits / 2)
-  alter V3 dc = supply * (bits % 2)
-  let bits = floor(bits / 2)
-  alter V4 dc = supply * (bits % 2)
-  let bits = floor(bits / 2)
-  alter V5 dc = supply * (bits % 2)
-  op
-  let current[code] = i(Vout)
+  let moment = 2u * code + 1.9u
+  meas tran level find i(Vout) at=$&moment
+  let current[code] = level
   let code = code + 1
 end
 print current > dac_codes.txt

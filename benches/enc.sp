@@ -33,7 +33,13 @@ Rtp   tp_drive tp 100
 set num_threads=1
 set width=400
 echo "electrons 10000" > enc_peak.txt
+
+* vectors made before the first analysis live in the const plot, which every
+* later plot can still reach
 let code = 1
+let stop = 0
+let step = 0
+let rise = 0
 while code < 64
   alterparam code = $&code
   reset
@@ -48,7 +54,7 @@ while code < 64
   let step = 0.5u / code
   tran $&step $&stop 0 $&step
   meas tran base find v(sh_out) at=0.9u
-  meas tran top max v(sh_out) from=1u to=$&stop
+  meas tran top max v(sh_out) from=1u
   let rise = top - base
   echo "peak $&code $&rise" >> enc_peak.txt
   let code = code + 1

@@ -30,6 +30,17 @@ set num_threads=1
 compose codes values 2 8 32
 compose charges values 1000 2000 5000 10000 20000 50000 100000
 echo "* code electrons step_v" > linearity.txt
+
+* vectors made before the first analysis live in the const plot, which every
+* later plot can still reach
+let code = 0
+let electrons = 0
+let event = 0
+let reading = 0
+let before = 0
+let stop = 0
+let step = 0
+let rise = 0
 foreach index 0 1 2
   let code = codes[$index]
   alterparam code = $&code

@@ -24,8 +24,14 @@ Rtp   tp_drive tp 100
 
 .control
 set num_threads=1
+
+* vectors made before the first analysis live in the const plot, which every
+* later plot can still reach
 let peaking = vector(64)
 let code = 1
+let stop = 0
+let step = 0
+let this = 0
 while code < 64
   alterparam code = $&code
   reset

@@ -48,8 +48,8 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"dnl: {error}", file=sys.stderr)
         return 1
-    print(f"dnl_lsb = {dnl:.4f}")
-    print(f"inl_lsb = {inl:.4f}")
+    print(f"dnl_lsb = {dnl:.5f}")
+    print(f"inl_lsb = {inl:.5f}")
     print(f"lsb_ua = {lsb * 1e6:.4f}")
     return 0
 

@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# Makefile  gourdpulse build, benches and sign-off
+# ----------------------------------------------------------------------------
+CONFIG   := signoff/gourdpulse.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+BENCHES  := channel enc linearity csa_loop peaking dac_dnl power pd_loop shaper_loop startup
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all netlists gmid test signoff $(BENCHES) mismatch clean
+
+all: netlists gmid
+
+# ---- generated sources ----
+netlists:
+	$(PYTHON) scripts/dac_array.py circuits/gp_dac_array.sp
+
+# ---- sizing tables ----
+gmid:
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# ---- tests and sign-off ----
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at one corner: make enc CORNER=slow
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---- long runs, outside CI ----
+mismatch:
+	$(PYTHON) scripts/mismatch.py --samples 30 --corners tt slow_cold --out doc/mismatch.rst
+
+clean:
+	rm -rf build

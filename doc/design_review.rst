@@ -1,0 +1,137 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  faults found in review and what covers them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1 First review
+--------------
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan, and who reported only faults they could show with
+a failing case. The table below lists each fault, its fix in the design and the
+test or run that covers it. Where the covering run belongs to a part that is
+not built yet, the table says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 1 nA the Rf pole (13 to 50 us) lowers the held gain at long peaking
+       times, so the code of least baseline noise (code 1) is not the code of
+       least ENC (near code 14).
+     - serious
+     - A 50 fF MIM test capacitor in gp_csa, stepped down by 100 mV when
+       ``tp`` rises, lets the logic measure the test height at each code; the
+       search minimises mean excursion over test height.
+     - Test charge built in gp_csa with the sign of arriving electrons. The
+       search bench at 1 nA and the model's ENC against code belong to the
+       search logic and the model, which are not built yet.
+   * - R2
+     - At the 10 pA optimum (code 1) the step rule reaches code 0, the OTAs
+       lose their tails and code 0 wins every comparison.
+     - serious
+     - Codes clamped to 1 to 63, probes inward at the ends, reset code 8.
+     - Search logic, not built yet (cocotb runs from codes 1, 2 and 63 and the
+       reset test).
+   * - R3
+     - 64-sample estimates and one-code steps cannot resolve the ENC slope,
+       and "settled" fires by chance.
+     - serious
+     - Perturbation max(1, c/4), 256 frames per estimate, five peaking times
+       of wait, settled after four reversals at d = 1.
+     - Search logic, not built yet (at least 20 seeds per leakage).
+   * - R4
+     - Peak-detector and shaper offsets act as a threshold, so small events
+       and baseline samples vanish.
+     - serious
+     - Auto-zero: while ``pd_rst`` is high the detector runs as a two-way
+       follower and stores the live baseline and its own offset.
+     - Auto-zeroed gp_pd; ``make mismatch`` (30 samples at tt and slow_cold,
+       outside CI).
+   * - R5
+     - 1/Gm1 of the CR stage loads the CSA output, so the gain drops 13 to 31%
+       at code 63.
+     - serious
+     - Follower-integrator CR stage: csa_out drives only gates.
+     - linearity bench (gain_spread_pct over codes 2, 8 and 32); peaking bench
+       at slow.
+   * - R6
+     - The charge-gain split does not fit beside the 10% MIM spread.
+     - serious
+     - Typical gain centred at 14.8 mV/fC, signed budget of 1.8% each way,
+       CSA open-loop gain of at least 90 dB.
+     - linearity bench at every corner (charge_gain row); csa_loop prints
+       dc_gain_db.
+   * - R7
+     - Rf is exponential, so it discharges faster at full scale and a
+       linear-pole model misses by 3 to 5%.
+     - serious
+     - Cf of 0.5 pF keeps the full-scale step near one UT; linearity split
+       0.9/0.6/0.3% FS; the model uses the exponential I-V.
+     - linearity bench at fast; the model bench at codes 1 and 2 belongs to
+       the model, not built yet.
+   * - R8
+     - gp_bias noise is outside the ENC bench and budget.
+     - serious
+     - The enc and peaking benches bias the channel through gp_bias with the
+       bench reference; the CSA bias gates are low-passed inside gp_csa.
+     - enc bench prints bias_share_pct at every corner.
+   * - R9
+     - No locked configuration judges the DAC array's DRC and LVS.
+     - moderate
+     - A configuration of kind analog for gp_dac_array, locked before the
+       layout is drawn.
+     - DAC layout, not drawn yet.
+
+2 Second review
+---------------
+
+A second reading of the plan against the specification raised the cases
+below. Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Outcome
+     - Covered by
+   * - 1
+     - The auto-zero stores the baseline noise at release, so the held value
+       carries the output noise twice and the ENC row could pass while the
+       held output misses 1,200 electrons.
+     - Fixed in the measurement: enc_e is taken as sqrt(2) times the shaper
+       output noise over the peak response, an upper bound for uncorrelated
+       samples. The detector's own noise is not yet in the figure and is
+       listed in ``signoff/pending``.
+     - enc bench, and the tests of ``gourdpulse.enc``.
+   * - 2
+     - Stepping the injection capacitor up pushes positive charge into the
+       input, so the test pulse is negative and the detector never sees it.
+     - Fixed: the plate rests at ``vtp`` while ``tp`` is low and drops to
+       0 V when ``tp`` rises, the sign of arriving electrons.
+     - gp_csa transient (design notes); the held test height in a
+       transistor channel run belongs to the search logic, not built yet.
+   * - 3
+     - The search subtracts an assumed 0.3 V rest level, so an untrimmed rest
+       level biases the search toward low-gain codes.
+     - Not built yet: the search must subtract the mean of its own 256
+       baseline readings, and its bench must vary the model's rest level by
+       at least 20 mV.
+     - Search logic and its bench, listed in ``signoff/pending``.
+   * - 4
+     - The plan centres the typical gain at 14.8 mV/fC while the row judges
+       against 15.0, so 13.1% above typical passes the row.
+     - Still open: a project row holding each corner's gain within 12% of
+       the simulated typical gain needs a figure from two corners, which the
+       sign-off configuration cannot form. Listed in ``signoff/pending``.
+     - linearity bench prints gain_mv_fc at every corner.
