@@ -40,14 +40,20 @@ let code = 1
 let stop = 0
 let step = 0
 let rise = 0
+let spectrum = 0
 while code < 64
   alterparam code = $&code
   reset
 
-  * output noise, every contribution integrated
-  noise v(sh_out) Iq dec 10 0.1 100meg 1
+  * output noise: every contribution integrated, then the spectrum, which
+  * each noise run leaves in the plot before its totals
+  noise v(sh_out) Iq dec 20 0.1 100meg 1
   echo "code $&code" >> enc_noise.txt
   print all >> enc_noise.txt
+  let spectrum = 2 * code - 1
+  setplot noise$&spectrum
+  echo "spectrum $&code" >> enc_spectrum.txt
+  print onoise_spectrum >> enc_spectrum.txt
 
   * charge response; the peaking time is near 50 us / code
   let stop = 1u + 300u / code
@@ -55,8 +61,10 @@ while code < 64
   tran $&step $&stop 0 $&step
   meas tran base find v(sh_out) at=0.9u
   meas tran top max v(sh_out) from=1u
+  meas tran crest max_at v(sh_out) from=1u
   let rise = top - base
-  echo "peak $&code $&rise" >> enc_peak.txt
+  let delay = crest - 1.025u
+  echo "peak $&code $&rise $&delay" >> enc_peak.txt
   let code = code + 1
 end
 .endc

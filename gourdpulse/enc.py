@@ -4,24 +4,82 @@
 """ENC at each code, and the best code.
 
 The peak detector stores the live baseline at release and holds the peak minus
-that value, so the held sample carries the output noise twice: once at the peak
-and once at release. Far apart in time the two are uncorrelated, and the ENC is
-taken as sqrt(2) times the output rms over the peak response to one electron.
-This bounds the held noise from above, because 1/f noise that stays correlated
-between release and peak partly cancels. The detector's own noise is not in
-this figure.
+that value, so the held sample is the shaper output at the peak less the output
+at release, a time D earlier. Noise of density S(f) reaches the held sample as
+
+    sigma^2 = integral of S(f) 4 sin^2(pi f D) df
+
+which is twice the output variance for noise faster than 1/D and less for
+slower noise. D is taken as FRAME_PEAKING_TIMES peaking times, the longest
+wait from release to a readout. The ENC is sigma over the peak response to one
+electron. The detector's own noise is not in this figure.
 """
 
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from gourdpulse.spicefiles import read_blocks, read_rows
 
-BASELINE_FACTOR = math.sqrt(2.0)
+FRAME_PEAKING_TIMES = 10.0
 TOTAL = "onoise_total"
+SPECTRUM_ROW = re.compile(r"^\s*\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$")
+FINE_POINTS = 20000
+EXACT_CYCLES = 20.0
+
+
+def read_spectra(path):
+    """Blocks `spectrum N` each followed by ngspice's index, frequency, density table."""
+    spectra = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "spectrum":
+            current = int(words[1])
+            spectra[current] = []
+            continue
+        match = SPECTRUM_ROW.match(line)
+        if match and current is not None:
+            spectra[current].append((float(match.group(1)), float(match.group(2))))
+    if not spectra:
+        raise ValueError(f"{path}: no 'spectrum N' block")
+    table = {}
+    for code, rows in spectra.items():
+        data = np.array(rows)
+        if data.shape[0] < 10 or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
+            raise ValueError(f"{path}: spectrum {code} is short or garbled")
+        table[code] = data
+    return table
+
+
+def trapezoid(values, points):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2.0)
+
+
+def held_variance(frequency, density, delay):
+    """Integral of S(f) 4 sin^2(pi f D) df for a density given in V/sqrt(Hz).
+
+    Below EXACT_CYCLES / D the weight is applied on a fine grid, with the
+    density interpolated on log scales; above it the weight averages to 2.
+    """
+    power = np.asarray(density, dtype=float) ** 2
+    frequency = np.asarray(frequency, dtype=float)
+    if delay <= 0:
+        raise ValueError("the release-to-peak time must be positive")
+    corner = min(EXACT_CYCLES / delay, frequency[-1])
+    fine = np.linspace(frequency[0], corner, FINE_POINTS)
+    fine_power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+    slow = trapezoid(fine_power * 4.0 * np.sin(np.pi * fine * delay) ** 2, fine)
+    above = frequency >= corner
+    grid = np.concatenate(([corner], frequency[above]))
+    grid_power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+    fast = 2.0 * trapezoid(grid_power, grid) if grid.size > 1 else 0.0
+    return slow + fast
 
 
 def device_totals(entries):
@@ -45,16 +103,21 @@ def share_of(entries, marker):
     return chosen / power
 
 
-def enc_by_code(noise_blocks, peaks, electrons):
-    """ENC in electrons for every code that has both a noise total and a peak."""
+def enc_by_code(spectra, peaks, electrons):
+    """ENC in electrons for every code that has both a spectrum and a peak.
+
+    peaks maps a code to (rise in V, time from charge to peak in s).
+    """
     table = {}
-    for code, rise in peaks.items():
-        if code not in noise_blocks or TOTAL not in noise_blocks[code]:
-            raise ValueError(f"code {code} has a peak but no noise total")
+    for code, (rise, peaking) in peaks.items():
+        if code not in spectra:
+            raise ValueError(f"code {code} has a peak but no noise spectrum")
         if rise <= 0:
             raise ValueError(f"code {code}: the charge response does not rise ({rise:g} V)")
-        per_electron = rise / electrons
-        table[code] = BASELINE_FACTOR * noise_blocks[code][TOTAL] / per_electron
+        delay = FRAME_PEAKING_TIMES * peaking
+        data = spectra[code]
+        sigma = math.sqrt(held_variance(data[:, 0], data[:, 1], delay))
+        table[code] = sigma / (rise / electrons)
     return table
 
 
@@ -70,10 +133,14 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         noise_blocks = read_blocks(folder / "enc_noise.txt", "code")
+        spectra = read_spectra(folder / "enc_spectrum.txt")
         electrons = read_rows(folder / "enc_peak.txt", "electrons", 1)[0][0]
-        peaks = {int(code): rise for code, rise in read_rows(folder / "enc_peak.txt", "peak", 2)}
-        table = enc_by_code(noise_blocks, peaks, electrons)
+        peaks = {int(code): (rise, peaking)
+                 for code, rise, peaking in read_rows(folder / "enc_peak.txt", "peak", 3)}
+        table = enc_by_code(spectra, peaks, electrons)
         code, enc = best(table)
+        if code not in noise_blocks:
+            raise ValueError(f"code {code} has no noise totals")
         bias = share_of(noise_blocks[code], ".xbias.")
     except (OSError, ValueError) as error:
         print(f"enc: {error}", file=sys.stderr)
