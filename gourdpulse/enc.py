@@ -61,6 +61,18 @@ def trapezoid(values, points):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2.0)
 
 
+def power_law_area(power, frequency):
+    """Area under a density that runs as a power of f between grid points."""
+    low, high = power[:-1], power[1:]
+    ratio = frequency[1:] / frequency[:-1]
+    exponent = np.log(high / low) / np.log(ratio)
+    flat = np.abs(exponent + 1.0) < 1e-9
+    safe = np.where(flat, 0.0, exponent + 1.0)
+    area = np.where(flat, low * frequency[:-1] * np.log(ratio),
+                    low * frequency[:-1] * (ratio ** safe - 1.0) / np.where(flat, 1.0, safe))
+    return float(np.sum(area))
+
+
 def held_variance(frequency, density, delay):
     """Integral of S(f) 4 sin^2(pi f D) df for a density given in V/sqrt(Hz).
 
@@ -75,10 +87,10 @@ def held_variance(frequency, density, delay):
     fine = np.linspace(frequency[0], corner, FINE_POINTS)
     fine_power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(power, 1e-300))))
     slow = trapezoid(fine_power * 4.0 * np.sin(np.pi * fine * delay) ** 2, fine)
-    above = frequency >= corner
+    above = frequency > corner
     grid = np.concatenate(([corner], frequency[above]))
     grid_power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, 1e-300))))
-    fast = 2.0 * trapezoid(grid_power, grid) if grid.size > 1 else 0.0
+    fast = 2.0 * power_law_area(grid_power, grid) if grid.size > 1 else 0.0
     return slow + fast
 
 

@@ -1,57 +1,95 @@
 # ----------------------------------------------------------------------------
-# test_enc.py  ENC from noise totals and charge response
+# test_enc.py  ENC from noise spectra and charge response
 # ----------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
 from gourdpulse import enc
 
+FREQUENCY = np.logspace(-1, 8, 181)
 
-def write_bench(folder, noise, peaks, electrons=10000, extra=""):
-    lines = []
-    for code, total in noise.items():
-        lines.append(f"code {code}")
-        lines.append(f"onoise_total = {total:.6e}")
-        lines.append(f"onoise_total_n.xch.xcsa.xm1.nsg13_lv_nmos = {total * 0.8:.6e}")
-        lines.append(f"onoise_total_n.xch.xcsa.xm1.nsg13_lv_nmos_flicker = {total * 0.6:.6e}")
-        lines.append(f"onoise_total_n.xch.xbias.xmr1.nsg13_lv_nmos = {total * 0.6:.6e}")
-    (folder / "enc_noise.txt").write_text("\n".join(lines) + "\n" + extra)
-    rows = [f"electrons {electrons}"] + [f"peak {code} {rise}" for code, rise in peaks.items()]
+
+def spectrum_table(code, density):
+    lines = [f"spectrum {code}", "Index   frequency       onoise_spectrum", "-" * 30]
+    lines += [f"{index}\t{f:.6e}\t{d:.6e}\t" for index, (f, d) in enumerate(zip(FREQUENCY, density))]
+    return lines
+
+
+def write_bench(folder, densities, peaks, electrons=10000):
+    spectra, totals = [], []
+    for code, density in densities.items():
+        spectra += spectrum_table(code, density)
+        totals += [f"code {code}", "onoise_total = 1.0e-04",
+                   "onoise_total_n.xch.xcsa.xm1.nsg13_lv_nmos = 8.0e-05",
+                   "onoise_total_n.xch.xcsa.xm1.nsg13_lv_nmos_flicker = 6.0e-05",
+                   "onoise_total_n.xch.xbias.xmr1.nsg13_lv_nmos = 6.0e-05"]
+    (folder / "enc_spectrum.txt").write_text("\n".join(spectra) + "\n")
+    (folder / "enc_noise.txt").write_text("\n".join(totals) + "\n")
+    rows = [f"electrons {electrons}"] + [f"peak {code} {rise} {peaking}" for code, (rise, peaking) in peaks.items()]
     (folder / "enc_peak.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_known_enc_and_bias_share(tmp_path, capsys):
-    # 100 uV rms over 10 mV for 10,000 electrons is 100 e-, sqrt(2) for the stored baseline
-    write_bench(tmp_path, {1: 100e-6, 2: 300e-6}, {1: 10e-3, 2: 10e-3})
+def band(low, high, density):
+    return np.where((FREQUENCY >= low) & (FREQUENCY <= high), density, density * 1e-9)
+
+
+def test_white_noise_counts_twice(tmp_path, capsys):
+    # 100 nV/rtHz to 1 MHz gives 100 uV rms; sampled twice, far apart, sqrt(2) of it.
+    # 10 mV for 10,000 electrons is 1 uV per electron.
+    write_bench(tmp_path, {3: band(0.1, 1e6, 1e-7)}, {3: (10e-3, 10e-6)})
     assert enc.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert f"enc_e = {100 * math.sqrt(2):.1f}" in out
-    assert "best_code = 1" in out
+    value = float(out.split("enc_e = ")[1].split()[0])
+    assert value == pytest.approx(100 * math.sqrt(2), rel=0.02)
+    assert "best_code = 3" in out
     # bias 0.6^2 of 0.8^2 + 0.6^2
     assert "bias_share_pct = 36.00" in out
 
 
-def test_best_code_in_either_order(tmp_path):
-    table = enc.enc_by_code({1: {"onoise_total": 2e-4}, 2: {"onoise_total": 1e-4}},
-                            {1: 1e-2, 2: 1e-2}, 10000)
-    assert enc.best(table)[0] == 2
-    table = enc.enc_by_code({1: {"onoise_total": 1e-4}, 2: {"onoise_total": 2e-4}},
-                            {1: 1e-2, 2: 1e-2}, 10000)
-    assert enc.best(table)[0] == 1
+def test_slow_noise_is_cancelled_by_the_stored_baseline():
+    frequency = FREQUENCY
+    density = band(0.1, 1.0, 1e-5)
+    weighted = enc.held_variance(frequency, density, 1e-6)
+    plain = float(np.sum((density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)) / 2)
+    assert weighted < 1e-6 * plain
 
 
-def test_gain_enters_inversely(tmp_path):
-    table = enc.enc_by_code({5: {"onoise_total": 1e-4}}, {5: 2e-2}, 10000)
-    assert table[5] == pytest.approx(50 * math.sqrt(2))
+def test_weight_follows_the_delay():
+    # a narrow band at 1 kHz: full weight 4 when D is half a period, none when D is a period
+    frequency = np.linspace(900.0, 1100.0, 2001)
+    density = np.where(np.abs(frequency - 1000.0) < 1.0, 1e-6, 0.0)
+    power = float(np.sum((density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)) / 2)
+    assert enc.held_variance(frequency, density, 0.5e-3) == pytest.approx(4 * power, rel=0.05)
+    assert enc.held_variance(frequency, density, 1e-3) < 0.05 * power
+
+
+def test_best_code_in_either_order():
+    spectra = {1: np.column_stack([FREQUENCY, band(0.1, 1e6, 2e-7)]),
+               2: np.column_stack([FREQUENCY, band(0.1, 1e6, 1e-7)])}
+    peaks = {1: (1e-2, 1e-5), 2: (1e-2, 1e-5)}
+    assert enc.best(enc.enc_by_code(spectra, peaks, 10000))[0] == 2
+    spectra[1], spectra[2] = spectra[2], spectra[1]
+    assert enc.best(enc.enc_by_code(spectra, peaks, 10000))[0] == 1
+
+
+def test_gain_enters_inversely():
+    spectra = {5: np.column_stack([FREQUENCY, band(0.1, 1e6, 1e-7)])}
+    small = enc.enc_by_code(spectra, {5: (1e-2, 1e-5)}, 10000)[5]
+    large = enc.enc_by_code(spectra, {5: (2e-2, 1e-5)}, 10000)[5]
+    assert small == pytest.approx(2 * large, rel=1e-9)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
     assert enc.main([str(tmp_path)]) == 1
-    write_bench(tmp_path, {1: 1e-4}, {1: 1e-2, 2: 1e-2})
+    write_bench(tmp_path, {1: band(0.1, 1e6, 1e-7)}, {1: (1e-2, 1e-5), 2: (1e-2, 1e-5)})
     assert enc.main([str(tmp_path)]) == 1
-    write_bench(tmp_path, {1: 1e-4}, {1: -1e-2})
+    write_bench(tmp_path, {1: band(0.1, 1e6, 1e-7)}, {1: (-1e-2, 1e-5)})
     assert enc.main([str(tmp_path)]) == 1
-    write_bench(tmp_path, {1: 1e-4}, {1: 1e-2})
-    (tmp_path / "enc_peak.txt").write_text("electrons 10000\npeak 1\n")
+    write_bench(tmp_path, {1: band(0.1, 1e6, 1e-7)}, {1: (1e-2, 1e-5)})
+    (tmp_path / "enc_peak.txt").write_text("electrons 10000\npeak 1 0.01\n")
+    assert enc.main([str(tmp_path)]) == 1
+    write_bench(tmp_path, {1: band(0.1, 1e6, 1e-7)}, {1: (1e-2, 1e-5)})
+    (tmp_path / "enc_spectrum.txt").write_text("spectrum 1\n0 1.0 1e-7\n")
     assert enc.main([str(tmp_path)]) == 1
