@@ -11,8 +11,10 @@ gourdpulse pd_loop: peak detector loop gain in peak mode and in auto-zero mode
 * corner lies below 100 Hz. The bench pulls 100 nA from out, so the charging
 * device conducts as during the rise of a 5 mV event, and a third of that from
 * the replica node, which carries a third of the charging current while the
-* detector tracks. A second peak-mode run at 10 nA stands for the last part of
-* the rise, just ahead of the peak, where the charging current is smallest.
+* detector tracks. The block's own standing current in the diode comes on top,
+* as in operation. A second peak-mode run at 10 nA stands for the last part of
+* the rise, just ahead of the peak, where the charging current is smallest and
+* the margin is lowest.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

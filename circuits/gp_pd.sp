@@ -46,6 +46,22 @@ XMD   gate    gate    replica vss  sg13_lv_nmos w=0.8u  l=1u   $ carries a third
 XMC   vdd     gate    out     vss  sg13_lv_nmos w=2.4u  l=1u   $ charging device: 3 uA at Vgs 0.33 V
 XCR   replica vss     cap_cmim w=27u  l=27u                    $ 1.1 pF, a third of the out load
 
+* ---- Standing current ----
+* Near the crest the diode carries only a few nA, and its gm against the gate
+* capacitance gives a pole close to the loop crossover. A standing current
+* through XMD raises that gm two to five times at the crest, with no device
+* on out. XST0 follows the gate, so the sink is off in hold and the replica
+* is still in place when the reset starts.
+XST0  replica gate    stand1  vss  sg13_lv_nmos w=0.3u  l=0.5u $ small: little load on the gate
+XST1  stand1  bias_n  stand2  vss  sg13_lv_nmos w=0.15u l=10u  $ eight units in series: 5 to 12 nA
+XST2  stand2  bias_n  stand3  vss  sg13_lv_nmos w=0.15u l=10u
+XST3  stand3  bias_n  stand4  vss  sg13_lv_nmos w=0.15u l=10u
+XST4  stand4  bias_n  stand5  vss  sg13_lv_nmos w=0.15u l=10u
+XST5  stand5  bias_n  stand6  vss  sg13_lv_nmos w=0.15u l=10u
+XST6  stand6  bias_n  stand7  vss  sg13_lv_nmos w=0.15u l=10u
+XST7  stand7  bias_n  stand8  vss  sg13_lv_nmos w=0.15u l=10u
+XST8  stand8  bias_n  vss     vss  sg13_lv_nmos w=0.15u l=10u
+
 * ---- Reset pull-downs ----
 * While rst is high, out and replica follow the gate down by one Vgs, which
 * puts the rest level near 0.3 V. The currents keep the 3:1 ratio of XMC to

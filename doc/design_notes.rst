@@ -25,6 +25,12 @@ in the named bench, at tt unless a corner is given.
     because rhigh rises strongly at cold and at the wcs corner. The string is
     now rppd, and vref stays between 0.52 V and 0.63 V.
 
+1.3 Bias noise in the ENC
+    The enc bench put 23% of the output noise power at code 1 in gp_bias,
+    mostly 1/f noise of the 4/4 um mirror units that the CSA copies about 33
+    times. The units are now 4/12 um, which lowers the mirrored noise current
+    at 1 kHz by 2.5 times, and the bias share at code 2 fell to 7%.
+
 2 Charge-sensitive amplifier
 ----------------------------
 
@@ -86,10 +92,85 @@ in the named bench, at tt unless a corner is given.
     about 60 mV and the gain by 3 dB. The finger counts in the netlist are the
     simulated ones and must be kept.
 
-3 DAC
+3 Shaper
+--------
+
+3.1 OTA gain of 20
+    With a plain mirror load the OTA gain was only 20, because the lv NMOS
+    has an Early voltage near 1.5 V in weak inversion at any length. The five
+    Gm2 and Gm3 outputs on ``out`` then cost about 10% of the shaper gain and
+    left a 6 mV pedestal. Both pair drains now go to PMOS diodes, and the
+    output sees a PMOS mirror and a self-cascoded NMOS mirror (gain near 300).
+
+3.2 Tail mirror bent over the codes
+    With 8/4 um tail units the DAC diode kept only 64 mV of Vds at code 1
+    while the tails sat at 0.54 V. The tails then carried 51% more than their
+    share at code 1 and 10% at code 63, and tau at code 1 fell to 19.8 us at
+    slow. Narrow 2/4 um units fixed it. Self-cascoded tails were tried and
+    failed, because the diode's upper device entered triode at low codes.
+
+3.3 Degeneration too wide
+    At 160 um the degeneration devices dropped below 2 UT at code 1, turned
+    partly resistive, and Gm per ampere rose by a third. They are now 40 um.
+
+3.4 Mirror 1/f noise
+    Small PMOS mirrors (4/2 um) gave 1,150 to 1,200 e- of shaper noise. Larger
+    mirrors delay Gm1 and raise the peak gain at code 63 (6% at 8/4 um, 12% at
+    12/6 um).
+
+4 Peak detector
+---------------
+
+4.1 PMOS charging device
+    The first charging device was a PMOS mirror, whose gate had to come within
+    0.1 V of vdd to cut off. Its source went into triode, the loop gain there
+    was about 20, and ``out`` crept up by 37 mV over 100 us. An NMOS follower
+    into ``out`` keeps the gate mid-rail, where it can be cascoded.
+
+4.2 Separate reset output
+    A separate two-way output for reset stored a state offset from the
+    charging device's edge of conduction by the mirror copy errors (about
+    1 uA). The reset now samples with the OTA following ``in`` on its own
+    output node.
+
+4.3 Soft threshold
+    A single-stage OTA with a gain of 50 to 100 lost 0.5 mV events at 0.8 us
+    peaking. A preamplifier in front of the OTA fixed it.
+
+4.4 Droop through the diode
+    A diode straight into ``out`` leaked ``out`` into the gate during hold
+    (1.9 nA, 5.5 mV of droop). The diode now charges a replica capacitor.
+
+4.5 Release overshoot
+    On an abrupt release the 3 uA reset current still in the follower pushed
+    ``out`` up by 10 to 25 mV, which then acted as a dead zone. A kick
+    capacitor disturbed the feedback node. Ramped pull-downs, late series
+    switches and a feed current fixed it.
+
+4.6 Oscillating auto-zero loop
+    Large mirrors (24/2 um) put poles near 5 MHz and the auto-zero loop
+    oscillated. Mirrors of 6/1 um and a lower OTA current fixed it. A 75 fF
+    gate-to-out compensation capacitor was rejected, because the gate falling
+    into hold kicked ``out`` down by 16 mV.
+
+4.7 Phase margin near the crest
+    The loop bench first judged peak mode at 100 nA of charging current only.
+    Just ahead of the crest the charging current falls to about 10 nA, where
+    the margin was 44 degrees at tt and 35 degrees at fast. The bench now
+    judges that state as well. The cause was the charge diode XMD, which
+    carried only 3.3 nA at the crest, so its gm against about 10 fF on the
+    gate put a pole near 1.8 MHz beside the 1.09 MHz crossover. A standing
+    current of 5 to 12 nA through XMD (eight long NMOS in series, cascoded by
+    a device whose gate is the charge gate, so the sink turns off in hold)
+    raised the crest margin to 72 to 75 degrees. A plain sink without that
+    cascode drained the replica by 175 mV over 20 us of hold, and 20 nA lowered
+    the margin again because the diode and replica no longer cancel the
+    follower pole.
+
+5 DAC
 -----
 
-3.1 Settling of the code sweep
+5.1 Settling of the code sweep
     The first dac_dnl deck ran an operating point for every code. Each one
     needed gmin stepping, and 30 mismatch samples took 44 CPU minutes. The
     deck now counts through the codes in one transient, 2 us a code, which

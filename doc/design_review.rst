@@ -109,10 +109,11 @@ below. Each was checked against the design as it now stands.
      - The auto-zero stores the baseline noise at release, so the held value
        carries the output noise twice and the ENC row could pass while the
        held output misses 1,200 electrons.
-     - Fixed in the measurement: enc_e is taken as sqrt(2) times the shaper
-       output noise over the peak response, an upper bound for uncorrelated
-       samples. The detector's own noise is not yet in the figure and is
-       listed in ``signoff/pending``.
+     - Fixed in the measurement: enc_e weights the shaper output noise
+       spectrum by 4 sin^2(pi f D), the transfer of the peak less the
+       baseline stored D earlier, with D equal to ten peaking times. Noise
+       faster than 1/D counts twice. The detector's own noise is not yet in
+       the figure and is listed in ``signoff/pending``.
      - enc bench, and the tests of ``gourdpulse.enc``.
    * - 2
      - Stepping the injection capacitor up pushes positive charge into the
