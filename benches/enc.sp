@@ -40,18 +40,19 @@ let code = 1
 let stop = 0
 let step = 0
 let rise = 0
-let spectrum = 0
+let delay = 0
+save sh_out
 while code < 64
   alterparam code = $&code
   reset
 
   * output noise: every contribution integrated, then the spectrum, which
-  * each noise run leaves in the plot before its totals
+  * each noise run leaves in noise1, because the plots of the code before
+  * are destroyed
   noise v(sh_out) Iq dec 20 0.1 100meg 1
   echo "code $&code" >> enc_noise.txt
   print all >> enc_noise.txt
-  let spectrum = 2 * code - 1
-  setplot noise$&spectrum
+  setplot noise1
   echo "spectrum $&code" >> enc_spectrum.txt
   print onoise_spectrum >> enc_spectrum.txt
 
@@ -65,6 +66,10 @@ while code < 64
   let rise = top - base
   let delay = crest - 1.025u
   echo "peak $&code $&rise $&delay" >> enc_peak.txt
+
+  * every plot but the constants is dropped, or the per-device noise vectors
+  * of 63 codes fill the memory
+  destroy all
   let code = code + 1
 end
 .endc

@@ -41,6 +41,7 @@ let before = 0
 let stop = 0
 let step = 0
 let rise = 0
+save out
 foreach index 0 1 2
   let code = codes[$index]
   alterparam code = $&code
@@ -58,6 +59,7 @@ foreach index 0 1 2
     meas tran held find v(out) at=$&reading
     let rise = held - base
     echo "point $&code $&electrons $&rise" >> linearity.txt
+    destroy all
   end
 end
 .endc

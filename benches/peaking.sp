@@ -32,20 +32,26 @@ let code = 1
 let stop = 0
 let step = 0
 let this = 0
+let rough = 0
+let start = 0
+save sh_out
 while code < 64
   alterparam code = $&code
   reset
 
-  * peak where the slope of sh_out falls through zero; time from the
-  * middle of the charge pulse
+  * peak where the slope of sh_out falls through zero next to the largest
+  * sample; time from the middle of the charge pulse
   let stop = 1u + 300u / code
   let step = 0.5u / code
   tran $&step $&stop 0 $&step
   let slope = deriv(v(sh_out))
-  meas tran crest when slope=0 fall=1 from=1.05u
+  meas tran rough max_at v(sh_out) from=1.05u
+  let start = rough - 0.2 * (rough - 1u)
+  meas tran crest when slope=0 fall=1 from=$&start
   let this = crest - 1.025u
   let peaking[code] = this
   echo "* code $&code peaking $&this"
+  destroy all
   let code = code + 1
 end
 
