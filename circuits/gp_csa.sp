@@ -6,9 +6,9 @@
 * ---- input device and fold ----
 * NMOS input: 3.6x lower 1/f noise, 2.4x less gate capacitance and 180x less
 * gate current than a PMOS of the same area and current (see the design notes).
-XM1   y    in   vss  vss  sg13_lv_nmos w=2000u l=1u   ng=80  $ 2000 um2, gm/ID 27 at 0.3 mA
+XM1   y    in   vss  vss  sg13_lv_nmos w=2000u l=1u   ng=80  $ 2000 um2, gm/ID 27 at 0.31 mA
 XM1C  x    vcn1 y    vss  sg13_lv_nmos w=400u  l=1u   ng=8   $ cascode, hides the poor lv NMOS gds at x
-XM2   x    ibf  vdd  vdd  sg13_lv_pmos w=880u  l=8u   ng=44  $ gm/ID 6, long L for low flicker current
+XM2   x    ibf  vdd  vdd  sg13_lv_pmos w=1245u l=11.3u ng=62 $ gm/ID 7, 14000 um2 against gate shot noise
 XM3   out  vcp  x    vdd  sg13_lv_pmos w=400u  l=1u   ng=12  $ weak inversion, Vdsat near 0.1 V
 
 * ---- output sink ----
@@ -22,23 +22,33 @@ XCF   in   out  cap_cmim w=18.2u l=18.2u                      $ 0.50 pF
 XRF   in   vgf  out  out  sg13_lv_pmos w=0.15u l=4u            $ subthreshold at 10 pA
 
 * ---- reference mirror ----
-* ibf is filtered by only 1 Mohm (pole near 3 kHz with the 55 pF gate of XM2).
-* XM2 and its copies leak about 20 nA through their gates, so a sub-100 Hz
-* filter would shift ibf by volts or, with a pseudo-resistor, add more gate shot
-* noise than it removes.
-XMPD  ib   ib   vdd  vdd  sg13_lv_pmos w=40u   l=14u  ng=2   $ large area against mirrored 1/f noise
-XRB   ib   ibf  vss  rhigh w=0.5u l=310u                      $ about 1 Mohm
-XMPA  vcn1 ibf  vdd  vdd  sg13_lv_pmos w=22.4u l=16u          $ 5 uA
-XMPB  vn5  ibf  vdd  vdd  sg13_lv_pmos w=22.4u l=16u          $ 5 uA
-XMPC  vcn2 ibf  vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.5 uA
-XMPE  vcn3 ibf  vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.5 uA
-XMPF  va   ib   vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.5 uA, unfiltered for an exact level
+* XRB and the 120 pF gate of XM2 filter ibf. The gates of XM2 and its copies
+* leak about 40 nA, which a plain 3 Mohm filter would turn into a 0.13 V
+* error. XMPD is therefore driven from ibf and closes a loop through XRB, with
+* XMPH and XRH setting its gain near 6: ibf then moves by about 20 mV and the
+* corner stays near 3 kHz, while XRB adds a third of the noise current of a
+* 1 Mohm filter.
+XMPD  ib   ibf  vdd  vdd  sg13_lv_pmos w=34u   l=14u  ng=2   $ 7.6 uA
+XMPH  hd   hd   vdd  vdd  sg13_lv_pmos w=10u   l=14u         $ 2.4 uA helper, sets the loop gain
+XRH   hd   ib   vss  rppd w=0.5u l=97u                        $ 50 kohm
+XRB   ib   ibf  vss  rhigh w=0.5u l=1015u                     $ 3 Mohm, keeps ib above 0.32 V for the sink
+XMPA  vcn1 ibf  vdd  vdd  sg13_lv_pmos w=112u  l=8u   ng=5   $ 41 uA
+XMPB  vn5  ibf  vdd  vdd  sg13_lv_pmos w=22.4u l=16u          $ 4.2 uA
+XMPC  vcn2 ibf  vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.3 uA
+XMPE  vcn3 ibf  vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.3 uA
+
+* va copies both XMPD and XMPH, so it carries a quarter of ib whatever the
+* loop error, and the output level does not follow the gate leakage.
+XMPF  va   ibf  vdd  vdd  sg13_lv_pmos w=8.5u  l=14u          $ quarter of XMPD
+XMPG  va   hd   vdd  vdd  sg13_lv_pmos w=2.5u  l=14u          $ quarter of XMPH
 
 * ---- input cascode bias ----
-* Two stacked diodes keep vcn1 low-impedance, because its noise reaches the
-* input current through the gds of XM1.
-XMB1A vcn1 vcn1 nb1  vss  sg13_lv_nmos w=10u   l=8u
-XMB1B nb1  nb1  vss  vss  sg13_lv_nmos w=10u   l=8u
+* Noise on vcn1 reaches the input current through the gds of XM1 (gm/gds near
+* 33), so the stack runs at 41 uA for a low impedance. Keep y low: the
+* drain-edge tunnelling of XM1 grows with y and cancels its gate current, and
+* with little detector leakage csa_out then falls to ground (hot corners).
+XMB1A vcn1 vcn1 nb1  vss  sg13_lv_nmos w=100u  l=9u   ng=5   $ 41 uA, y near 0.37 V
+XMB1B nb1  nb1  vss  vss  sg13_lv_nmos w=100u  l=9u   ng=5
 
 * ---- output sink bias ----
 XMB5  vn5  vn5  vss  vss  sg13_lv_nmos w=10u   l=8u
@@ -48,13 +58,13 @@ XMB4B vcn3 vcn3 vss  vss  sg13_lv_nmos w=0.6u  l=8u           $ z2 one more Vdsa
 * ---- pmos cascode bias ----
 * x sits about 0.3 V under vdd. The diode runs at high overdrive, so the
 * PMOS threshold cancels against the weak-inversion XM3.
-XMBC  vcp  vcp  vdd  vdd  sg13_lv_pmos w=7u    l=18u
-XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=20u   l=32u          $ 2.5 uA
+XMBC  vcp  vcp  vdd  vdd  sg13_lv_pmos w=21u   l=18u  ng=3
+XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quiet vcp
 
 * ---- feedback transistor gate ----
 * XMRP is 100 copies of XRF carrying about 60 nA, so csa_out rests about 90 mV
 * under va. The rppd sets va from the 2.5 uA copy of ib.
-XRA   va   vss  vss  rppd w=0.5u l=515u                       $ about 265 kohm
+XRA   va   vss  vss  rppd w=0.5u l=521u                       $ about 270 kohm
 XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRS  vgf  vn5  vss  vss  sg13_lv_nmos w=0.15u l=8u
 

@@ -31,6 +31,13 @@ in the named bench, at tt unless a corner is given.
     times. The units are now 4/12 um, which lowers the mirrored noise current
     at 1 kHz by 2.5 times, and the bias share at code 2 fell to 7%.
 
+1.4 Noise on vref
+    After the CSA noise was lowered, vref carried about 21% of the output
+    noise power at the best code, mostly 1/f noise of the PMOS copy XMS3 and
+    its diode. A MOS capacitor on vref cannot help, because with the 100 kohm
+    string the corner of even 100 pF is above 10 kHz. The copies are now
+    8/16 um instead of 8/4 um, which halves the noise density at vref.
+
 2 Charge-sensitive amplifier
 ----------------------------
 
