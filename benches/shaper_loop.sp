@@ -2,9 +2,10 @@ shaper loop gain of the Gm1 and Gm3 followers at codes 1 and 63
 * ----------------------------------------------------------------------------
 * shaper_loop.sp  Gm1 and Gm3 follower loop gains
 * ----------------------------------------------------------------------------
-* Each loop is a standalone gp_ota biased from its chain's idac node and loaded
-* as in the shaper. A series source at its inn gate breaks the loop for AC
-* only, so the DC point is the closed-loop one: T = -v(out) / v(inn).
+* Each loop is a standalone copy of its transconductor, biased from its
+* chain's idac node and loaded as in the shaper. A series source at its inn
+* gate breaks the loop for AC only, so the DC point is the closed-loop one:
+* T = -v(out) / v(inn).
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -42,28 +43,22 @@ XDA   ibdaca a5 a4 a3 a2 a1 a0 idaca vdd 0 gp_dac
 XSA   csa  sha  idaca vrefa vdd 0 gp_shaper
 CPDA  sha  0    100f
 
-* Gm1 loop: C1 and four Gm2 inn gates on the output
-XL1A  csa  g1a  r1a  idaca vdd 0 gp_ota
+* Gm1 loop: C1 on out1, out4 held at the baseline
+XL1A  csa  g1a  r1a  d2a  idaca vdd 0 gp_ota_split
 V1A   g1a  r1a  dc 0 ac 1
-XC1A  r1a  0    cap_cmim w=59u l=59u
+XC1A  r1a  0    cap_cmim w=87u l=87u
 CW1A  r1a  0    3f
-XG2AA csa  r1a  d2a  idaca vdd 0 gp_ota
-XG2AB csa  r1a  d2a  idaca vdd 0 gp_ota
-XG2AC csa  r1a  d2a  idaca vdd 0 gp_ota
-XG2AD csa  r1a  d2a  idaca vdd 0 gp_ota
-* Gm2 outputs held at the baseline
 V2A   d2a  0    {vcsa}
 
-* Gm3 loop: C2, the peak detector input and four Gm2 outputs, whose inputs
-* sit on the shaper's own in and v1 so their offsets cancel as they do there
+* Gm3 loop: C2, the peak detector input and the out4 branch of a core copy,
+* whose inputs sit on the shaper's own in and v1 so that its offset cancels
+* as it does there
 XL3A  vrefa g3a r3a  idaca vdd 0 gp_ota
 V3A   g3a  r3a  dc 0 ac 1
-XC2A  r3a  0    cap_cmim w=61u l=61u
+XC2A  r3a  0    cap_cmim w=90u l=90u
 CW3A  r3a  0    5f
-XO2AA csa  xsa.v1 r3a  idaca vdd 0 gp_ota
-XO2AB csa  xsa.v1 r3a  idaca vdd 0 gp_ota
-XO2AC csa  xsa.v1 r3a  idaca vdd 0 gp_ota
-XO2AD csa  xsa.v1 r3a  idaca vdd 0 gp_ota
+XO2A  csa  xsa.v1 o1a r3a idaca vdd 0 gp_ota_split
+VO1A  o1a  0    {vcsa}
 C3A   r3a  0    100f
 
 * ============================================================================
@@ -85,25 +80,19 @@ XSB   csa  shb  idacb vrefb vdd 0 gp_shaper
 CPDB  shb  0    100f
 
 * Gm1 loop
-XL1B  csa  g1b  r1b  idacb vdd 0 gp_ota
+XL1B  csa  g1b  r1b  d2b  idacb vdd 0 gp_ota_split
 V1B   g1b  r1b  dc 0 ac 1
-XC1B  r1b  0    cap_cmim w=59u l=59u
+XC1B  r1b  0    cap_cmim w=87u l=87u
 CW1B  r1b  0    3f
-XG2BA csa  r1b  d2b  idacb vdd 0 gp_ota
-XG2BB csa  r1b  d2b  idacb vdd 0 gp_ota
-XG2BC csa  r1b  d2b  idacb vdd 0 gp_ota
-XG2BD csa  r1b  d2b  idacb vdd 0 gp_ota
 V2B   d2b  0    {vcsa}
 
 * Gm3 loop
 XL3B  vrefb g3b r3b  idacb vdd 0 gp_ota
 V3B   g3b  r3b  dc 0 ac 1
-XC2B  r3b  0    cap_cmim w=61u l=61u
+XC2B  r3b  0    cap_cmim w=90u l=90u
 CW3B  r3b  0    5f
-XO2BA csa  xsb.v1 r3b  idacb vdd 0 gp_ota
-XO2BB csa  xsb.v1 r3b  idacb vdd 0 gp_ota
-XO2BC csa  xsb.v1 r3b  idacb vdd 0 gp_ota
-XO2BD csa  xsb.v1 r3b  idacb vdd 0 gp_ota
+XO2B  csa  xsb.v1 o1b r3b idacb vdd 0 gp_ota_split
+VO1B  o1b  0    {vcsa}
 C3B   r3b  0    100f
 
 .control

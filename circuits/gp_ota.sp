@@ -1,47 +1,126 @@
 * ----------------------------------------------------------------------------
-* gp_ota.sp  degenerated subthreshold transconductor
+* gp_ota.sp  degenerated subthreshold transconductors of the shaper
 * ----------------------------------------------------------------------------
-* The tail is one unit of the shaper's DAC diode, so Gm follows the DAC code.
+* The tails are units of the shaper's DAC diode, so Gm follows the DAC code.
 * With the pair and its degeneration in weak inversion, Gm is about
 * Itail / 0.13 V at 27 C.
 *
 * The lv NMOS has an Early voltage near 1.5 V in weak inversion at any length,
 * so a plain mirror load left a gain of 20. Both pair drains therefore go to
-* PMOS diodes, and the output sees only a PMOS and a self-cascoded NMOS.
+* PMOS diodes, and each output sees only a PMOS and a self-cascoded NMOS.
+*
+* The mirrors, not the pair, set the noise: a weak-inversion PMOS gives about
+* 1.7 times 2qI, and the degeneration hides most of the pair's own noise. A
+* PMOS bleed therefore supplies part of each pair current, so that mirrors
+* and outputs carry less standing current for the same signal current.
+*
+* Mirror fingers are sized for a quarter of a tail unit (u/4). Keep equal
+* finger widths within a mirror: the lv NMOS current per micron at a given
+* Vgs triples from 2 um to 64 um fingers, and a single PMOS finger wider
+* than about 20 um collapses in the model.
 
+* ============================================================================
+* Single output, Gm3 of the shaper
+* ============================================================================
 .subckt gp_ota inp inn out itail vdd vss
 
 * ---- input pair ----
-* gm/ID near 31 up to 0.4 uA a side (code 63); 80 um2 for offset and 1/f noise
-XM1  d1   inp   s1   vss sg13_lv_nmos w=80u l=1u  ng=8
-XM2  d2   inn   s2   vss sg13_lv_nmos w=80u l=1u  ng=8
+* gm/ID near 31 up to 0.85 uA a side (code 63); large area for 1/f and offset
+XM1  d1   inp   s1   vss sg13_lv_nmos w=160u l=1u  ng=16
+XM2  d2   inn   s2   vss sg13_lv_nmos w=160u l=1u  ng=16
 
 * ---- diode degeneration ----
 * Widens the linear range by about 1 + n. Their Vgs is only 2 Ut at code 1.
-* At 160 um they sat lower still, turned partly resistive and raised Gm per
-* ampere at code 1 by a third.
-XD1  s1   s1    tail vss sg13_lv_nmos w=40u l=1u  ng=4
-XD2  s2   s2    tail vss sg13_lv_nmos w=40u l=1u  ng=4
+* Twice as wide, they turned partly resistive and raised Gm per ampere at
+* code 1 by a third.
+XD1  s1   s1    tail vss sg13_lv_nmos w=80u  l=1u  ng=8
+XD2  s2   s2    tail vss sg13_lv_nmos w=80u  l=1u  ng=8
 
-* ---- tail ----
-* One DAC diode unit, narrow so the diode keeps about 4 Ut of Vds at code 1.
-* An 8 um unit left the diode at 2 Ut and gave 50% more tail current there.
-XMT  tail itail vss  vss sg13_lv_nmos w=2u  l=4u
+* ---- tail, two DAC units ----
+* Narrow units keep the DAC diode at about 4 Ut of Vds at code 1.
+XMT  tail itail vss  vss sg13_lv_nmos w=4u   l=4u  ng=2
 
-* ---- PMOS mirrors ----
-* Their 1/f noise dominated the shaper's noise at 8 um2. Larger ones delay
-* Gm1 further and raise the peak gain at code 63 (6% here, 12% at 72 um2).
-XP1  d1   d1    vdd  vdd sg13_lv_pmos w=8u  l=4u
-XP4  out  d1    vdd  vdd sg13_lv_pmos w=8u  l=4u
-XP2  d2   d2    vdd  vdd sg13_lv_pmos w=8u  l=4u
-XP3  n3   d2    vdd  vdd sg13_lv_pmos w=8u  l=4u
+* ---- bleed, one finger a side ----
+* A quarter of each side current on paper. XMQ sits at a higher Vds than
+* the tails and carries about 20% more, so the bleed is 0.27 to 0.32 over
+* the corners. A bleed of 0.6 starved XP1 when out rose by 50 mV and
+* doubled the nonlinearity.
+XMQ  pb   itail vss  vss sg13_lv_nmos w=2u   l=4u
+XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
+XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=2u   l=8u
+XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=2u   l=8u
 
-* ---- NMOS mirror, self-cascoded ----
-* The top devices are 100 times stronger than the long bottom ones, which
-* leaves the bottom ones about 4 Ut of drain voltage.
-XN1C n3   n3    m1   vss sg13_lv_nmos w=20u l=1u  ng=4
-XN1  m1   n3    vss  vss sg13_lv_nmos w=2u  l=10u
-XN2C out  n3    m2   vss sg13_lv_nmos w=20u l=1u  ng=4
-XN2  m2   n3    vss  vss sg13_lv_nmos w=2u  l=10u
+* ---- PMOS mirrors, three fingers ----
+* Deep weak inversion keeps d1 high for the pair at a 0.75 V common mode
+* and 1.08 V. With 4/4 um fingers the core pair went into triode there and
+* the nonlinearity at code 63 reached 1%.
+XP1  d1   d1    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+XP4  out  d1    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+XP2  d2   d2    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+XP3  n3   d2    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+
+* ---- NMOS mirror, self-cascoded, three fingers ----
+* Narrow bottom devices in moderate inversion are quieter than the PMOS.
+* Longer ones (0.5/20 um) delayed Gm1 enough to cut 3% off the peaking-time
+* range. The top devices are 100 times stronger.
+XN1C n3   n3    m1   vss sg13_lv_nmos w=15u  l=1u  ng=3
+XN1  m1   n3    vss  vss sg13_lv_nmos w=1.5u l=10u ng=3
+XN2C out  n3    m2   vss sg13_lv_nmos w=15u  l=1u  ng=3
+XN2  m2   n3    vss  vss sg13_lv_nmos w=1.5u l=10u ng=3
 
 .ends gp_ota
+
+* ============================================================================
+* Two outputs from one core, Gm1 and Gm2 of the shaper
+* ============================================================================
+* out4 carries four times the Gm of out1. Noise made in the core reaches
+* both outputs in that same ratio, so the shaper band-passes it like the
+* input signal. Only the output devices add low-passed noise, which separate
+* Gm1 and Gm2 transconductors made in every device.
+.subckt gp_ota_split inp inn out1 out4 itail vdd vss
+
+* ---- input pair ----
+XM1  d1   inp   s1   vss sg13_lv_nmos w=880u l=1u  ng=88
+XM2  d2   inn   s2   vss sg13_lv_nmos w=880u l=1u  ng=88
+
+* ---- diode degeneration ----
+XD1  s1   s1    tail vss sg13_lv_nmos w=440u l=1u  ng=44
+XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
+
+* ---- tail, eleven DAC units ----
+* The core's own noise falls with its current. With two units it was half
+* of the shaper's noise.
+XMT  tail itail vss  vss sg13_lv_nmos w=22u  l=4u  ng=11
+
+* ---- bleed, eleven fingers a side ----
+* Half of each side current on paper, 0.54 to 0.64 with the XMQ excess.
+* The core input swings by at most 32 mV, which leaves XP2 at least 0.07
+* of the side current at -20 C. The bleed costs about 2.5% of the core's
+* Gm, because M1's drain conductance now works against a smaller diode gm.
+XMQ  pb   itail vss  vss sg13_lv_nmos w=2u   l=4u
+XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
+XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=22u  l=8u  ng=11
+XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=22u  l=8u  ng=11
+
+* ---- PMOS mirrors, sixteen fingers ----
+* Gm2 / Gm3 = 5.5 * 12 / 16 = 4.125 on paper and 4.03 after the bleed.
+* Eight core units with 8 : 8 fingers gave 3.90 and a peak gain of 1.48.
+XP1  d1   d1    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
+XP2  d2   d2    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
+XP3  n3   d2    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
+
+* ---- NMOS mirror, self-cascoded, sixteen fingers ----
+XN1C n3   n3    m1   vss sg13_lv_nmos w=80u  l=1u  ng=16
+XN1  m1   n3    vss  vss sg13_lv_nmos w=8u   l=10u ng=16
+
+* ---- out1, three fingers ----
+XPA  out1 d1    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+XNAC out1 n3    ma   vss sg13_lv_nmos w=15u  l=1u  ng=3
+XNA  ma   n3    vss  vss sg13_lv_nmos w=1.5u l=10u ng=3
+
+* ---- out4, twelve fingers ----
+XPB  out4 d1    vdd  vdd sg13_lv_pmos w=72u  l=3u  ng=12
+XNBC out4 n3    mb   vss sg13_lv_nmos w=60u  l=1u  ng=12
+XNB  mb   n3    vss  vss sg13_lv_nmos w=6u   l=10u ng=12
+
+.ends gp_ota_split

@@ -1,28 +1,30 @@
 * ----------------------------------------------------------------------------
 * gp_shaper.sp  Gm-C CR-RC shaper tuned by the DAC current
 * ----------------------------------------------------------------------------
-* gp_ota is not included here; the deck that uses the shaper includes it.
+* gp_ota and gp_ota_split are not included here; the deck that uses the
+* shaper includes gp_ota.sp.
 
 .subckt gp_shaper in out idac vref vdd vss
 
 * ---- DAC diode ----
-* 40 tail units. The tails sit at a higher Vds than the diode, so each one
-* carries about idac / 30 at code 1 and idac / 39 at code 63 (27 C).
-XMB   idac idac vss  vss sg13_lv_nmos w=80u l=4u ng=40
+* 38 units feed thirteen tail units and two bias units. The tails sit at a
+* higher Vds than the diode, so each carries about idac / 29 at code 1 and
+* idac / 38 at code 63 (27 C). The count centres the peaking time between
+* 1.5 us at code 63 (slow) and 30 us at code 1 (fast).
+XMB   idac idac vss  vss sg13_lv_nmos w=76u l=4u ng=38
 
 * ---- CR stage ----
-* Gm1 follows in on C1; Gm2, four OTAs, drives (in - v1) * Gm2 into out
-XGM1  in   v1   v1   idac vdd vss gp_ota
-XGM2A in   v1   out  idac vdd vss gp_ota
-XGM2B in   v1   out  idac vdd vss gp_ota
-XGM2C in   v1   out  idac vdd vss gp_ota
-XGM2D in   v1   out  idac vdd vss gp_ota
-* C1 is smaller than C2 by the Gm2 input gates on v1, about 0.4 pF
-XC1   v1   vss  cap_cmim w=59u l=59u
+* Gm1 (out1) follows in on C1, and Gm2 (out4) drives (in - v1) * Gm2 into
+* out. Both come from one input core, so Gm2 / Gm1 is a mirror ratio of 4.
+XGM12 in   v1   v1   out  idac vdd vss gp_ota_split
+* As large as the area allows, because Gm1 noise reaches out low-passed
+* with a gain of 4 and its power goes as 1 / C1. C1 is smaller than C2 by
+* the core's 880 um input gate on v1.
+XC1   v1   vss  cap_cmim w=87u l=87u
 
 * ---- RC stage ----
 XGM3  vref out  out  idac vdd vss gp_ota
-XC2   out  vss  cap_cmim w=61u l=61u
+XC2   out  vss  cap_cmim w=90u l=90u
 
 * ---- wire-load estimates ----
 CW1   in   vss  5f
