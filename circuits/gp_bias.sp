@@ -22,20 +22,25 @@ XMA1  ndac  iref vss  vss sg13_lv_nmos w=4u l=12u
 * ---- cascode bias ----
 XMS1  pdiode vcn nsrc vss sg13_lv_nmos w=4u l=1u    $ 5 uA into the PMOS diode
 XMS0  nsrc  iref vss  vss sg13_lv_nmos w=4u l=12u
-XMS2  pdiode pdiode vdd vdd sg13_lv_pmos w=8u l=16u $ long, its 1/f noise reaches vref
-XMS4  vcn   pdiode vdd vdd sg13_lv_pmos w=8u l=16u  $ 5 uA into the cascode-bias diode
+XMS2  pdiode pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ gm/ID 10 at 5 uA
+XMS4  vcn   pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ 5 uA into the cascode-bias diode
 XMN0  vcn   vcn  vss  vss sg13_lv_nmos w=0.7u l=8u  $ high density, so vcn sits one Vdsat above Vgs
+
+* ---- start-up ----
+* vcn comes from a PMOS copy of a branch that vcn itself cascodes, so the
+* bias also rests with no current at all (seen at slow_cold). A weak
+* always-on PMOS keeps vcn off ground, which starts the reference branch.
+XSU   vcn   vss  vdd  vdd sg13_lv_pmos w=0.15u l=40u  $ 50 to 220 nA, small beside the 5 uA diode
 
 * ---- reference string ----
 * 5 uA through 120 kohm of rppd gives vref 0.60 V with a 100 mV vtp tap
-XMS3  vref  pdiode vdd vdd sg13_lv_pmos w=8u l=16u  $ copy into the string
+XMS3  vref  pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ copy into the string
 XRS1  vref  vtp  vss rppd w=0.5u l=195u             $ 100 kohm, vref to vtp
 XRS2  vtp   vss  vss rppd w=0.5u l=39u              $ 20 kohm, vtp to ground
 
 * ---- decoupling ----
 * With the 100 kohm string the corner is near 0.5 MHz, so these hold vref and
-* vtp against kicks only. The string's 1/f noise is kept low at its source by
-* the long PMOS copies above.
+* vtp against kicks only.
 XMF1  vss   vref vss  vss sg13_lv_nmos w=40u l=10u  $ about 3 pF gate capacitor
 XMF2  vss   vtp  vss  vss sg13_lv_nmos w=10u l=10u  $ about 0.7 pF on vtp
 

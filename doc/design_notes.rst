@@ -35,8 +35,17 @@ in the named bench, at tt unless a corner is given.
     After the CSA noise was lowered, vref carried about 21% of the output
     noise power at the best code, mostly 1/f noise of the PMOS copy XMS3 and
     its diode. A MOS capacitor on vref cannot help, because with the 100 kohm
-    string the corner of even 100 pF is above 10 kHz. The copies are now
-    8/16 um instead of 8/4 um, which halves the noise density at vref.
+    string the corner of even 100 pF is above 10 kHz. Copies of 8/16 um
+    instead of 8/4 um halved the noise density at vref, but they raised vcn
+    and the CSA's operating point then failed at slow_cold, so the copies
+    are back at 8/4 um and the vref noise is still open.
+
+1.5 Zero-current state
+    vcn comes from a PMOS copy of a branch that vcn itself cascodes, so
+    gp_bias also rests with no current at all. At slow_cold the operating
+    point of the whole channel fell into that state at most codes (iref near
+    5 V, vref at 0), and the peaking and enc benches read nonsense there. A
+    weak always-on PMOS (0.15/40 um, 50 to 220 nA) now holds vcn off ground.
 
 2 Charge-sensitive amplifier
 ----------------------------
@@ -99,6 +108,36 @@ in the named bench, at tt unless a corner is given.
     about 60 mV and the gain by 3 dB. The finger counts in the netlist are the
     simulated ones and must be kept.
 
+2.9 Fold-source gate filter noise
+    In the enc bench the 1 Mohm rhigh that filters the gate of XM2 was the
+    largest single source (20% of the output noise power at the best code),
+    and the CSA as a whole 65%. A larger resistor alone did not help: below
+    the corner, the gate shot noise of XM2 sees the whole resistor. The
+    mirror diode XMPD now closes a loop through a 3 Mohm XRB, with a gain of
+    about 6 set by a helper diode and a 50 kohm rppd, so the low-frequency
+    impedance is R/(1 + gain) while the corner stays near 2.7 kHz. XM2 was
+    doubled in area, because its gate shot noise on its own gate capacitance
+    goes as 1/area, and the vcn1 stack now carries 41 uA for a lower
+    impedance. The CSA noise power fell to 0.44 of its value, and the input
+    device is now the largest CSA source.
+
+2.10 Side effects met on the way
+    A plain helper diode took half of the reference current, because it sits
+    0.2 V below ibf. XMPD ran 10% high against its copies from its lower
+    drain voltage and was resized. Moving the rest-level copy XMPF onto the
+    filtered gate lost its exact level, so XMPG now copies the helper as well.
+    A 10 Mohm XRB pulled ``ib`` down to 0.25 V, where the gp_bias sink loses
+    5%. Above about 0.43 V on the input cascode node, the drain-edge gate
+    tunnelling of XM1 cancels its gate current, the Rf current goes to zero
+    and csa_out falls to ground (seen at fast), so that node is held near
+    0.37 V.
+
+2.11 Input gate current at hot and high supply (open)
+    At ff, 1.32 V and 85 C, a crossing outside the sign-off corners, the edge
+    tunnelling of XM1 (about -70 pA) nearly cancels its gate current
+    (+60 pA), and csa_out collapses. It is listed with the crossings in
+    ``signoff/pending``.
+
 3 Shaper
 --------
 
@@ -124,6 +163,34 @@ in the named bench, at tt unless a corner is given.
     Small PMOS mirrors (4/2 um) gave 1,150 to 1,200 e- of shaper noise. Larger
     mirrors delay Gm1 and raise the peak gain at code 63 (6% at 8/4 um, 12% at
     12/6 um).
+
+3.5 Shaper noise
+    The enc bench put 70% of the held-sample noise at the best code in the
+    shaper, mostly in the PMOS mirrors of Gm1. A weak-inversion 8/4 um PMOS
+    mirror adds about 1.7 times 2qI, and Gm1's noise reaches ``out`` through
+    a low-pass path with a gain of 4, while the signal is band-passed. Gm1
+    and Gm2 now share one input core (gp_ota_split) whose two outputs carry
+    Gm in the ratio 1 to 4, so that noise made in the core is band-passed
+    like the signal. PMOS bleed currents take part of each pair current off
+    the mirrors, C1 and C2 are about 11.4 and 12.2 pF with tails to match,
+    and the shaper's own held noise fell from 969 e- to 332 e-.
+
+3.6 Finger widths
+    A 64 um single-finger PMOS carried 1/70 of its share, because the
+    model's current per um falls 5 times at 32 um and 70 times at 64 um. A
+    16 um NMOS finger in a mirror of 2 um fingers carried 1.5 times its share
+    and pulled ``out`` to 15 mV. Every mirror now uses equal fingers, PMOS
+    fingers are at most 8 um, and NMOS self-cascode bottoms are 0.5/10 um.
+
+3.7 Bleed side effects
+    A bleed of 0.6 in Gm3 starved its mirror when ``out`` rose 50 mV and
+    doubled the nonlinearity (0.24 to 0.52% FS), so Gm3's bleed is 0.3. The
+    bleed came out about 20% above its drawn share, because its bias unit
+    sits at a higher Vds than the tails, and it costs about 2.5% of the core's
+    Gm. The output mirror ratio is therefore 4.125 on paper, 4.03 in the AC
+    run. With 4/4 um PMOS fingers the core pair entered triode at ss, 85 C,
+    0.75 V common mode and code 63 (1% nonlinearity); 6/3 um fingers lower
+    Vsg by 25 mV and fix it.
 
 4 Peak detector
 ---------------
