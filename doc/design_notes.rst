@@ -83,8 +83,9 @@ in the named bench, at tt unless a corner is given.
 
 2.4 Open-loop gain at 1.08 V (open)
     Three stacked PMOS devices do not fit at 1.08 V, and XM3 keeps only 0.08
-    to 0.16 V. The csa_loop bench gives 73 dB at slow and 83 dB at slow_cold
-    against the 90 dB budget, which costs about 2.5% of charge gain at slow.
+    to 0.16 V. The csa_loop bench gives 76 dB at slow and 84 dB at slow_cold
+    against the 90 dB budget, which costs about 2.5% of charge gain at slow
+    and is one cause of the channel row's miss there (0.870 against 0.88).
 
 2.5 Gate tunnelling of the bias mirror
     XM2 and its copies draw about 20 nA through their gates. A 1 Gohm gate

@@ -31,7 +31,10 @@ def test_dac_array_has_binary_weights_and_one_dummy():
 
 
 def test_no_multiplier_on_project_subcircuits():
-    own = {path.stem for path in (ROOT / "circuits").glob("*.sp")} | {"gp_dac_unit"}
+    own = set()
+    for path in (ROOT / "circuits").glob("*.sp"):
+        own |= {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", path.read_text(), flags=re.MULTILINE | re.IGNORECASE)}
+    assert {"gp_csa", "gp_ota", "gp_dac_unit"} <= own
     for path in (ROOT / "circuits").glob("*.sp"):
         for line in path.read_text().splitlines():
             words = line.split()

@@ -74,7 +74,10 @@ make test
 ```
 
 `bash .ci/run` installs what is missing, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`, and prints the open items.
+configuration in `signoff/`, and prints the open items. One bench runs at one corner with
+`make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the gm/ID tables with `make gmid`, and the
+mismatch record (30 samples at tt and slow_cold, outside CI, written to `doc/mismatch.rst`) with
+`make mismatch`.
 
 ## Layout of the repository
 
