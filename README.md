@@ -20,7 +20,7 @@ An auto-zeroed peak detector holds the pulse height for the chip's ADC.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of this revision (10 min 51 s wall time on
+The figures below come from `bash .ci/run` on a clean clone of this revision (10 min 21 s wall time on
 8 cores), all on the schematic, with no layout extracted yet. Each is the worst over the four sign-off
 corners (tt, slow, fast and slow_cold), except where a row names fewer. The run ends in `SIGNOFF OPEN`:
 every unmet row and every part not built yet is listed in `signoff/pending`.
