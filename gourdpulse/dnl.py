@@ -3,23 +3,18 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from gourdpulse.spicefiles import read_print_blocks
+
 CODES = 64
-ROW = re.compile(r"^\s*(\d+)\s+([-+0-9.eE]+)\s*$")
 
 
 def read_sweep(path):
     """Read ngspice's `print current > file` table: index, value."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        match = ROW.match(line)
-        if match:
-            values[int(match.group(1))] = float(match.group(2))
+    values = {index: value for index, value in read_print_blocks(path, None, 1)[None]}
     if sorted(values) != list(range(CODES)):
         raise ValueError(f"{path}: expected codes 0 to {CODES - 1}, found {len(values)} rows")
     return np.array([values[code] for code in range(CODES)])

@@ -18,39 +18,24 @@ electron. The detector's own noise is not in this figure.
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from gourdpulse.spicefiles import read_blocks, read_rows
+from gourdpulse.spicefiles import read_blocks, read_print_blocks, read_rows
 
 FRAME_PEAKING_TIMES = 10.0
 TOTAL = "onoise_total"
-SPECTRUM_ROW = re.compile(r"^\s*\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$")
 FINE_POINTS = 20000
 EXACT_CYCLES = 20.0
 
 
 def read_spectra(path):
     """Blocks `spectrum N` each followed by ngspice's index, frequency, density table."""
-    spectra = {}
-    current = None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == "spectrum":
-            current = int(words[1])
-            spectra[current] = []
-            continue
-        match = SPECTRUM_ROW.match(line)
-        if match and current is not None:
-            spectra[current].append((float(match.group(1)), float(match.group(2))))
-    if not spectra:
-        raise ValueError(f"{path}: no 'spectrum N' block")
     table = {}
-    for code, rows in spectra.items():
-        data = np.array(rows)
+    for code, rows in read_print_blocks(path, "spectrum", 2).items():
+        data = np.array([row[1:] for row in rows]).reshape(-1, 2)
         if data.shape[0] < 10 or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
             raise ValueError(f"{path}: spectrum {code} is short or garbled")
         table[code] = data

@@ -5,6 +5,29 @@ import re
 from pathlib import Path
 
 ASSIGNMENT = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+NUMBER = r"[-+0-9.eE]+"
+
+
+def read_print_blocks(path, key, width):
+    """ngspice `print` tables (index then width values a row), each after a `key N` line.
+
+    With key None the whole file is one table, returned under the key None.
+    """
+    row = re.compile(r"^\s*(\d+)" + (r"\s+(" + NUMBER + r")") * width + r"\s*$")
+    blocks = {} if key else {None: []}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if key and len(words) == 2 and words[0] == key:
+            current = int(words[1])
+            blocks[current] = []
+            continue
+        match = row.match(line)
+        if match and (current is not None or not key):
+            blocks[current].append([int(match.group(1))] + [float(value) for value in match.groups()[1:]])
+    if key and not blocks:
+        raise ValueError(f"{path}: no '{key} N' block")
+    return blocks
 
 
 def read_blocks(path, key):
