@@ -250,3 +250,16 @@ in the named bench, at tt unless a corner is given.
     needed gmin stepping, and 30 mismatch samples took 44 CPU minutes. The
     deck now counts through the codes in one transient, 2 us a code, which
     gives the same DNL in a quarter of the time.
+
+6.3 Memory of the code loops
+    In the first whole sign-off run, three of the four enc runs were killed
+    near 12 GB, because ngspice kept every node of 63 transients and the
+    per-device noise vectors of 63 noise runs. The decks now save only the
+    node they measure and destroy every plot but the constants at the end of
+    each code, and an enc run stays near 200 MB.
+
+6.4 Spurious peak at fast
+    The same run read a peaking time of 0.026 us at one corner, because the
+    first zero of the slope after the charge pulse was a glitch, not the
+    crest. The peaking deck now looks for the zero of the slope only near the
+    largest sample.
