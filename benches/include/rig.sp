@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * rig.sp  supply, reference, detector and code drive
 * ----------------------------------------------------------------------------
-.param code = 8
+.param code  = 8
+.param ileak = 10p
 
 * ---- supply and reference ----
 Vdd   vdd 0 {vdd}
@@ -11,7 +12,7 @@ Cref  vdd iref 1p
 
 * ---- detector ----
 Cdet  in 0 50p
-Ileak in 0 10p
+Ileak in 0 {ileak}
 
 * ---- code drive ----
 Vb5   drive5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
