@@ -33,7 +33,7 @@ $(BENCHES):
 
 # ---- long runs, outside CI ----
 mismatch:
-	$(PYTHON) scripts/mismatch.py --samples 30 --corners tt slow_cold --out doc/mismatch.rst
+	$(PYTHON) scripts/mismatch.py --samples 30 --out doc/mismatch.rst
 
 clean:
 	rm -rf build

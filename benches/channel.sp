@@ -31,5 +31,29 @@ meas tran base find v(out) at=19.9u
 meas tran held find v(out) at=70u
 let ratio = (held - base) / 15.0e12 / (20000 * 1.602176634e-19)
 echo "held_ratio = $&ratio"
+
+* ---- levels by block ----
+* csa_out is read 1 us after the charge, before the shaper's first pole
+* matters and while Rf has discharged well under 0.1%
+meas tran csa_base find v(csa_out) at=19.9u
+meas tran csa_top find v(csa_out) at=21u
+meas tran shaper_base find v(sh_out) at=19.9u
+meas tran shaper_top max v(sh_out) from=20u to=70u
+let csa_step_mv = 1e3 * (csa_top - csa_base)
+let shaper_peak_mv = 1e3 * (shaper_top - shaper_base)
+let held_step_mv = 1e3 * (held - base)
+let shaper_gain = shaper_peak_mv / csa_step_mv
+let detector_gain = held_step_mv / shaper_peak_mv
+echo "csa_rest_v = $&csa_base"
+echo "csa_step_mv = $&csa_step_mv"
+echo "shaper_peak_mv = $&shaper_peak_mv"
+echo "shaper_gain = $&shaper_gain"
+echo "detector_gain = $&detector_gain"
+
+* ---- ADC range ----
+* the 100,000-electron step is five times this one
+let full_scale_top_v = base + 5 * (held - base)
+echo "rest_v = $&base"
+echo "full_scale_top_v = $&full_scale_top_v"
 .endc
 .end

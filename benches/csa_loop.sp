@@ -5,9 +5,6 @@ gourdpulse csa_loop: CSA loop gain with 5 to 50 pF at the input
 * An AC current is injected at in and then at csa_out. The post script splits
 * the two transimpedances into the Rf-Cf network and the amplifier.
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
 .include ../circuits/gp_bias.sp
 .include ../circuits/gp_csa.sp
 .include ../circuits/gp_dac_array.sp
@@ -15,8 +12,8 @@ gourdpulse csa_loop: CSA loop gain with 5 to 50 pF at the input
 .include ../circuits/gp_ota.sp
 .include ../circuits/gp_shaper.sp
 
-.param vdd  = 1.2
-.param cdet = 50p
+.param cdet  = 50p
+.param ileak = 10p
 
 * ---- supply and reference ----
 Vdd   vdd  0    {vdd}
@@ -28,7 +25,7 @@ Xbias iref ib_csa vdd ib_dac vref vtp vdd 0 gp_bias
 
 * ---- detector ----
 Cdet  in   0    {cdet}
-Ileak in   0    10p
+Ileak in   0    {ileak}
 
 * ---- test pulse held low ----
 Vtp   tp_drive 0 0

@@ -1,4 +1,4 @@
-gourdpulse linearity: held step against charge at codes 2, 8 and 32
+gourdpulse linearity: held step against charge at codes 1, 2, 8, 32 and 63
 * ----------------------------------------------------------------------------
 * linearity.sp  held step from 1,000 to 100,000 electrons
 * ----------------------------------------------------------------------------
@@ -27,7 +27,7 @@ Rtp   tp_drive tp 100
 
 .control
 set num_threads=1
-compose codes values 2 8 32
+compose codes values 1 2 8 32 63
 compose charges values 1000 2000 5000 10000 20000 50000 100000
 echo "* code electrons step_v" > linearity.txt
 
@@ -42,7 +42,7 @@ let stop = 0
 let step = 0
 let rise = 0
 save out
-foreach index 0 1 2
+foreach index 0 1 2 3 4
   let code = codes[$index]
   alterparam code = $&code
   foreach column 0 1 2 3 4 5 6

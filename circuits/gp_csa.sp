@@ -6,7 +6,7 @@
 * ---- input device and fold ----
 * NMOS input: 3.6x lower 1/f noise, 2.4x less gate capacitance and 180x less
 * gate current than a PMOS of the same area and current (see the design notes).
-XM1   y    in   vss  vss  sg13_lv_nmos w=2000u l=1u   ng=80  $ 2000 um2, gm/ID 27 at 0.31 mA
+XM1   y    in   vss  vss  sg13_lv_nmos w=4000u l=0.5u ng=160 $ 2000 um2 at a low Vgs: half the gate current of 2000/1 um
 XM1C  x    vcn1 y    vss  sg13_lv_nmos w=400u  l=1u   ng=8   $ cascode, hides the poor lv NMOS gds at x
 XM2   x    ibf  vdd  vdd  sg13_lv_pmos w=1245u l=11.3u ng=62 $ gm/ID 7, 14000 um2 against gate shot noise
 XM3   out  vcp  x    vdd  sg13_lv_pmos w=400u  l=1u   ng=12  $ weak inversion, Vdsat near 0.1 V
@@ -47,13 +47,19 @@ XMPG  va   hd   vdd  vdd  sg13_lv_pmos w=2.5u  l=14u          $ quarter of XMPH
 * 33), so the stack runs at 41 uA for a low impedance. Keep y low: the
 * drain-edge tunnelling of XM1 grows with y and cancels its gate current, and
 * with little detector leakage csa_out then falls to ground (hot corners).
-XMB1A vcn1 vcn1 nb1  vss  sg13_lv_nmos w=100u  l=9u   ng=5   $ 41 uA, y near 0.37 V
-XMB1B nb1  nb1  vss  vss  sg13_lv_nmos w=100u  l=9u   ng=5
+XMB1A vcn1 vcn1 nb1  vss  sg13_lv_nmos w=53u   l=1u          $ XM1C at the stack's 41 uA
+XMB1B nb1  nb1  nb0  vss  sg13_lv_nmos w=525u  l=0.5u ng=21  $ XM1 at the same density
+XRB1  nb0  vss  vss  rppd w=2u l=7.5u                         $ y about 40 mV above in
 
 * ---- output sink bias ----
 XMB5  vn5  vn5  vss  vss  sg13_lv_nmos w=10u   l=8u
-XMB4  vcn2 vcn2 vss  vss  sg13_lv_nmos w=1u    l=4u           $ z one Vdsat above ground
-XMB4B vcn3 vcn3 vss  vss  sg13_lv_nmos w=0.6u  l=8u           $ z2 one more Vdsat up
+* Weak-inversion copies of XM4 and XM4B on resistors, so that z and z2
+* follow the resistor drops over temperature. Strong-inversion diodes put
+* z2 60 mV higher at 85 C than at -20 C and the sink into triode when hot.
+XMB4  vcn2 vcn2 nb4  vss  sg13_lv_nmos w=20u   l=1u           $ XM4 at a fifth of its density
+XRB4  nb4  vss  vss  rppd w=0.5u l=185u                       $ 96 kohm, z near 0.17 V
+XMB4B vcn3 vcn3 nb4b vss  sg13_lv_nmos w=20u   l=1u           $ XM4B likewise
+XRB4B nb4b vss  vss  rppd w=0.5u l=288u                       $ 149 kohm, z2 near 0.29 V
 
 * ---- pmos cascode bias ----
 * x sits about 0.3 V under vdd. The diode runs at high overdrive, so the
@@ -64,7 +70,7 @@ XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quie
 * ---- feedback transistor gate ----
 * XMRP is 100 copies of XRF carrying about 60 nA, so csa_out rests about 90 mV
 * under va. The rppd sets va from the 2.5 uA copy of ib.
-XRA   va   vss  vss  rppd w=0.5u l=521u                       $ about 270 kohm
+XRA   va   vss  vss  rppd w=0.5u l=395u                       $ about 205 kohm
 XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRS  vgf  vn5  vss  vss  sg13_lv_nmos w=0.15u l=8u
 

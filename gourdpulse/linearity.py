@@ -7,7 +7,8 @@ Each code's held steps are fitted with a straight line (slope and offset) in
 mV against fC. The nonlinearity is the worst deviation from that line, in
 percent of the fitted full-scale step at the largest charge. The charge gain
 is the slope at code 8, and its spread is the range of the slopes over all
-codes relative to the slope at code 8.
+codes relative to the slope at code 8. The lowest and highest slopes over
+the codes are printed as well, because the search may settle on any code.
 """
 
 import argparse
@@ -67,6 +68,8 @@ def main(argv=None):
     print(f"inl_pct = {max(nonlinearity.values()):.4f}")
     print(f"gain_mv_fc = {gains[GAIN_CODE]:.4f}")
     print(f"gain_spread_pct = {spread:.3f}")
+    print(f"gain_min_mv_fc = {min(gains.values()):.4f}")
+    print(f"gain_max_mv_fc = {max(gains.values()):.4f}")
     return 0
 
 

@@ -58,3 +58,14 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     assert linearity.main([str(tmp_path / "linearity.txt")]) == 1
     with pytest.raises(ValueError):
         linearity.analyse(rows(2, 15.0))
+
+
+def test_lowest_and_highest_gain_are_printed(tmp_path, capsys):
+    path = tmp_path / "linearity.txt"
+    points = rows(1, 13.0) + rows(8, 15.0) + rows(63, 16.5)
+    path.write_text("".join(f"point {code} {electrons} {step}\n" for code, electrons, step in points))
+    assert linearity.main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "gain_min_mv_fc = 13.0000" in printed
+    assert "gain_max_mv_fc = 16.5000" in printed
+    assert "gain_mv_fc = 15.0000" in printed
