@@ -8,7 +8,7 @@ BENCHES  := channel enc linearity csa_loop peaking dac_dnl power pd_loop shaper_
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid test signoff $(BENCHES) mismatch clean
+.PHONY: all netlists gmid test signoff $(BENCHES) mismatch crossings clean
 
 all: netlists gmid
 
@@ -34,6 +34,9 @@ $(BENCHES):
 # ---- long runs, outside CI ----
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples 30 --out doc/mismatch.rst
+
+crossings:
+	$(PYTHON) scripts/crossings.py --out doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -133,11 +133,79 @@ in the named bench, at tt unless a corner is given.
     and csa_out falls to ground (seen at fast), so that node is held near
     0.37 V.
 
-2.11 Input gate current at hot and high supply (open)
+2.11 Input gate current at hot and high supply
     At ff, 1.32 V and 85 C, a crossing outside the sign-off corners, the edge
-    tunnelling of XM1 (about -70 pA) nearly cancels its gate current
-    (+60 pA), and csa_out collapses. It is listed with the crossings in
-    ``signoff/pending``.
+    tunnelling of XM1 (about -70 pA) nearly cancelled its gate current
+    (+60 pA), and csa_out collapsed (channel held_ratio 0.027). The gate
+    current of a lone 2000/1 um device at 310 uA, from a scratch DC sweep,
+    is +93 to +119 pA at ff and 85 C with the drain 50 to 100 mV above the
+    gate, and -108 pA with it 0.29 V above, where the old bias held it. The
+    cascode bias is now a copy of XM1 at the stack's current density on a
+    40 mV resistor drop, so y sits 55 to 65 mV above ``in`` at every corner
+    and the net gate current flows out of ``in`` everywhere. The channel
+    reads 1.025 at ff, 85 C (both supplies) and 1.078 at fast with no
+    leakage (``signoff sim ... channel --corner fast --at temp=85``).
+
+2.12 Input device geometry
+    The gate current rises steeply with Vgs, so a 4000/0.5 um device of the
+    same 2000 um2 carries about half the gate current of the 2000/1 um one
+    at the same drain current (scratch DC sweep with the drain 50 mV above
+    the gate: 55 against 106 pA at ff and -20 C, 22 against 46 pA at tt,
+    8 against 18 pA at ss and 85 C). Its input noise at 327 uA is also
+    lower (7.8 against 8.8 nV/rtHz at 1 kHz, 1.57 against 1.75 nV/rtHz at
+    100 kHz, scratch ``.noise`` of the lone device at tt), so XM1 is now
+    4000/0.5 um. Its finger width stays at 25 um.
+
+2.13 Sink bias over temperature
+    The sink cascodes were biased by small strong-inversion diodes, whose
+    Vgs rises with temperature while that of the weak-inversion XM4 and
+    XM4B falls. z2 was 60 mV higher at 85 C than at -20 C, and with
+    csa_out below about 0.45 V the sink left saturation when hot (cascode
+    gain gm/gds of XM4B under 1). The biases are now weak-inversion copies
+    of XM4 and XM4B on rppd drops of 0.22 and 0.34 V, so z and z2 follow
+    the resistors.
+
+2.14 Headroom and open-loop gain at 1.08 V (open)
+    csa_out rises by 185 mV from no leakage to 1 nA at ss and 85 C,
+    because Rf is exponential, while x sits only 0.34 V below vdd, which
+    the 8 um fold source needs (0.1 V less put XM2 into triode and cut the
+    gain to 80 dB, scratch operating point at ss). At 1 nA csa_out came
+    within 24 mV of x at slow (40 dB, held_ratio 0.314). Three attempts
+    were recorded, each from the csa_loop bench at slow with 50 pF:
+
+    ============================================  ==========  ==========
+    Attempt                                       10 pA (dB)  1 nA (dB)
+    ============================================  ==========  ==========
+    before: rest level from a 270 kohm va         77.5        40.8
+    1: rest 0.2 V lower (190 kohm va)             81.9        85.8
+    2: sink bias of 2.13, 225 kohm va             86.9        68.5
+    3: sink bias of 2.13, 205 kohm va (kept)      87.6        80.4
+    ============================================  ==========  ==========
+
+    The other corners read 89.8 dB or more at both leakages. The window
+    between the sink (about 0.42 V when hot) and the cascode (x less
+    0.13 V) is narrower than the leakage swing at 1.08 V and 85 C, so the
+    csa_gain row stays open at slow. A regulated cascode on XM3 or a slow
+    servo on the Rf gate would close it. The servo was not built, because
+    it must be slower than the Rf pole (up to 3 ms with no leakage) and
+    the channel must start within 10 ms.
+
+2.15 Rest level and the shaper
+    Lowering csa_out from 0.58 to 0.42 V at tt moved the shaper's peak
+    gain from 1.516 to 1.472, because the tails of the split core then
+    sit at a lower drain voltage (channel bench, shaper_gain). The held
+    ratio at tt fell from 0.995 to 0.967 with the CSA's own step
+    unchanged (6.37 against 6.38 mV).
+
+2.16 Rf pole at the long peaking times (open)
+    Rf carries the leakage and the input gate current, so its
+    small-signal resistance is n UT over 15 to 65 pA at 10 pA of leakage,
+    and its pole costs gain at the long peaking times. The linearity bench
+    at fast reads 13.45 mV/fC at code 1 against 16.37 at code 8 (about
+    -16% from Rf, the rest from the shaper). Halving the gate current
+    (2.12) raised code 1 from 13.3 to 13.45 mV/fC. Without pole-zero
+    cancellation of Rf in the CR stage, the gain at code 1 stays about 7%
+    (tt) to 18% (fast) below that at code 8.
 
 3 Shaper
 --------

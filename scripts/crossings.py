@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py  records the shortest benches at the range crossings
+# ----------------------------------------------------------------------------
+"""Run the crossings configuration and write its figures to a record.
+
+The sign-off command judges the rows; this script only runs it and lays its
+values out per row and corner, failures included.
+"""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/gourdpulse_crossings.toml")
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    return f"at most {high:g}{unit}"
+
+
+def inside(row, value):
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="doc/crossings.rst")
+    args = parser.parse_args()
+
+    config = tomllib.loads(CONFIG.read_text())
+    name = CONFIG.stem
+    result = subprocess.run(["signoff", "run", str(CONFIG)], capture_output=True, text=True)
+    verdict = (result.stdout.strip().splitlines() or ["no output"])[-1]
+    if result.returncode not in (0, 1) or not verdict.startswith("SIGNOFF"):
+        print(f"crossings: signoff did not finish:\n{result.stdout[-2000:]}{result.stderr[-2000:]}", file=sys.stderr)
+        return 1
+    values_file = Path("build/signoff") / name / "spec" / "values.csv"
+    if not values_file.exists():
+        print(f"crossings: {values_file} is missing", file=sys.stderr)
+        return 1
+    values = list(csv.DictReader(values_file.open()))
+    rows = {row["name"]: row for row in config["spec"]}
+    missing = [row for row in rows if not any(value["row"] == row for value in values)]
+    if missing:
+        print(f"crossings: no values for {', '.join(missing)}", file=sys.stderr)
+        return 1
+
+    corners = ", ".join(f"{c['name']} ({c['process']}, {c['vdd']} V, {c['temp']} C, passives "
+                        f"{c.get('res', 'typ')})" for c in config["corner"])
+    text = [".. " + "-" * 75, ".. crossings.rst  benches at the range crossings, written by scripts/crossings.py",
+            ".. " + "-" * 75, "", "Crossings record", "================", "",
+            "Each block's shortest bench was run once on the schematic at process, supply, temperature and "
+            f"passive corners that the sign-off corners do not combine (`make crossings`, outside CI): {corners}. "
+            f"The limits are those of the sign-off rows. The run ended in ``{verdict}``.", "",
+            "The table below lists every value, failures included.", ""]
+    head = ("Row", "Where", "Value", "Limit", "Status")
+    body = []
+    for value in values:
+        row = rows[value["row"]]
+        number = float(value["value"])
+        body.append((value["row"], value["where"], f"{number:.4g}", limit_text(row),
+                     "met" if inside(row, number) else "missed"))
+    widths = [max(len(cell) for cell in column) for column in zip(head, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    text += [rule, line(head), rule] + [line(cells) for cells in body] + [rule, ""]
+    Path(args.out).write_text("\n".join(text))
+    print(f"crossings: record written to {args.out}, {verdict}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
