@@ -29,10 +29,68 @@ Rrst  rst_drive pd_rst 100
 Vtp   tp_drive 0 0
 Rtp   tp_drive tp 100
 
+* ---- detector copies ----
+* The detector's own noise comes from two copies beside the channel, each
+* with its own gp_bias and fed from a quiet source at the shaper's baseline,
+* so that every contribution to their outputs is the detector's. The bench
+* resistors are noiseless for the same reason. The tracking copy is held in
+* peak mode as in the pd_loop bench, with 10 nA through the charging device
+* as just ahead of the crest.
+Iref_track   vdd  iref_track 10u
+Rref_track   vdd  iref_track 10meg
+Cref_track   vdd  iref_track 1p
+Xbias_track  iref_track vdd ib_track vdd vref_track vtp_track vdd 0 gp_bias
+Vbase_track  base_track 0 0.6 ac 1
+Rsource_track base_track in_track 170k noisy=0
+Csource_track in_track 0 4.6p
+Xpd_track    in_track out_track 0 ib_track vref_track vdd 0 gp_pd
+Cadc_track   out_track 0 1p
+Rdc1_track   out_track xpd_track.fb 4g noisy=0
+Rdc2_track   xpd_track.fb fb_track 1g noisy=0
+Vfb_track    fb_track 0 0.7
+Iload_track  out_track 0 10n
+Irep_track   xpd_track.replica 0 {10n / 3}
+
+* In auto-zero mode the divider stores fb less a fifth of out at release,
+* which is the held error referred to the detector input (C2 = 4 C1).
+Iref_zero    vdd  iref_zero 10u
+Rref_zero    vdd  iref_zero 10meg
+Cref_zero    vdd  iref_zero 1p
+Xbias_zero   iref_zero vdd ib_zero vdd vref_zero vtp_zero vdd 0 gp_bias
+Vbase_zero   base_zero 0 0.6 ac 1
+Rsource_zero base_zero in_zero 170k noisy=0
+Csource_zero in_zero 0 4.6p
+Rrst_zero    rst_drive rst_zero 100
+Xpd_zero     in_zero out_zero rst_zero ib_zero vref_zero vdd 0 gp_pd
+Cadc_zero    out_zero 0 1p
+Esample      sample 0 poly(2) xpd_zero.fb 0 out_zero 0 0 1 -0.2
+
 .control
 set num_threads=1
 set width=400
 echo "electrons 10000" > enc_peak.txt
+
+* detector noise, once: both copies sit at the channel's own baseline
+op
+let baseline = v(sh_out)
+let feedback = (5 * baseline - 0.4) / 4
+alter Vbase_track dc = $&baseline
+alter Vbase_zero dc = $&baseline
+alter Vfb_track dc = $&feedback
+echo "* detector copies at $&baseline V" >> enc_peak.txt
+destroy all
+noise v(out_track) Vbase_track dec 20 0.1 100meg 1
+setplot noise1
+print onoise_spectrum > enc_track.txt
+destroy all
+noise v(sample) Vbase_zero dec 20 0.1 100meg 1
+setplot noise1
+print onoise_spectrum > enc_sample.txt
+destroy all
+ac lin 1 10k 10k
+let gain = mag(v(out_track))
+echo "detector_gain $&gain" >> enc_peak.txt
+destroy all
 
 * vectors made before the first analysis live in the const plot, which every
 * later plot can still reach

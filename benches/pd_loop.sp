@@ -16,13 +16,9 @@ gourdpulse pd_loop: peak detector loop gain in peak mode and in auto-zero mode
 * the rise, just ahead of the peak, where the charging current is smallest and
 * the margin is lowest.
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
 .include ../circuits/gp_pd.sp
 .include ../circuits/gp_bias.sp
 
-.param vdd=1.2
 .param mode=0
 .param iload=100n
 

@@ -7,9 +7,6 @@ shaper loop gain of the Gm1 and Gm3 followers at codes 1 and 63
 * gate breaks the loop for AC only, so the DC point is the closed-loop one:
 * T = -v(out) / v(inn).
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
 .include ../circuits/gp_ota.sp
 .include ../circuits/gp_shaper.sp
 .include ../circuits/gp_bias.sp
@@ -17,7 +14,6 @@ shaper loop gain of the Gm1 and Gm3 followers at codes 1 and 63
 * gp_dac_array comes with the sign-off cells; including it here would define
 * its unit cell twice.
 
-.param vdd=1.2
 .param vcsa=0.6
 
 * ---- supply and CSA output level ----

@@ -13,8 +13,9 @@ gourdpulse startup: channel from a supply ramp to its operating point
 
 * ---- supply ramp, reference and detector ----
 * The whole rig is written out here because the supply, the reference and
-* the drive all start from zero together.
-Vdd   vdd 0 pwl(0 0 10u {vdd})
+* the drive all start from zero together. The operating point sees the DC
+* value and the transient, with uic, the ramp.
+Vdd   vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Iref  vdd iref 10u
 Rref  vdd iref 10meg
 Cref  vdd iref 1p
@@ -36,6 +37,13 @@ Cadc  out 0 1p
 
 .control
 set num_threads=1
+
+* operating point at the full supply
+op
+let supply_op = -i(Vdd)
+echo "* operating point: csa_out $&v(csa_out) V, sh_out $&v(sh_out) V, vref $&v(xch.vref) V, supply $&supply_op A"
+
+* ramp from zero
 tran 1u 20m 0 10u uic
 meas tran csa_final find v(csa_out) at=20m
 meas tran shaper_final find v(sh_out) at=20m
@@ -48,5 +56,15 @@ meas tran shaper_settle when shaper_error=5m cross=last
 meas tran out_settle when out_error=5m cross=last
 let settle_ms = 1e3 * max(csa_settle, max(shaper_settle, out_settle))
 echo "settle_ms = $&settle_ms"
+
+* final levels
+meas tran vref_final find v(xch.vref) at=20m
+meas tran supply_final avg i(Vdd) from=19m to=20m
+let csa_level_v = csa_final
+let shaper_level_v = shaper_final - vref_final
+let supply_ratio = -supply_final / op1.supply_op
+echo "csa_level_v = $&csa_level_v"
+echo "shaper_level_v = $&shaper_level_v"
+echo "supply_ratio = $&supply_ratio"
 .endc
 .end

@@ -33,18 +33,27 @@ XMN0  vcn   vcn  vss  vss sg13_lv_nmos w=0.7u l=8u  $ high density, so vcn sits 
 XSU   vcn   vss  vdd  vdd sg13_lv_pmos w=0.15u l=40u  $ 50 to 220 nA, small beside the 5 uA diode
 
 * ---- reference string ----
-* 5 uA through 120 kohm of rppd gives vref 0.60 V with a 100 mV vtp tap
-XMS3  vref  pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ copy into the string
-XRS1  vref  vtp  vss rppd w=0.5u l=195u             $ 100 kohm, vref to vtp
+* 5 uA through 120 kohm of rppd gives 0.60 V with a 100 mV vtp tap
+XMS3  vstring pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ copy into the string
+XRS1  vstring vtp vss rppd w=0.5u l=195u           $ 100 kohm, string to vtp
 XRS2  vtp   vss  vss rppd w=0.5u l=39u              $ 20 kohm, vtp to ground
 
+* ---- vref filter ----
+* vref reaches sh_out through Gm3 with a gain near one, so the 1/f noise of
+* XMS0, XMS2 and XMS3 is filtered near 400 Hz, below every code's frame.
+* The capacitor is MIM because a MOS gate would leak through XRF. Gm3's own
+* gate draws up to 80 pA (ff, 85 C), which shifts vref by under 2 mV.
+XRF   vstring vref vss rhigh w=0.5u l=6800u         $ 20 Mohm, carries only gate leakage
+XCF   vref  vss  cap_cmim w=115u l=115u             $ 20 pF
+
 * ---- decoupling ----
-* With the 100 kohm string the corner is near 0.5 MHz, so these hold vref and
-* vtp against kicks only.
-XMF1  vss   vref vss  vss sg13_lv_nmos w=40u l=10u  $ about 3 pF gate capacitor
+* With the 100 kohm string the corner is near 0.5 MHz, so these hold the
+* string and vtp against kicks only.
+XMF1  vss   vstring vss vss sg13_lv_nmos w=40u l=10u $ about 3 pF gate capacitor
 XMF2  vss   vtp  vss  vss sg13_lv_nmos w=10u l=10u  $ about 0.7 pF on vtp
 
 * ---- wire-load estimates ----
 CW1   iref  vss 10f
 CW2   vref  vss 10f
+CW3   vstring vss 10f
 .ends gp_bias

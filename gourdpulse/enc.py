@@ -11,8 +11,15 @@ at release, a time D earlier. Noise of density S(f) reaches the held sample as
 
 which is twice the output variance for noise faster than 1/D and less for
 slower noise. D is taken as FRAME_PEAKING_TIMES peaking times, the longest
-wait from release to a readout. The ENC is sigma over the peak response to one
-electron. The detector's own noise is not in this figure.
+wait from release to a readout.
+
+The detector adds its own noise twice: while it tracks the crest, and as the
+error that the divider stores at release. The bench gives the first as the
+output spectrum of a tracking copy, referred to the input by the detector's
+gain, and the second as a spectrum already referred to the input. Detector
+noise slower than 1/D is in both samples and cancels, so each spectrum is
+weighted by 2 sin^2(pi f D), which averages to one above 1/D. The ENC is the
+root of the sum over the peak response to one electron.
 """
 
 import argparse
@@ -31,15 +38,36 @@ FINE_POINTS = 20000
 EXACT_CYCLES = 20.0
 
 
+def checked_spectrum(rows, label):
+    data = np.array([row[1:] for row in rows], dtype=float).reshape(-1, 2)
+    if (data.shape[0] < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0)
+            or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0)):
+        raise ValueError(f"{label} is short or garbled")
+    return data
+
+
 def read_spectra(path):
     """Blocks `spectrum N` each followed by ngspice's index, frequency, density table."""
-    table = {}
-    for code, rows in read_print_blocks(path, "spectrum", 2).items():
-        data = np.array([row[1:] for row in rows]).reshape(-1, 2)
-        if data.shape[0] < 10 or np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
-            raise ValueError(f"{path}: spectrum {code} is short or garbled")
-        table[code] = data
-    return table
+    return {code: checked_spectrum(rows, f"{path}: spectrum {code}")
+            for code, rows in read_print_blocks(path, "spectrum", 2).items()}
+
+
+def read_spectrum(path):
+    """One ngspice print table of frequency and density, the whole file."""
+    return checked_spectrum(read_print_blocks(path, None, 2)[None], str(path))
+
+
+def detector_spectra(track, sample, gain):
+    """Both detector spectra referred to the detector input."""
+    if not math.isfinite(gain) or gain <= 0:
+        raise ValueError(f"the detector gain must be positive ({gain:g})")
+    referred = track.copy()
+    referred[:, 1] = track[:, 1] / gain
+    return [referred, sample]
+
+
+def detector_variance(detector, delay):
+    return sum(held_variance(data[:, 0], data[:, 1], delay) / 2.0 for data in detector)
 
 
 def trapezoid(values, points):
@@ -100,10 +128,11 @@ def share_of(entries, marker):
     return chosen / power
 
 
-def enc_by_code(spectra, peaks, electrons):
+def enc_by_code(spectra, peaks, electrons, detector=()):
     """ENC in electrons for every code that has both a spectrum and a peak.
 
-    peaks maps a code to (rise in V, time from charge to peak in s).
+    peaks maps a code to (rise in V, time from charge to peak in s), and
+    detector holds the detector spectra referred to its input.
     """
     table = {}
     for code, (rise, peaking) in peaks.items():
@@ -113,8 +142,8 @@ def enc_by_code(spectra, peaks, electrons):
             raise ValueError(f"code {code}: the charge response does not rise ({rise:g} V)")
         delay = FRAME_PEAKING_TIMES * peaking
         data = spectra[code]
-        sigma = math.sqrt(held_variance(data[:, 0], data[:, 1], delay))
-        table[code] = sigma / (rise / electrons)
+        variance = held_variance(data[:, 0], data[:, 1], delay) + detector_variance(detector, delay)
+        table[code] = math.sqrt(variance) / (rise / electrons)
     return table
 
 
@@ -132,13 +161,19 @@ def main(argv=None):
         noise_blocks = read_blocks(folder / "enc_noise.txt", "code")
         spectra = read_spectra(folder / "enc_spectrum.txt")
         electrons = read_rows(folder / "enc_peak.txt", "electrons", 1)[0][0]
+        gain = read_rows(folder / "enc_peak.txt", "detector_gain", 1)[0][0]
         peaks = {int(code): (rise, peaking)
                  for code, rise, peaking in read_rows(folder / "enc_peak.txt", "peak", 3)}
-        table = enc_by_code(spectra, peaks, electrons)
+        detector = detector_spectra(read_spectrum(folder / "enc_track.txt"),
+                                    read_spectrum(folder / "enc_sample.txt"), gain)
+        table = enc_by_code(spectra, peaks, electrons, detector)
         code, enc = best(table)
         if code not in noise_blocks:
             raise ValueError(f"code {code} has no noise totals")
         bias = share_of(noise_blocks[code], ".xbias.")
+        rise, peaking = peaks[code]
+        detector_part = detector_variance(detector, FRAME_PEAKING_TIMES * peaking)
+        detector_share = detector_part / (enc * rise / electrons) ** 2
     except (OSError, ValueError) as error:
         print(f"enc: {error}", file=sys.stderr)
         return 1
@@ -148,6 +183,8 @@ def main(argv=None):
     print(f"enc_e = {enc:.1f}")
     print(f"best_code = {code}")
     print(f"bias_share_pct = {100.0 * bias:.2f}")
+    print(f"pd_share_pct = {100.0 * detector_share:.2f}")
+    print(f"pd_gain = {gain:.4f}")
     return 0
 
 
