@@ -38,7 +38,7 @@ in the named bench, at tt unless a corner is given.
     string the corner of even 100 pF is above 10 kHz. Copies of 8/16 um
     instead of 8/4 um halved the noise density at vref, but they raised vcn
     and the CSA's operating point then failed at slow_cold, so the copies
-    are back at 8/4 um and the vref noise is still open.
+    are back at 8/4 um. The noise is now filtered instead (1.6).
 
 1.5 Zero-current state
     vcn comes from a PMOS copy of a branch that vcn itself cascodes, so
@@ -46,6 +46,21 @@ in the named bench, at tt unless a corner is given.
     point of the whole channel fell into that state at most codes (iref near
     5 V, vref at 0), and the peaking and enc benches read nonsense there. A
     weak always-on PMOS (0.15/40 um, 50 to 220 nA) now holds vcn off ground.
+
+1.6 vref filter
+    At the best code (code 10 at tt) the enc bench put 23% of the output
+    noise power at ``sh_out`` in XMS0, XMS2 and XMS3, which reach it through
+    Gm3 with a gain near one below the shaper's corner. vref drives only the
+    gates of Gm3, so the string tap now feeds vref through a 20 Mohm rhigh
+    (XRF) into a 20 pF MIM capacitor (XCF), a corner near 400 Hz, below
+    1/D at every code. A MOS capacitor was not used, because its gate
+    leakage would flow through XRF. Gm3's gate draws 8 to 77 pA at ff
+    from -20 to 85 C (scratch run of the 160/1 um input device), under
+    2 mV on XRF. Without the detector's noise the held ENC at code 10 fell from
+    657.7 to 622.5 e- (enc bench at tt, its files read again without the
+    detector spectra). The unweighted share of XMS2 and XMS3 at ``sh_out`` stays near
+    14%, because it is noise below the corner, which the stored baseline
+    cancels. The start-up settling time at tt is unchanged at 2.17 ms.
 
 2 Charge-sensitive amplifier
 ----------------------------
@@ -241,6 +256,43 @@ in the named bench, at tt unless a corner is given.
     cascode drained the replica by 175 mV over 20 us of hold, and 20 nA lowered
     the margin again because the diode and replica no longer cancel the
     follower pole.
+
+4.8 Detector noise in the ENC
+    The enc bench now adds the detector's own noise, from two copies of
+    gp_pd with their own gp_bias: a tracking copy in peak mode at 10 nA,
+    whose output noise is referred to the input by the measured gain of
+    5.01, and an auto-zero copy whose stored error (fb less a fifth of out)
+    is already referred to the input. At tt and code 10 the tracking part
+    gives about 105 e- and the stored sample about 213 e- (scratch run of
+    the enc deck). The sample is mostly the preamplifier: XP1 and XP2 give
+    33% of its power and their loads XPD1, XPD2, XPX1 and XPX2 a further
+    35%, over the auto-zero loop's bandwidth of several MHz. The
+    detector's share of the held variance (``pd_share_pct``) is 12.7% at tt
+    and 12.1% at slow.
+
+4.9 Gain over corners (open)
+    The detector gain (held step 20 us after the crest of ``sh_out``, over
+    the ``sh_out`` excursion, 20,000 e-) was read in a scratch copy of the
+    channel bench. Its moves against tt are given below.
+
+    ======  ======  ======  ======  =========
+    Code    tt      slow    fast    slow_cold
+    ======  ======  ======  ======  =========
+    1       4.961   -0.44%  +0.21%  +0.08%
+    8       4.951   -0.86%  +0.51%  +0.32%
+    63      4.947   -1.54%  +0.81%  +0.34%
+    ======  ======  ======  ======  =========
+
+    Droop is about 0.3% over the 20 us at every corner, so the spread is in
+    the acquisition. At slow and code 63 ``out`` lags ``sh_out`` by about
+    0.3 us on the rise and peaks 0.4 us late and 1.2% low. The charging
+    device works in weak inversion, so its time constant is n UT over the
+    slope of ``out``, which the loop gain must cover, and n UT grows with
+    temperature. Doubling the OTA tail (XMT 3/2 um) moved code 63 only from
+    -1.54% to -1.20% at slow and from +0.81% to +0.69% at fast, both
+    against the unchanged tt figure (scratch run), so it was not kept. A standing sink on ``out`` that is switched off in hold,
+    to keep the charging device at a higher gm through the crest, is the
+    next fix to try. The detector part of the gain spread is still open.
 
 5 DAC
 -----
