@@ -5,6 +5,10 @@
 * With the pair and its degeneration in weak inversion, Gm is about
 * Itail / 0.13 V at 27 C.
 *
+* Gm3 is a copy of the Gm1/Gm2 core with only the three-finger output, so
+* Gm1 / Gm3 and Gm2 / Gm3 are ratios of matched devices and the shaper's
+* peak gain no longer rests on two differently built transconductors.
+*
 * The lv NMOS has an Early voltage near 1.5 V in weak inversion at any length,
 * so a plain mirror load left a gain of 20. Both pair drains therefore go to
 * PMOS diodes, and each output sees only a PMOS and a self-cascoded NMOS.
@@ -24,49 +28,41 @@
 * ============================================================================
 .subckt gp_ota inp inn out itail vdd vss
 
-* ---- input pair ----
-* gm/ID near 31 up to 0.85 uA a side (code 63); large area for 1/f and offset
-XM1  d1   inp   s1   vss sg13_lv_nmos w=160u l=1u  ng=16
-XM2  d2   inn   s2   vss sg13_lv_nmos w=160u l=1u  ng=16
+* ---- input pair and degeneration, as in gp_ota_split ----
+XM1  d1   inp   s1   vss sg13_lv_nmos w=880u l=1u  ng=88
+XM2  d2   inn   s2   vss sg13_lv_nmos w=880u l=1u  ng=88
+XD1  s1   s1    tail vss sg13_lv_nmos w=440u l=1u  ng=44
+XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
 
-* ---- diode degeneration ----
-* Widens the linear range by about 1 + n. Their Vgs is only 2 Ut at code 1.
-* Twice as wide, they turned partly resistive and raised Gm per ampere at
-* code 1 by a third.
-XD1  s1   s1    tail vss sg13_lv_nmos w=80u  l=1u  ng=8
-XD2  s2   s2    tail vss sg13_lv_nmos w=80u  l=1u  ng=8
+* ---- tail, eleven DAC units ----
+XMT  tail itail vss  vss sg13_lv_nmos w=66u  l=12u ng=11
 
-* ---- tail, two DAC units ----
-* Narrow units keep the DAC diode at about 4 Ut of Vds at code 1.
-XMT  tail itail vss  vss sg13_lv_nmos w=4u   l=4u  ng=2
-
-* ---- bleed, one finger a side ----
-* A quarter of each side current on paper. XMQ sits at a higher Vds than
-* the tails and carries about 20% more, so the bleed is 0.27 to 0.32 over
-* the corners. A bleed of 0.6 starved XP1 when out rose by 50 mV and
-* doubled the nonlinearity.
-XMQ  pb   itail vss  vss sg13_lv_nmos w=2u   l=4u
+* ---- bleed, six fingers a side ----
+* About 0.33 of the side current, not the core's 0.6: out swings by up to
+* 50 mV against vref, and a bleed of 0.6 starves XP1 or XP2 at full scale.
+XMQ  pb   itail vss  vss sg13_lv_nmos w=6u   l=12u
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
-XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=2u   l=8u
-XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=2u   l=8u
+XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=12u  l=8u  ng=6
+XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=12u  l=8u  ng=6
 
-* ---- PMOS mirrors, three fingers ----
-* Deep weak inversion keeps d1 high for the pair at a 0.75 V common mode
-* and 1.08 V. With 4/4 um fingers the core pair went into triode there and
-* the nonlinearity at code 63 reached 1%.
-XP1  d1   d1    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
-XP4  out  d1    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
-XP2  d2   d2    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
-XP3  n3   d2    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+* ---- mirrors, as in gp_ota_split ----
+XP1  d1   d1    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
+XP2  d2   d2    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
+XP3  n3   d2    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
+XN1C n3   n3    m1   vss sg13_lv_nmos w=80u  l=1u  ng=16
+XN1  m1   n3    vss  vss sg13_lv_nmos w=8u   l=10u ng=16
 
-* ---- NMOS mirror, self-cascoded, three fingers ----
-* Narrow bottom devices in moderate inversion are quieter than the PMOS.
-* Longer ones (0.5/20 um) delayed Gm1 enough to cut 3% off the peaking-time
-* range. The top devices are 100 times stronger.
-XN1C n3   n3    m1   vss sg13_lv_nmos w=15u  l=1u  ng=3
-XN1  m1   n3    vss  vss sg13_lv_nmos w=1.5u l=10u ng=3
-XN2C out  n3    m2   vss sg13_lv_nmos w=15u  l=1u  ng=3
-XN2  m2   n3    vss  vss sg13_lv_nmos w=1.5u l=10u ng=3
+* ---- out, three fingers ----
+XPA  out  d1    vdd  vdd sg13_lv_pmos w=18u  l=3u  ng=3
+XNAC out  n3    ma   vss sg13_lv_nmos w=15u  l=1u  ng=3
+XNA  ma   n3    vss  vss sg13_lv_nmos w=1.5u l=10u ng=3
+
+* ---- gate dummies for out4 ----
+* Load d1 and n3 as the out4 branch does in gp_ota_split, so that the
+* mirror delays of Gm3 and Gm1 stay equal. They carry no current.
+XPB  vdd  d1    vdd  vdd sg13_lv_pmos w=72u  l=3u  ng=12
+XNBC vss  n3    mb   vss sg13_lv_nmos w=60u  l=1u  ng=12
+XNB  mb   n3    vss  vss sg13_lv_nmos w=6u   l=10u ng=12
 
 .ends gp_ota
 
@@ -84,32 +80,41 @@ XM1  d1   inp   s1   vss sg13_lv_nmos w=880u l=1u  ng=88
 XM2  d2   inn   s2   vss sg13_lv_nmos w=880u l=1u  ng=88
 
 * ---- diode degeneration ----
+* Widens the linear range by about 1 + n. Their Vgs is only 2 Ut at code 1.
+* Twice as wide, they turned partly resistive and raised Gm per ampere at
+* code 1 by a third.
 XD1  s1   s1    tail vss sg13_lv_nmos w=440u l=1u  ng=44
 XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
 
 * ---- tail, eleven DAC units ----
 * The core's own noise falls with its current. With two units it was half
-* of the shaper's noise.
-XMT  tail itail vss  vss sg13_lv_nmos w=22u  l=4u  ng=11
+* of the shaper's noise. Units of 6/12 um (72 um2) hold the tail ratios
+* within about 0.4% under mismatch.
+XMT  tail itail vss  vss sg13_lv_nmos w=66u  l=12u ng=11
 
 * ---- bleed, eleven fingers a side ----
 * Half of each side current on paper, 0.54 to 0.64 with the XMQ excess.
 * The core input swings by at most 32 mV, which leaves XP2 at least 0.07
 * of the side current at -20 C. The bleed costs about 2.5% of the core's
 * Gm, because M1's drain conductance now works against a smaller diode gm.
-XMQ  pb   itail vss  vss sg13_lv_nmos w=2u   l=4u
+XMQ  pb   itail vss  vss sg13_lv_nmos w=6u   l=12u
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
 XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=22u  l=8u  ng=11
 XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=22u  l=8u  ng=11
 
 * ---- PMOS mirrors, sixteen fingers ----
-* Gm2 / Gm3 = 5.5 * 12 / 16 = 4.125 on paper and 4.03 after the bleed.
-* Eight core units with 8 : 8 fingers gave 3.90 and a peak gain of 1.48.
+* Gm2 / Gm1 = 12 / 3 = 4. Gm3 has the same core and output, so Gm2 / Gm3
+* is also 4. Deep weak inversion keeps d1 high for the pair at a 0.75 V
+* common mode and 1.08 V. With 4/4 um fingers the pair went into triode
+* there and the nonlinearity at code 63 reached 1%.
 XP1  d1   d1    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
 XP2  d2   d2    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
 XP3  n3   d2    vdd  vdd sg13_lv_pmos w=96u  l=3u  ng=16
 
 * ---- NMOS mirror, self-cascoded, sixteen fingers ----
+* Narrow bottom devices in moderate inversion are quieter than the PMOS.
+* Longer ones (0.5/20 um) delayed Gm1 enough to cut 3% off the peaking-time
+* range. The top devices are 100 times stronger.
 XN1C n3   n3    m1   vss sg13_lv_nmos w=80u  l=1u  ng=16
 XN1  m1   n3    vss  vss sg13_lv_nmos w=8u   l=10u ng=16
 

@@ -7,24 +7,25 @@
 .subckt gp_shaper in out idac vref vdd vss
 
 * ---- DAC diode ----
-* 38 units feed thirteen tail units and two bias units. The tails sit at a
-* higher Vds than the diode, so each carries about idac / 29 at code 1 and
-* idac / 38 at code 63 (27 C). The count centres the peaking time between
-* 1.5 us at code 63 (slow) and 30 us at code 1 (fast).
-XMB   idac idac vss  vss sg13_lv_nmos w=76u l=4u ng=38
+* 39 units feed 22 tail units and two bias units, all 6/12 um. The count
+* centres the peaking time between 1.5 us at code 63 (slow) and 30 us at
+* code 1 (fast).
+XMB   idac idac vss  vss sg13_lv_nmos w=234u l=12u ng=39
 
 * ---- CR stage ----
 * Gm1 (out1) follows in on C1, and Gm2 (out4) drives (in - v1) * Gm2 into
 * out. Both come from one input core, so Gm2 / Gm1 is a mirror ratio of 4.
 XGM12 in   v1   v1   out  idac vdd vss gp_ota_split
 * As large as the area allows, because Gm1 noise reaches out low-passed
-* with a gain of 4 and its power goes as 1 / C1. C1 is smaller than C2 by
-* the core's 880 um input gate on v1.
+* with a gain of 4 and its power goes as 1 / C1.
 XC1   v1   vss  cap_cmim w=87u l=87u
 
 * ---- RC stage ----
+* Gm3 equals Gm1 and both carry a core's input gate. C2 is 2% below C1
+* in area, which sets the peak gain at code 8 against the specification's
+* nominal charge gain.
 XGM3  vref out  out  idac vdd vss gp_ota
-XC2   out  vss  cap_cmim w=90u l=90u
+XC2   out  vss  cap_cmim w=86u l=86u
 
 * ---- wire-load estimates ----
 CW1   in   vss  5f

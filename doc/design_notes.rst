@@ -193,6 +193,89 @@ in the named bench, at tt unless a corner is given.
     0.75 V common mode and code 63 (1% nonlinearity); 6/3 um fingers lower
     Vsg by 25 mV and fix it.
 
+3.8 Shaper gain under mismatch
+    The channel bench with 30 mismatch samples at tt and code 8 gave a
+    held_ratio of 0.959 to 1.045 (sigma 1.84%), nearly all of it in the
+    shaper. Gm3 was a two-unit transconductor of its own with a 16 um2 tail
+    and 15 um2 mirror bottoms, and the peak gain goes as
+    Gm2 / sqrt(Gm1 Gm3). Gm3 is now a copy of the Gm1/Gm2 core with only the
+    three-finger output and gate dummies in place of out4, and every tail
+    unit, bias unit and DAC diode unit is 6/12 um (72 um2) instead of 2/4 um.
+    The same run (``signoff sim signoff/gourdpulse.toml channel --corner tt
+    --samples 30``, schematic) now gives 0.962 to 0.992 (sigma 0.88%)
+    around a nominal 0.976.
+
+3.9 Peak gain over corners
+    The shaper's own peak gain was measured in a scratch deck that drives
+    ``in`` from a stiff 5 mV step at 0.6 V, with gp_bias, gp_dac and a 120 fF
+    load on ``out``. Gm2 / Gm3 came from two differently built
+    transconductors, and the gain at code 8 moved by -1.6% at slow and +2.6%
+    at fast. With Gm3 built as a copy of the core, the gain at code 8 is
+    matched to within the figures below, which miss the aim of 0.5%. The
+    rest comes from the mirror delay of 3.10, which scales with the gate to
+    MIM capacitance ratio and so follows the corners. The table below gives
+    the gain at code 8 (schematic, scratch deck).
+
+    ==========  ==============  ==============
+    Corner      Before          Now
+    ==========  ==============  ==============
+    tt          1.531           1.502        
+    slow        1.506 (-1.6%)   1.489 (-0.8%) 
+    fast        1.571 (+2.6%)   1.525 (+1.5%) 
+    slow_cold   1.499 (-2.1%)   1.484 (-1.1%) 
+    ==========  ==============  ==============
+
+    Gm3 at first kept the core's bleed of 0.6. The shaper output swings by
+    up to 50 mV against vref, which starves a mirror side at full scale, so
+    Gm3's bleed is six fingers a side (about 0.33). With Gm3 equal to Gm1
+    and C2 equal to C1, the peak gain at code 8 fell by 3%, and the channel
+    at tt read 0.966 (30 samples 0.952 to 0.982). C2 is therefore 86/86 um,
+    2% below C1, which brings the gain back by about 1%. Going to 85/85 um
+    (2.1%) would have put the fast charge gain at 16.58 mV/fC, the limit of
+    the gain tracking row.
+
+3.10 Peak gain over codes (open)
+    The peak gain rises with the code at every corner, by 4.3% (slow) to 8.1% (fast) over
+    codes 1 to 63 in the scratch deck, against an aim of 1%. At code 1 it is
+    within 1% of the ideal 4/e. The mirror poles at d1, d2 and n3 delay Gm1
+    against C1, so v1 overshoots and the CR stage passes a larger pulse. In
+    weak inversion the delay scales with 1 / I as tau does, but the NMOS
+    bottoms (0.5/10 um fingers) reach moderate inversion at high codes, so
+    the delay grows against tau there. Probes at tt, codes 1 and 63, on the
+    matched core gave the spans below. None was kept, because each costs
+    matching or noise for less than half of the error.
+
+    ===============================================  ==========  ===========
+    Probe                                            Span        ENC at tt
+    ===============================================  ==========  ===========
+    matched core, C2 87/87 um                        +6.7%       644.7 e-
+    PMOS mirrors at L = 1.5 um                       +4.6%       not run
+    NMOS bottoms four times wider                    +8.1%       not run
+    NMOS bottoms at L = 5 um                         +5.0%       650.6 e-
+    ===============================================  ==========  ===========
+
+    A fix that holds over codes needs a zero in the Gm1 loop that tracks
+    the mirror delay, for example a series device on C1 biased from idac,
+    or mirrors that stay in weak inversion at code 63 without more gate
+    area.
+
+3.11 Peaking time at the end codes under mismatch
+    Code 1 rested on one DAC unit and a 16 um2 tail, and over 30 samples at
+    fast its peaking time spread from 29.9 to 32.8 us (sigma 2.5%). With the
+    72 um2 units the peaking_ends bench gave the figures below (schematic,
+    ``signoff sim signoff/gourdpulse.toml peaking_ends --corner C --samples
+    30``). With 38 diode units the long end kept only 3.9% over 30 us at
+    fast (31.16 to 32.69 us, sigma 1.3%) and the short end 7.2% under
+    1.5 us at slow (1.364 to 1.392 us, sigma 0.5%), so the diode now has 39
+    units to centre both ends.
+
+    ==========  ============================  ============================
+    Corner      Code 63 (us)                  Code 1 (us)
+    ==========  ============================  ============================
+    slow        SLOW_SHORT                    SLOW_LONG
+    fast        FAST_SHORT                    FAST_LONG
+    ==========  ============================  ============================
+
 4 Peak detector
 ---------------
 

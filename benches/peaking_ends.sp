@@ -1,0 +1,72 @@
+gourdpulse peaking_ends: peaking time and height at codes 63 and 1
+* ----------------------------------------------------------------------------
+* peaking_ends.sp  peaking time at the two end codes
+* ----------------------------------------------------------------------------
+.include ../circuits/gp_bias.sp
+.include ../circuits/gp_csa.sp
+.include ../circuits/gp_dac_array.sp
+.include ../circuits/gp_dac.sp
+.include ../circuits/gp_ota.sp
+.include ../circuits/gp_shaper.sp
+.include ../circuits/gp_pd.sp
+.include ../circuits/gp_channel.sp
+.include include/rig.sp
+
+.param qe     = 10000
+.param ipulse = {qe * 1.602176634e-19 / 45n}
+
+* ---- charge and drive ----
+Iq    in 0 pwl(0 0 1u 0 {1u + 5n} {ipulse} {1u + 45n} {ipulse} {1u + 50n} 0)
+Vrst  rst_drive 0 {vdd}
+Rrst  rst_drive pd_rst 100
+Vtp   tp_drive 0 0
+Rtp   tp_drive tp 100
+
+.control
+set num_threads=1
+
+let peaking = vector(2)
+let height = vector(2)
+let codes = vector(2)
+let codes[0] = 63
+let codes[1] = 1
+let index = 0
+let code = 0
+let stop = 0
+let step = 0
+let this = 0
+let rough = 0
+let start = 0
+save sh_out
+while index < 2
+  let code = codes[index]
+  alterparam code = $&code
+  reset
+
+  * crest where the slope falls through zero next to the largest sample
+  let stop = 1u + 300u / code
+  let step = 0.5u / code
+  tran $&step $&stop 0 $&step
+  let slope = deriv(v(sh_out))
+  meas tran base find v(sh_out) at=0.99u
+  meas tran top max v(sh_out) from=1.05u
+  meas tran rough max_at v(sh_out) from=1.05u
+  let start = rough - 0.2 * (rough - 1u)
+  meas tran crest when slope=0 fall=1 from=$&start
+  let peaking[index] = crest - 1.025u
+  let height[index] = top - base
+  destroy all
+  let index = index + 1
+end
+
+* ---- figures ----
+let tp_short_us = peaking[0] * 1e6
+let tp_long_us = peaking[1] * 1e6
+let height_short_mv = height[0] * 1e3
+let height_long_mv = height[1] * 1e3
+echo "tp_short_us = $&tp_short_us"
+echo "tp_long_us = $&tp_long_us"
+echo "height_short_mv = $&height_short_mv"
+echo "height_long_mv = $&height_long_mv"
+.endc
+.end
