@@ -219,19 +219,21 @@ in the named bench, at tt unless a corner is given.
     ==========  ==============  ==============
     Corner      Before          Now
     ==========  ==============  ==============
-    tt          1.531           1.502        
-    slow        1.506 (-1.6%)   1.489 (-0.8%) 
-    fast        1.571 (+2.6%)   1.525 (+1.5%) 
-    slow_cold   1.499 (-2.1%)   1.484 (-1.1%) 
+    tt          1.531           1.502
+    slow        1.506 (-1.6%)   1.489 (-0.8%)
+    fast        1.571 (+2.6%)   1.525 (+1.5%)
+    slow_cold   1.499 (-2.1%)   1.484 (-1.1%)
     ==========  ==============  ==============
 
-    Gm3 at first kept the core's bleed of 0.6. The shaper output swings by
-    up to 50 mV against vref, which starves a mirror side at full scale, so
-    Gm3's bleed is six fingers a side (about 0.33). With Gm3 equal to Gm1
-    and C2 equal to C1, the peak gain at code 8 fell by 3%, and the channel
-    at tt read 0.966 (30 samples 0.952 to 0.982). C2 is therefore 86/86 um,
-    2% below C1, which brings the gain back by about 1%. Going to 85/85 um
-    (2.1%) would have put the fast charge gain at 16.58 mV/fC, the limit of
+    Gm3 does not take the core's bleed of 0.6. The shaper output swings by
+    up to 50 mV against vref, against 32 mV at the core input, and a bleed
+    of 0.6 would starve a mirror side at full scale (see 3.7), so Gm3's
+    bleed is six fingers a side (about 0.33). With Gm3 equal to Gm1 and C2
+    equal to C1, the peak gain at code 8 fell by 3%, and the channel at tt
+    read 0.966 (30 samples 0.952 to 0.982). C2 is therefore 86/86 um, 2%
+    below C1 in area, which brings the gain back by about 1%. At 85/85 um
+    the scratch deck gave 2.1% more gain, which on the linearity run at fast
+    (16.24 mV/fC with C2 at 87/87 um) would reach 16.58 mV/fC, the limit of
     the gain tracking row.
 
 3.10 Peak gain over codes (open)
@@ -267,14 +269,31 @@ in the named bench, at tt unless a corner is given.
     30``). With 38 diode units the long end kept only 3.9% over 30 us at
     fast (31.16 to 32.69 us, sigma 1.3%) and the short end 7.2% under
     1.5 us at slow (1.364 to 1.392 us, sigma 0.5%), so the diode now has 39
-    units to centre both ends.
+    units to centre both ends. The worst samples now keep 5.0% at the short
+    end and 5.9% at the long end. The full peaking bench, which judges
+    monotonicity over all codes, was not rerun on this netlist.
 
     ==========  ============================  ============================
     Corner      Code 63 (us)                  Code 1 (us)
     ==========  ============================  ============================
-    slow        SLOW_SHORT                    SLOW_LONG
-    fast        FAST_SHORT                    FAST_LONG
+    slow        1.395 to 1.425 (sigma 0.5%)   45.32 to 47.06 (sigma 1.0%)
+    fast        0.853 to 0.879 (sigma 0.7%)   31.76 to 33.34 (sigma 1.3%)
     ==========  ============================  ============================
+
+3.12 Other rows after the change
+    The rows below were run once on the final netlist (schematic), except
+    the two marked with an earlier diode count or C2. The shaper_loop deck
+    still carries its own copy of C2 at 90/90 um, so its Gm3 loop sees 9%
+    more capacitance than the shaper does.
+
+    ===============================  ==============  =======================
+    Row                              Before          Now
+    ===============================  ==============  =======================
+    enc at tt                        658 e-          647.9 e- (38-unit diode)
+    power at tt, code 63             0.609 mW        0.621 mW
+    shaper_phase_margin, worst       86.8 deg        92.0 deg (slow_cold)
+    linearity at fast                0.96% FS        1.02% FS (C2 87/87 um)
+    ===============================  ==============  =======================
 
 4 Peak detector
 ---------------
