@@ -14,7 +14,7 @@ shaper loop gain of the Gm1 and Gm3 followers at codes 1 and 63
 * gp_dac_array comes with the sign-off cells; including it here would define
 * its unit cell twice.
 
-.param vcsa=0.6
+.param vcsa=0.42
 
 * ---- supply and CSA output level ----
 Vdd   vdd  0    {vdd}
@@ -51,7 +51,7 @@ V2A   d2a  0    {vcsa}
 * as it does there
 XL3A  vrefa g3a r3a  idaca vdd 0 gp_ota
 V3A   g3a  r3a  dc 0 ac 1
-XC2A  r3a  0    cap_cmim w=90u l=90u
+XC2A  r3a  0    cap_cmim w=84.3u l=84.3u
 CW3A  r3a  0    5f
 XO2A  csa  xsa.v1 o1a r3a idaca vdd 0 gp_ota_split
 VO1A  o1a  0    {vcsa}
@@ -85,7 +85,7 @@ V2B   d2b  0    {vcsa}
 * Gm3 loop
 XL3B  vrefb g3b r3b  idacb vdd 0 gp_ota
 V3B   g3b  r3b  dc 0 ac 1
-XC2B  r3b  0    cap_cmim w=90u l=90u
+XC2B  r3b  0    cap_cmim w=84.3u l=84.3u
 CW3B  r3b  0    5f
 XO2B  csa  xsb.v1 o1b r3b idacb vdd 0 gp_ota_split
 VO1B  o1b  0    {vcsa}

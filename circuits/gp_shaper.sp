@@ -25,7 +25,7 @@ XC1   v1   vss  cap_cmim w=87u l=87u
 * in area, which sets the peak gain at code 8 against the specification's
 * nominal charge gain.
 XGM3  vref out  out  idac vdd vss gp_ota
-XC2   out  vss  cap_cmim w=86u l=86u
+XC2   out  vss  cap_cmim w=84.3u l=84.3u
 
 * ---- wire-load estimates ----
 CW1   in   vss  5f

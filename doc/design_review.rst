@@ -141,3 +141,86 @@ below. Each was checked against the design as it now stands.
        against the design centre rather than the simulated typical gain; the
        low side is already tighter in the locked charge_gain row.
      - gain_tracking row on the linearity bench.
+
+3 Review of the first whole channel
+-----------------------------------
+
+The first whole channel was reviewed after it landed, by reading its
+netlists, benches and measurement code and by short runs in scratch copies
+at each corner, at the crossings of supply and temperature, with 0 to 1 nA
+of leakage and under mismatch. The table below lists each fault, the fix in
+the design and the row that covers it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - With ff transistors above about 60 C, XM1's drain-edge tunnelling
+       cancelled its gate current and csa_out fell to ground (held_ratio
+       0.03).
+     - serious
+     - The input cascode bias is a copy of XM1 on a 40 mV drop, so y sits
+       55 to 65 mV above ``in`` and the gate current flows out of ``in`` at
+       every corner. XM1 is 4000/0.5 um, which halves that current. The
+       channel now reads 1.01 to 1.02 at ff and 85 C.
+     - channel_crossings and channel_dark at every corner; the crossings
+       record (``make crossings``).
+   * - R11
+     - csa_out climbed into the PMOS cascode as leakage rose (40 dB and
+       held_ratio 0.31 at slow with 1 nA).
+     - serious
+     - Lower rest level and a sink biased by weak-inversion copies on
+       resistor drops. At slow the gain is 87.6 dB at 10 pA and 80.4 dB at
+       1 nA, and held_ratio 0.69 at 1 nA. The 90 dB row stays open at slow,
+       because the leakage swing is wider than the window between sink and
+       cascode at 1.08 V and 85 C.
+     - csa_gain at 10 pA and 1 nA, channel_1na; listed in
+       ``signoff/pending`` where missed.
+   * - R12
+     - Charge gain moves with the code: 13.3 mV/fC at code 1 to 18.5 at
+       code 63 at fast.
+     - serious
+     - Half the input gate current (code 1 at fast now 13.45 mV/fC). Gm3 is
+       a copy of the Gm1/Gm2 core. The rise toward code 63 from the mirror
+       delay of Gm1 remains.
+     - gain_codes_low and gain_codes_high on the linearity bench at codes
+       1, 2, 8, 32 and 63; listed where missed.
+   * - R13
+     - The gain spread over corners left no room beside the MIM (0.870 at
+       slow).
+     - serious
+     - CSA gain at slow up from 76 to 88 dB, matched shaper
+       transconductors, the tt gain re-centred with C2.
+     - channel, charge_gain and gain_tracking; the channel bench prints the
+       split by block (csa_step_mv, shaper_gain, detector_gain).
+   * - R14
+     - Shaper gain mismatch: sigma 1.84% of the held step at tt.
+     - serious
+     - Tail and bias units of 72 um2, Gm3 matched to the Gm1/Gm2 core.
+       Sigma is now 0.87%.
+     - channel_mismatch, 30 samples at tt.
+   * - R15
+     - Code 1 at fast fell under 30 us in one of 30 samples.
+     - serious
+     - Larger tail units and DAC diode, both ends re-centred.
+     - peaking_mismatch_short at slow and peaking_mismatch_long at fast, 30
+       samples each, on the peaking_ends bench.
+   * - R16
+     - The startup bench passed a dead channel (6.8 ms with csa_out at
+       64 uV).
+     - serious
+     - The bench prints the final csa_out, sh_out less vref and the supply
+       current against the operating point's.
+     - startup_csa_level, startup_shaper_level and startup_supply at every
+       corner, supply and temperature end.
+   * - R17
+     - The loop benches named a corner and supply of their own.
+     - moderate
+     - Their ``.lib`` and ``.param vdd`` lines are gone.
+     - read
