@@ -29,12 +29,9 @@ XMD  idump off nc  vdd sg13_lv_pmos w=1u l=0.13u   $ steers to the dump
 + codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 iout idump vdd
 """
 
+# The drawn array's extraction carries the wiring, so no wire-load estimate
+# is added here.
 FOOTER = """
-* ---- wire-load estimates ----
-CW1 iout  vdd 40f
-CW2 idump vdd 40f
-CW3 vb    vdd 60f
-CW4 vc    vdd 60f
 .ends gp_dac_array
 """
 
