@@ -1,20 +1,30 @@
 # ----------------------------------------------------------------------------
 # Makefile  gourdpulse build, benches and sign-off
 # ----------------------------------------------------------------------------
-CONFIG   := signoff/gourdpulse.toml
-CORNER   ?= tt
-PYTHON   ?= python3
-BENCHES  := channel enc linearity csa_loop peaking dac_dnl power pd_loop shaper_loop startup
+CONFIG     := signoff/gourdpulse.toml
+CORNER     ?= tt
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+BENCHES    := channel enc linearity csa_loop peaking dac_dnl power pd_loop shaper_loop startup
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid test signoff $(BENCHES) mismatch clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) mismatch clean
 
 all: netlists gmid
 
 # ---- generated sources ----
 netlists:
 	$(PYTHON) scripts/dac_array.py circuits/gp_dac_array.sp
+
+# ---- DAC array layout ----
+layout:
+	mkdir -p build
+	$(PYTHON_EXE) layout/devices.py build/gp_dac_array_devices.gds
+	$(PYTHON) layout/gp_dac_array.py build/gp_dac_array_devices.gds build/gp_dac_array.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/gp_dac_array.gds doc/gp_dac_array_layout.png
 
 # ---- sizing tables ----
 gmid:

@@ -15,6 +15,7 @@ CONT    = (6, 0)
 METAL1  = (8, 0)
 METAL2  = (10, 0)
 VIA1    = (19, 0)
+PSD     = (14, 0)
 NWELL   = (31, 0)
 M1_TEXT = (8, 25)
 
@@ -99,6 +100,9 @@ def unit_devices(devices):
     place(cell, devices["unit_cascode"], SOURCE_WIDTH, x, CASCODE_Y)
     place(cell, devices["unit_switch"], SWITCH_WIDTH, x, OUT_Y)
     place(cell, devices["unit_switch"], SWITCH_WIDTH, x, DUMP_Y)
+
+    # one pSD over the column, because the devices' own implants sit closer than pSD.b allows
+    rect(cell, PSD, x - 0.30, SOURCE_Y - 0.18, x + SOURCE_WIDTH + 0.30, DUMP_Y + 0.99)
 
     # source to rail
     rect(cell, METAL1, x, 0, x + SOURCE_WIDTH, SOURCE_Y + 0.23)
