@@ -251,6 +251,27 @@ in the named bench, at tt unless a corner is given.
     deck now counts through the codes in one transient, 2 us a code, which
     gives the same DNL in a quarter of the time.
 
+Layout
+~~~~~~
+
+5.2 pSD spacing in the unit column
+    The first DRC of the drawn array (``signoff run signoff/gp_dac_array.toml
+    --only drc,lvs``) reported pSD.b at 100 places. The pSD of each PCell ends
+    0.18 um past its Activ, and the cascode and the switch above it are 0.3 um
+    apart, so the implants were 0.06 um apart against 0.31 um. One pSD
+    rectangle now covers the device column of every unit, and DRC is clean.
+
+5.3 Wiring far above the estimate
+    The extraction (``signoff extract signoff/gp_dac_array.toml``, capacitance
+    only) gives 0.59 pF on iout, 0.60 pF on idump, 0.70 pF on vb and 0.56 pF on
+    vc, ten times the 40 fF and 60 fF wire-load estimates of the schematic.
+    Every column carries all 16 tracks over the whole core height, so that
+    each unit is wired the same way, and most of this is coupling between
+    neighbouring tracks. dac_dnl on the extracted array still gives 0.092 LSB
+    at tt over 30 samples (``signoff sim signoff/gp_dac_array.toml dac_dnl
+    --corner tt``). The estimates are removed from the netlist, because the
+    extraction now carries the wiring.
+
 6.3 Memory of the code loops
     In the first whole sign-off run, three of the four enc runs were killed
     near 12 GB, because ngspice kept every node of 63 transients and the
