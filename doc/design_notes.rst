@@ -378,6 +378,17 @@ in the named bench, at tt unless a corner is given.
     linearity at fast                0.96% FS        1.02% FS (C2 87/87 um)
     ===============================  ==============  =======================
 
+3.13 Typical gain below its centre
+    With the CSA's lower rest level (2.15) and C2 of 86 um, the held ratio
+    was 0.962 at tt and 0.868 at slow_cold, under the channel row's 0.88,
+    while fast read 1.061. The spread between fast and slow_cold leaves a
+    window of +1.4% to +2.1% for the whole gain, bounded by the channel row
+    at slow_cold and by gain_tracking (16.58 mV/fC) at fast. C2 of 85.3 um
+    gave +0.7%, because the peak gain does not scale with 1/C2, and C2 of
+    84.3 um gives +1.7%: 0.979 at tt, 0.884 at slow_cold, 1.080 at fast
+    and 16.44 mV/fC at fast on the linearity bench (``signoff sim`` at each
+    corner, schematic).
+
 4 Peak detector
 ---------------
 
@@ -494,15 +505,41 @@ Layout
     --corner tt``). The estimates are removed from the netlist, because the
     extraction now carries the wiring.
 
-6.3 Memory of the code loops
+6 Channel and benches
+---------------------
+
+6.1 Memory of the code loops
     In the first whole sign-off run, three of the four enc runs were killed
     near 12 GB, because ngspice kept every node of 63 transients and the
     per-device noise vectors of 63 noise runs. The decks now save only the
     node they measure and destroy every plot but the constants at the end of
     each code, and an enc run stays near 200 MB.
 
-6.4 Spurious peak at fast
+6.2 Spurious peak at fast
     The same run read a peaking time of 0.026 us at one corner, because the
     first zero of the slope after the charge pulse was a glitch, not the
     crest. The peaking deck now looks for the zero of the slope only near the
     largest sample.
+
+6.3 Gain split by block
+    The channel bench prints the CSA step 1 us after the charge, the
+    shaper's peak over that step and the detector's held step over the
+    shaper's peak, for 20,000 electrons at code 8. The table below gives
+    each term against tt, before the changes of 2.11 to 2.15 and 3.8 to
+    3.12 and after them (``signoff sim`` of the channel bench at each
+    corner, schematic, DAC array extracted after).
+
+    ==========  =========  ==========  ===========  =========  ==========  ===========
+    Corner      CSA        Shaper      Detector     CSA        Shaper      Detector
+                before     before      before       after      after       after
+    ==========  =========  ==========  ===========  =========  ==========  ===========
+    slow        -11.0%     -0.7%       -0.9%        -9.2%      +1.2%       -0.9%
+    fast        +10.8%     +0.4%       +0.5%        +10.8%     -0.9%       +0.5%
+    slow_cold   -9.6%      +0.1%       +0.3%        -9.0%      -1.1%       +0.3%
+    ==========  =========  ==========  ===========  =========  ==========  ===========
+
+    The MIM alone moves the CSA step by -9.1% and +11.1%. The held ratio at
+    tt went from 0.995 to 0.979 (2.15, then C2 of 84.3 um re-centred the
+    shaper), at slow from 0.870 to 0.892, at slow_cold from 0.903 to 0.884
+    and at fast from 1.112 to 1.080.
+
