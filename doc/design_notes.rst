@@ -543,3 +543,19 @@ Layout
     shaper), at slow from 0.870 to 0.892, at slow_cold from 0.903 to 0.884
     and at fast from 1.112 to 1.080.
 
+6.4 Start-up transient at ff and 85 C
+    With the supply ramp run from the operating point at full supply, the
+    startup bench stopped at ff, 1.32 V and 85 C with "timestep too small"
+    on ``iref`` 77 us into the run, so three start-up rows gave no value
+    (first whole sign-off run of this revision). A step limit of 2 us
+    instead of 10 us lets it finish at every corner, supply and
+    temperature end.
+
+6.5 Shaper silent at code 63 at one crossing (open)
+    The crossings run (``make crossings``) found no peak at code 63 with ss
+    transistors and bcs passives at 1.08 V and -20 C, while code 1 works and
+    slow_cold (the same with wcs passives) reads 1.40 us. The DAC output
+    node sat at 0.31 V, well under the diode voltage that 31.5 uA needs.
+    The cause is not yet found, and the case is listed in
+    ``signoff/pending``.
+

@@ -10,6 +10,7 @@ values out per row and corner, failures included.
 
 import argparse
 import csv
+import json
 import subprocess
 import sys
 import tomllib
@@ -50,9 +51,11 @@ def main():
         return 1
     values = list(csv.DictReader(values_file.open()))
     rows = {row["name"]: row for row in config["spec"]}
-    missing = [row for row in rows if not any(value["row"] == row for value in values)]
+    report = json.loads((Path("build/signoff") / name / "report.json").read_text())
+    verdicts = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    missing = [row for row in rows if row not in verdicts]
     if missing:
-        print(f"crossings: no values for {', '.join(missing)}", file=sys.stderr)
+        print(f"crossings: the report has no item for {', '.join(missing)}", file=sys.stderr)
         return 1
 
     corners = ", ".join(f"{c['name']} ({c['process']}, {c['vdd']} V, {c['temp']} C, passives "
@@ -74,6 +77,11 @@ def main():
     rule = "  ".join("=" * width for width in widths)
     line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
     text += [rule, line(head), rule] + [line(cells) for cells in body] + [rule, ""]
+    failed = [(row, verdicts[row]) for row in rows if verdicts[row]["status"] != "pass"]
+    if failed:
+        text += ["The sign-off command gave these verdicts for the rows that did not pass, runs that gave no "
+                 "value included.", ""]
+        text += [f"- {row}: {item.get('text', item['status'])}" for row, item in failed] + [""]
     Path(args.out).write_text("\n".join(text))
     print(f"crossings: record written to {args.out}, {verdict}")
     return 0

@@ -47,8 +47,9 @@ RUNS = [
 
 def run_bench(bench, corner, samples, names):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples)]
+    # a row missed at this corner also exits 1; the sample logs decide
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise RuntimeError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     folder = Path("build/signoff") / f"gourdpulse.sim.{bench}" / "spec" / bench
     rows = {}

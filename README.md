@@ -18,52 +18,89 @@ An auto-zeroed peak detector holds the pulse height for the chip's ADC.
  iref ------> gp_bias ----------> gp_dac <--- code[5:0]   |
 ```
 
+## Ports
+
+The table below lists the ports of `gp_channel`.
+
+| Port | Direction | Range | Meaning |
+|---|---|---|---|
+| `in` | in | about 0.05 to 0.25 V (set by the CSA) | photodiode cathode; electrons arrive here, leakage of 0 to 1 nA flows out |
+| `out` | out | 0.2 to 1.0 V | held pulse height for the chip's ADC, 1 pF load; rests near 0.3 V after release |
+| `iref` | in | 10 uA | bias reference current, sunk from the supply |
+| `code[5:0]` | in | CMOS, 0 or vdd | shaper bias code; codes 1 to 63 are used, 0 switches the shaper off |
+| `tp` | in | CMOS, 0 or vdd | rising edge injects 5 fC of test charge with the sign of an event |
+| `pd_rst` | in | CMOS, 0 or vdd | high resets and auto-zeroes the peak detector; its falling edge releases it |
+| `csa_out` | out | 0.3 to 0.7 V | CSA output, for test only; drives gates only |
+| `sh_out` | out | vref (about 0.6 V) plus the pulse | shaper output, for test only |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V | supply and ground |
+
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of this revision (10 min 21 s wall time on
-8 cores), all on the schematic, with no layout extracted yet. Each is the worst over the four sign-off
-corners (tt, slow, fast and slow_cold), except where a row names fewer. The run ends in `SIGNOFF OPEN`:
-every unmet row and every part not built yet is listed in `signoff/pending`.
+The figures below come from `signoff run signoff/gourdpulse.toml` on this revision, which `bash .ci/run`
+also runs on a clean clone. They are from the schematic of every block, with the DAC unit array simulated
+from its extracted layout (capacitance only). Typ is the tt corner, and Worst is the worst over the four
+sign-off corners (tt, slow, fast and slow_cold) and over the conditions the row names. The run ends in
+`SIGNOFF OPEN`, and every unmet row and every part not built yet is listed in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.995 | tt | met |
-| channel: the same at every corner | 0.88 to 1.12 | 0.870 (up to 1.112) | slow | missed |
-| enc: ENC at the best code, 50 pF, 10 pA | at most 1,200 e- | 735 e- (587 to 735) | slow | met |
-| enc_stretch (stretch) | at most 800 e- at tt | 658 e- | tt | met |
-| linearity: 1,000 to 100,000 e-, codes 2, 8, 32 | at most 2% FS | 0.96% FS | fast | met |
-| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 16.84 (down to 13.18) | fast | missed |
-| gain_tracking (project row): 12% over 14.8 mV/fC | at most 16.58 mV/fC | 16.84 | fast | missed |
-| csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 63.3 deg | slow_cold, 5 pF | met |
-| peaking_short | at most 1.5 us | 1.40 us | slow | met |
-| peaking_long | at least 30 us | 31.2 us | fast | met |
-| peaking_monotonic | 0 reversals | 0 | every corner | met |
-| dac_dnl: 30 mismatch samples | at most 0.6 LSB | 0.112 LSB | tt | met |
-| power: code 63 | at most 0.8 mW | 0.609 mW | tt | met |
-| pd_phase_margin | at least 45 deg | 58.3 deg | fast | met |
-| shaper_phase_margin | at least 60 deg | 86.8 deg | fast | met |
-| startup | at most 10 ms | 2.87 ms | slow | met |
+| Row | Limit | Typ | Worst | Where | Status |
+|---|---|---|---|---|---|
+| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.979 | 0.979 | tt | met |
+| channel: the same at every corner | 0.88 to 1.12 | 0.979 | 0.884 (up to 1.080) | slow_cold | met |
+| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.884 (up to 1.080) | slow, 1.08 V, -20 C | met |
+| channel_dark: no leakage | 0.88 to 1.12 | | 0.883 (up to 1.083) | slow_cold | met |
+| channel_1na: 1 nA of leakage | at least 0.65 | | 0.694 | slow_cold | met |
+| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.964 to 0.997 | tt | met |
+| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 644 e- | 704 e- (down to 532) | slow | met |
+| enc_stretch (stretch) | at most 800 e- at tt | 644 e- | 644 e- | tt | met |
+| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.42% FS | 1.64% FS | fast | met |
+| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 14.96 | 13.51 (up to 16.44) | slow_cold | met |
+| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 14.96 | 16.44 | fast | met |
+| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.87 | 12.42 | slow_cold, code 1 | missed |
+| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.84 | 18.05 | fast, code 63 | missed |
+| csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | | 80.4 dB (up to 96.0) | slow, 1 nA | missed |
+| csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | | 57.0 deg | slow_cold, 5 pF | met |
+| peaking_short | at most 1.5 us | 1.10 us | 1.40 us | slow | met |
+| peaking_long | at least 30 us | 43.1 us | 34.3 us | fast | met |
+| peaking_monotonic | 0 reversals | 0 | 0 | every corner | met |
+| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.42 us | slow | met |
+| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 33.5 us | fast | met |
+| dac_dnl: 30 samples, extracted array | at most 0.6 LSB | | 0.095 LSB | tt | met |
+| rest_level: released rest at out, 30 samples | at least 0.2 V | | 0.258 V | slow_cold | met |
+| rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.543 V | tt | met |
+| power: code 63 | at most 0.8 mW | 0.620 mW | 0.620 mW | tt | met |
+| pd_phase_margin | at least 45 deg | 66.2 deg | 58.3 deg | fast | met |
+| shaper_phase_margin | at least 60 deg | 93.1 deg | 91.0 deg | slow_cold | met |
+| startup | at most 10 ms | 2.28 ms | 3.52 ms | slow_cold | met |
+| startup_csa_level, startup_shaper_level, startup_supply | windows about the operating point | | met at every corner, supply and temperature end | | met |
+
+The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
+same run its layout has no DRC error, matches its schematic in LVS, and gives 0.092 LSB of DNL over 30
+samples on the extraction. The layout is shown in `doc/gp_dac_array_layout.png`, drawn by `make layout-png`.
 
 The ENC is estimated from `.noise`, because ngspice has no periodic noise analysis and its devices are
 silent in a transient. The peak detector subtracts the baseline that it stores at release, so the enc
-bench weights the shaper's output noise spectrum by 4 sin^2(pi f D), with D equal to ten peaking times:
-the channel must be reset at least every ten peaking times for the figure to hold. The detector's own
-noise is not yet in the figure.
+bench weights the shaper's output noise spectrum by 4 sin^2(pi f D), with D equal to ten peaking times,
+and adds the detector's own noise in peak mode and the noise it samples at release. The channel must be
+reset at least every ten peaking times for the figure to hold.
 
-The model, the search logic with its benches, the logic flow, the DAC layout and the planted faults are
-not built yet, so their rows stand in `signoff/pending` as well.
+The shortest bench of each block was also run at process and passive corners that the sign-off corners
+do not combine (`make crossings`, outside CI); the record, failures included, is `doc/crossings.rst`. The
+mismatch record with the mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`,
+outside CI). The model, the search logic with its benches, the logic flow and the datasheet are not
+built yet, so their rows stand in `signoff/pending` as well.
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in
+The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in
+`$PYTHON_EXE` (for the kit's PCells and the layout picture), Python 3 with the packages in
 `requirements.txt`, and the sign-off command `signoff`, which judges every figure against the locked
 limits. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item is listed in `signoff/pending`.
 
-Set up and run the channel at the typical corner:
+Set up, draw the DAC array and run the channel at the typical corner:
 
 ```
-python3 -m pip install -r requirements.txt && make all
+python3 -m pip install -r requirements.txt && make all && make layout
 make channel CORNER=tt
 ```
 
@@ -73,11 +110,10 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` installs what is missing, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`, and prints the open items. One bench runs at one corner with
-`make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the gm/ID tables with `make gmid`, and the
-mismatch record (30 samples at tt and slow_cold, outside CI, written to `doc/mismatch.rst`) with
-`make mismatch`.
+`bash .ci/run` installs what is missing, builds, draws the DAC array, runs the tests and then
+`signoff run` on every configuration in `signoff/`, and prints the open items. One bench runs at one
+corner with `make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the gm/ID tables with
+`make gmid`, the mismatch record with `make mismatch` and the crossings record with `make crossings`.
 
 ## Layout of the repository
 
@@ -88,7 +124,9 @@ The table below lists where each part lives.
 | `circuits/` | one SPICE subcircuit per block (`gp_csa`, `gp_ota`, `gp_shaper`, `gp_dac_array`, `gp_dac`, `gp_pd`, `gp_bias`, `gp_channel`) |
 | `benches/` | ngspice decks, one per sign-off bench |
 | `gourdpulse/` | measurement code that the benches call (loop gain, ENC, linearity, DAC linearity) |
-| `scripts/` | gm/ID tables (`make gmid`), the DAC array netlist generator, the mismatch record |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review, design notes and the mismatch record |
-| `tests/` | pytest tests of the measurement code and the generated netlists |
+| `layout/` | the DAC unit array: kit PCells (`devices.py`), the gdstk placement and wiring, the layout picture |
+| `scripts/` | gm/ID tables (`make gmid`), the DAC array netlist generator, the mismatch and crossings records |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossings run, outside CI |
+| `doc/` | design review, design notes, mismatch and crossings records, layout picture |
+| `tests/` | pytest tests of the measurement code and the generated netlists; planted faults in `tests/faults/` |
