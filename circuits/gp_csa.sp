@@ -43,10 +43,11 @@ XMPF  va   ibf  vdd  vdd  sg13_lv_pmos w=8.5u  l=14u          $ quarter of XMPD
 XMPG  va   hd   vdd  vdd  sg13_lv_pmos w=2.5u  l=14u          $ quarter of XMPH
 
 * ---- input cascode bias ----
-* Noise on vcn1 reaches the input current through the gds of XM1 (gm/gds near
-* 33), so the stack runs at 41 uA for a low impedance. Keep y low: the
-* drain-edge tunnelling of XM1 grows with y and cancels its gate current, and
-* with little detector leakage csa_out then falls to ground (hot corners).
+* Noise on vcn1 reaches the input current through the gds of XM1, so the
+* stack runs at 41 uA for a low impedance. It copies XM1C and XM1 on a 40 mV
+* drop, so y sits just above in at every corner. With y 0.3 V higher, the
+* drain-edge tunnelling of XM1 cancelled its gate current at ff and 85 C and
+* csa_out fell to ground.
 XMB1A vcn1 vcn1 nb1  vss  sg13_lv_nmos w=53u   l=1u          $ XM1C at the stack's 41 uA
 XMB1B nb1  nb1  nb0  vss  sg13_lv_nmos w=525u  l=0.5u ng=21  $ XM1 at the same density
 XRB1  nb0  vss  vss  rppd w=2u l=7.5u                         $ y about 40 mV above in
@@ -68,8 +69,9 @@ XMBC  vcp  vcp  vdd  vdd  sg13_lv_pmos w=21u   l=18u  ng=3
 XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quiet vcp
 
 * ---- feedback transistor gate ----
-* XMRP is 100 copies of XRF carrying about 60 nA, so csa_out rests about 90 mV
-* under va. The rppd sets va from the 2.5 uA copy of ib.
+* XMRP is 100 copies of XRF carrying about 60 nA, so csa_out rests below va
+* at low leakage and near it at 1 nA. The rppd sets va from the 2.5 uA copy
+* of ib, low enough that the PMOS cascode keeps its room at 1 nA.
 XRA   va   vss  vss  rppd w=0.5u l=395u                       $ about 205 kohm
 XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRS  vgf  vn5  vss  vss  sg13_lv_nmos w=0.15u l=8u
