@@ -158,8 +158,10 @@ in the named bench, at tt unless a corner is given.
     cascode bias is now a copy of XM1 at the stack's current density on a
     40 mV resistor drop, so y sits 55 to 65 mV above ``in`` at every corner
     and the net gate current flows out of ``in`` everywhere. The channel
-    reads 1.025 at ff, 85 C (both supplies) and 1.078 at fast with no
-    leakage (``signoff sim ... channel --corner fast --at temp=85``).
+    read 1.025 at ff, 85 C (both supplies) right after this change, and
+    after the shaper work of section 3 it reads 1.034 and 1.039 there and
+    1.083 at fast with no leakage (channel_crossings and channel_dark in
+    the sign-off run of this revision).
 
 2.12 Input device geometry
     The gate current rises steeply with Vgs, so a 4000/0.5 um device of the

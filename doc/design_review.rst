@@ -168,7 +168,7 @@ the design and the row that covers it. Figures are from the schematic.
      - The input cascode bias is a copy of XM1 on a 40 mV drop, so y sits
        55 to 65 mV above ``in`` and the gate current flows out of ``in`` at
        every corner. XM1 is 4000/0.5 um, which halves that current. The
-       channel now reads 1.01 to 1.02 at ff and 85 C.
+       channel now reads 1.03 to 1.04 at ff and 85 C (channel_crossings).
      - channel_crossings and channel_dark at every corner; the crossings
        record (``make crossings``).
    * - R11
