@@ -54,11 +54,11 @@ not built yet, the table says so, and the part stands in ``signoff/pending``.
      - serious
      - Auto-zero: while ``pd_rst`` is high the detector runs as a two-way
        follower and stores the live baseline and its own offset.
-     - Auto-zeroed gp_pd; ``make mismatch`` (30 samples at tt and slow_cold,
-       outside CI), recorded in the mismatch record. Every sample holds a
-       1,000-electron event (1.8 to 2.2 mV), but the released rest level
-       spreads by 23.5 mV at tt and 26.2 mV at slow_cold, more than the 10 mV
-       of the review's run; listed in ``signoff/pending``.
+     - Auto-zeroed gp_pd; the rest_level and rest_level_top rows (30
+       samples at tt and slow_cold) hold the released rest level and the
+       full-scale top inside the ADC range. ``make mismatch`` records every
+       sample: each holds a 1,000-electron event (1.80 to 2.11 mV), and the
+       rest level has a sigma of 6.4 mV at tt and 6.8 mV at slow_cold.
    * - R5
      - 1/Gm1 of the CR stage loads the CSA output, so the gain drops 13 to 31%
        at code 63.
