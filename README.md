@@ -37,8 +37,8 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `signoff run signoff/gourdpulse.toml` on this revision, and the same values
-came from `bash .ci/run` on a clean clone with an empty HOME (34 min 24 s wall time on 8 cores, with a
-crossings run sharing the machine; over the 30 minutes that CI aims at). They are from the schematic of every block, with the DAC unit array simulated
+came from `bash .ci/run` on a clean clone with an empty HOME (31 min 50 s wall time on 8 cores, over
+the 30 minutes that CI aims at). They are from the schematic of every block, with the DAC unit array simulated
 from its extracted layout (capacitance only). Typ is the tt corner, and Worst is the worst over the four
 sign-off corners (tt, slow, fast and slow_cold) and over the conditions the row names. The run ends in
 `SIGNOFF OPEN`, and every unmet row and every part not built yet is listed in `signoff/pending`.
