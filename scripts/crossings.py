@@ -16,17 +16,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from mismatch import limit_text, rst_table
+
 CONFIG = Path("crossings/gourdpulse_crossings.toml")
-
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}{unit}"
-    if low is not None:
-        return f"at least {low:g}{unit}"
-    return f"at most {high:g}{unit}"
 
 
 def inside(row, value):
@@ -71,12 +63,10 @@ def main():
     for value in values:
         row = rows[value["row"]]
         number = float(value["value"])
-        body.append((value["row"], value["where"], f"{number:.4g}", limit_text(row),
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        body.append((value["row"], value["where"], f"{number:.4g}", limit_text(row.get("min"), row.get("max")) + unit,
                      "met" if inside(row, number) else "missed"))
-    widths = [max(len(cell) for cell in column) for column in zip(head, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    text += [rule, line(head), rule] + [line(cells) for cells in body] + [rule, ""]
+    text += rst_table(head, body) + [""]
     failed = [(row, verdicts[row]) for row in rows if verdicts[row]["status"] != "pass"]
     if failed:
         text += ["The sign-off command gave these verdicts for the rows that did not pass, runs that gave no "
