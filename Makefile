@@ -5,11 +5,11 @@ CONFIG     := signoff/gourdpulse.toml
 CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-BENCHES    := channel enc linearity csa_loop peaking peaking_ends dac_dnl power pd_loop shaper_loop startup
+BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends dac_dnl power pd_loop shaper_loop startup
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) mismatch crossings clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) mismatch crossings csi flow clean
 
 all: netlists gmid
 
@@ -47,6 +47,9 @@ mismatch:
 
 crossings:
 	$(PYTHON) scripts/crossings.py --out doc/crossings.rst
+
+csi:
+	$(PYTHON) scripts/csi_pulse.py --codes 8 63 --out doc/csi_pulse.rst
 
 clean:
 	rm -rf build
