@@ -41,6 +41,10 @@ signoff:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# ---- logic flow ----
+flow:
+	bash flow/run.sh
+
 # ---- long runs, outside CI ----
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples 30 --out doc/mismatch.rst
