@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# search.py  cases, records and figures of the search bench
+# ----------------------------------------------------------------------------
+import json
+import math
+from pathlib import Path
+from xml.etree import ElementTree
+
+LEAKAGES = {"10pa": 10e-12, "1na": 1e-9}
+START_CODES = (1, 8, 32, 63)
+REST_SHIFTS = (-0.04, -0.02, 0.0, 0.02, 0.04)
+STEP_LIMIT = 200
+
+
+# ---- cases ----
+def cases(seeds):
+    """Every leakage with seeds 1..N; start codes and rest shifts rotate with the seed."""
+    table = []
+    for name, leakage in LEAKAGES.items():
+        for seed in range(1, seeds + 1):
+            table.append({
+                "name": f"{name}_{seed}",
+                "leakage_name": name,
+                "leakage": leakage,
+                "seed": seed,
+                "start": START_CODES[seed % len(START_CODES)],
+                "rest_shift": REST_SHIFTS[seed % len(REST_SHIFTS)],
+            })
+    return table
+
+
+def excess_pct(encs, code):
+    """ENC at code above the least over all codes, in percent; encs[0] is code 1."""
+    if len(encs) != 63 or not all(math.isfinite(value) and value > 0 for value in encs):
+        raise ValueError("ENC table must hold 63 positive values")
+    if not 1 <= code <= 63:
+        raise ValueError(f"code {code} outside 1 to 63")
+    return 100.0 * (encs[code - 1] / min(encs) - 1.0)
+
+
+# ---- results of the simulator ----
+def read_results(path):
+    """Number of tests and of failed tests in a cocotb results file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no results file, the simulation did not finish")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ValueError(f"{path}: garbled results file ({error})") from None
+    suites = root.findall("testsuite")
+    if not suites:
+        raise ValueError(f"{path}: results file holds no test suite")
+    tests = failed = 0
+    for suite in suites:
+        cases_run = suite.findall("testcase")
+        tests += len(cases_run)
+        failed += sum(1 for case in cases_run if case.find("failure") is not None or case.find("error") is not None)
+    if tests == 0:
+        raise ValueError(f"{path}: results file holds no test")
+    return tests, failed
+
+
+def read_records(path, names):
+    """One JSON record per case, keyed by name; every name must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no record file")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            records[record["name"]] = record
+            for key in ("leakage_name", "steps", "settled", "code", "excess_pct", "failures"):
+                record[key]
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise ValueError(f"{path}:{number}: garbled record") from None
+    missing = [name for name in names if name not in records]
+    if missing:
+        raise ValueError(f"{path}: no record for {', '.join(missing)}")
+    return [records[name] for name in names]
+
+
+# ---- figures ----
+def figures(records):
+    """Worst steps and ENC excess of each leakage over its seeds, and the failed checks."""
+    result = {}
+    for name in LEAKAGES:
+        chosen = [record for record in records if record["leakage_name"] == name]
+        if not chosen:
+            raise ValueError(f"no record at {name}")
+        result[f"steps_{name}"] = max(record["steps"] if record["settled"] else STEP_LIMIT + 1
+                                      for record in chosen)
+        result[f"enc_excess_{name}_pct"] = max(record["excess_pct"] for record in chosen)
+    result["failures"] = sum(record["failures"] + (0 if record["settled"] else 1) for record in records)
+    return result

@@ -1,0 +1,367 @@
+// ----------------------------------------------------------------------------
+// gp_logic.sv  frame sequencer and least-noise code search
+// ----------------------------------------------------------------------------
+module gp_logic #(
+    parameter int FRAME_UNITS  = 1000,
+    parameter int SETTLE_UNITS = 2500,
+    parameter int RESET_CYCLES = 16,
+    parameter int START_CODE   = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [9:0] adc_data,
+    input  logic       adc_done,
+    output logic       adc_start,
+    output logic       pd_rst,
+    output logic       tp,
+    output logic [5:0] code,
+    output logic       mode,
+    output logic       settled
+);
+
+    // ---- sizes ----
+    localparam int FRAMES     = 256;
+    localparam int HOLDS      = 4;
+    localparam int SHRINK     = 4;
+    localparam int TIME_WIDTH = $clog2((SETTLE_UNITS > FRAME_UNITS ? SETTLE_UNITS : FRAME_UNITS) + 64);
+
+    typedef enum logic [3:0] {
+        SETTLE, RESET, FRAME, CONVERT, WALK, SCALE, FIGURE, COMPARE, DECIDE
+    } state_t;
+
+    // ---- sequencer ----
+    state_t                  state;
+    logic [TIME_WIDTH-1:0]   timer;
+    logic [8:0]              frame;
+    logic                    probing;
+
+    // ---- readings ----
+    logic [9:0]              reference;
+    logic                    reference_valid;
+    logic signed [15:0]      deviation_sum;
+    logic [16:0]             spread;
+    logic [8:0]              below [4];
+    logic signed [13:0]      height;
+
+    // ---- arithmetic ----
+    logic signed [1:0]       walk;
+    logic [3:0]              bit_index;
+    logic                    half;
+    logic signed [28:0]      product;
+
+    // ---- figure of the present code ----
+    logic [15:0]             spread_base;
+    logic [11:0]             height_base;
+    logic                    valid_base;
+
+    // ---- search ----
+    logic [5:0]              base;
+    logic                    up;
+    logic [1:0]              level;
+    logic                    moved;
+    logic                    moved_up;
+    logic [2:0]              holds;
+
+    // ---- reading against the reference ----
+    logic signed [10:0]      offset;
+    logic signed [7:0]       deviation;
+    logic [7:0]              magnitude;
+    logic signed [19:0]      height_full;
+
+    always_comb begin
+        offset = $signed({1'b0, adc_data}) - $signed({1'b0, reference_valid ? reference : adc_data});
+        if (offset > 11'sd127)
+            deviation = 8'sd127;
+        else if (offset < -11'sd128)
+            deviation = -8'sd128;
+        else
+            deviation = offset[7:0];
+        magnitude   = deviation[7] ? 8'(-deviation) : 8'(deviation);
+        height_full = {offset[10], offset, 8'd0} - {{4{deviation_sum[15]}}, deviation_sum};
+    end
+
+    // ---- mean inside the window ----
+    // The mean lies deviation_sum / 256 above the reference. The sum of
+    // absolute deviations is linear between whole readings, so it is exact
+    // from the floor of the mean, walked to from the reference with the
+    // counts below each level, plus the remainder times the slope there.
+    // A mean more than two readings from the reference is taken at the edge
+    // of the window.
+    logic signed [7:0]       mean_floor;
+    logic signed [1:0]       corner;
+    logic [7:0]              remainder;
+    logic signed [9:0]       slope;
+    logic signed [1:0]       walk_index;
+    logic signed [9:0]       walk_slope;
+
+    always_comb begin
+        mean_floor = deviation_sum[15:8];
+        if (mean_floor < -8'sd2) begin
+            corner    = -2'sd2;
+            remainder = 8'd0;
+        end else if (mean_floor > 8'sd1) begin
+            corner    = 2'sd1;
+            remainder = 8'd255;
+        end else begin
+            corner    = mean_floor[1:0];
+            remainder = deviation_sum[7:0];
+        end
+        slope      = $signed({below[2'(corner + 2'sd2)], 1'b0}) - 10'sd256;
+        walk_index = (walk < corner) ? walk : walk - 2'sd1;
+        walk_slope = $signed({below[2'(walk_index + 2'sd2)], 1'b0}) - 10'sd256;
+    end
+
+    // ---- figure for the comparison ----
+    // Sum of absolute deviations and test height, both with two fractional bits.
+    logic signed [19:0]      spread_full;
+    logic [15:0]             spread_now;
+    logic [11:0]             height_now;
+    logic                    valid_now;
+
+    always_comb begin
+        spread_full = $signed({1'b0, spread, 2'b00}) + 20'(product >>> 6);
+        if (spread_full < 0)
+            spread_now = '0;
+        else if (spread_full > 20'sd65535)
+            spread_now = '1;
+        else
+            spread_now = spread_full[15:0];
+        valid_now  = height > 0;
+        height_now = (height > 14'sd4095) ? 12'hfff : height[11:0];
+    end
+
+    // ---- perturbed code ----
+    logic [5:0]              step;
+    logic [5:0]              probe;
+    logic                    probe_up;
+
+    always_comb begin
+        step = 6'(base[5:2] >> level);
+        if (step == 6'd0)
+            step = 6'd1;
+        probe_up = up;
+        if (up) begin
+            if (base == 6'd63) begin
+                probe    = base - step;
+                probe_up = 1'b0;
+            end else if ({1'b0, base} + {1'b0, step} > 7'd63)
+                probe = 6'd63;
+            else
+                probe = base + step;
+        end else begin
+            if (base == 6'd1) begin
+                probe    = base + step;
+                probe_up = 1'b1;
+            end else if (base <= step)
+                probe = 6'd1;
+            else
+                probe = base - step;
+        end
+    end
+
+    logic probe_wins;
+    assign probe_wins = valid_now && (!valid_base || product < 0);
+
+    // ---- sequencer and search ----
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= SETTLE;
+            timer           <= '0;
+            frame           <= '0;
+            probing         <= 1'b0;
+            adc_start       <= 1'b0;
+            pd_rst          <= 1'b1;
+            tp              <= 1'b0;
+            code            <= 6'(START_CODE);
+            mode            <= 1'b0;
+            settled         <= 1'b0;
+            reference       <= '0;
+            reference_valid <= 1'b0;
+            deviation_sum   <= '0;
+            spread          <= '0;
+            for (int k = 0; k < 4; k++)
+                below[k] <= '0;
+            height          <= '0;
+            walk            <= '0;
+            bit_index       <= '0;
+            half            <= 1'b0;
+            product         <= '0;
+            spread_base     <= '0;
+            height_base     <= '0;
+            valid_base      <= 1'b0;
+            base            <= 6'(START_CODE);
+            up              <= 1'b0;
+            level           <= '0;
+            moved           <= 1'b0;
+            moved_up        <= 1'b0;
+            holds           <= '0;
+        end else begin
+            adc_start <= 1'b0;
+
+            // The test charge is returned only after pd_rst has been high for
+            // a cycle, because its falling edge injects the opposite charge.
+            if (pd_rst)
+                tp <= 1'b0;
+
+            case (state)
+
+                // ---- wait after a code change ----
+                SETTLE: begin
+                    if (timer + TIME_WIDTH'(code) >= TIME_WIDTH'(SETTLE_UNITS)) begin
+                        timer <= '0;
+                        state <= RESET;
+                    end else
+                        timer <= timer + TIME_WIDTH'(code);
+                end
+
+                // ---- detector reset ----
+                RESET: begin
+                    if (timer == TIME_WIDTH'(RESET_CYCLES - 1)) begin
+                        timer  <= '0;
+                        pd_rst <= 1'b0;
+                        mode   <= !settled && frame == 9'(FRAMES);
+                        state  <= FRAME;
+                    end else
+                        timer <= timer + 1'b1;
+                end
+
+                // ---- frame of two peaking times ----
+                FRAME: begin
+                    if (mode && timer == '0)
+                        tp <= 1'b1;
+                    if (timer + TIME_WIDTH'(code) >= TIME_WIDTH'(FRAME_UNITS)) begin
+                        timer     <= '0;
+                        adc_start <= 1'b1;
+                        state     <= CONVERT;
+                    end else
+                        timer <= timer + TIME_WIDTH'(code);
+                end
+
+                // ---- conversion and sums ----
+                CONVERT: begin
+                    if (adc_done) begin
+                        pd_rst <= 1'b1;
+                        mode   <= 1'b0;
+                        state  <= RESET;
+                        if (!settled && frame == 9'(FRAMES)) begin
+                            height <= height_full[19:6];
+                            walk   <= '0;
+                            state  <= WALK;
+                        end else if (!settled) begin
+                            if (!reference_valid) begin
+                                reference       <= adc_data;
+                                reference_valid <= 1'b1;
+                            end
+                            deviation_sum <= deviation_sum + {{8{deviation[7]}}, deviation};
+                            spread        <= spread + {9'd0, magnitude};
+                            for (int k = 0; k < 4; k++)
+                                if (deviation <= 8'(k - 2))
+                                    below[k] <= below[k] + 1'b1;
+                            frame <= frame + 1'b1;
+                        end
+                    end
+                end
+
+                // ---- sum of deviations at the floor of the mean ----
+                WALK: begin
+                    if (walk < corner) begin
+                        spread <= spread + 17'(walk_slope);
+                        walk   <= walk + 2'sd1;
+                    end else if (walk > corner) begin
+                        spread <= spread - 17'(walk_slope);
+                        walk   <= walk - 2'sd1;
+                    end else begin
+                        product   <= '0;
+                        bit_index <= 4'd7;
+                        state     <= SCALE;
+                    end
+                end
+
+                // ---- remainder times the slope ----
+                SCALE: begin
+                    if (remainder[bit_index[2:0]])
+                        product <= (product <<< 1) + 29'(slope);
+                    else
+                        product <= product <<< 1;
+                    if (bit_index == 4'd0)
+                        state <= FIGURE;
+                    else
+                        bit_index <= bit_index - 1'b1;
+                end
+
+                // ---- figure of this code ----
+                FIGURE: begin
+                    spread        <= {1'b0, spread_now};
+                    product       <= '0;
+                    deviation_sum <= '0;
+                    for (int k = 0; k < 4; k++)
+                        below[k] <= '0;
+                    frame     <= '0;
+                    reference <= reference + 10'((deviation_sum + 16'sd128) >>> 8);
+                    bit_index <= 4'd11;
+                    half      <= 1'b0;
+                    if (probing)
+                        state <= COMPARE;
+                    else
+                        state <= DECIDE;
+                end
+
+                // ---- cross products ----
+                // product ends as spread_probe * height_base - spread_base * height_probe.
+                COMPARE: begin
+                    half <= !half;
+                    if (!half)
+                        product <= (product <<< 1) + (height_base[bit_index] ? 29'(spread[15:0]) : 29'sd0);
+                    else begin
+                        product <= product - (height_now[bit_index] ? 29'(spread_base) : 29'sd0);
+                        if (bit_index == 4'd0)
+                            state <= DECIDE;
+                        else
+                            bit_index <= bit_index - 1'b1;
+                    end
+                end
+
+                // ---- step ----
+                DECIDE: begin
+                    state  <= SETTLE;
+                    spread <= '0;
+                    if (!probing) begin
+                        spread_base <= spread[15:0];
+                        height_base <= height_now;
+                        valid_base  <= valid_now;
+                        code        <= probe;
+                        up          <= probe_up;
+                        probing     <= 1'b1;
+                    end else begin
+                        probing <= 1'b0;
+                        if (probe_wins) begin
+                            base     <= code;
+                            moved    <= 1'b1;
+                            moved_up <= up;
+                            holds    <= '0;
+                            if (moved && moved_up == up && level != 2'd0)
+                                level <= level - 1'b1;
+                        end else begin
+                            // The present code won: probe the other side next.
+                            code <= base;
+                            up   <= !up;
+                            if (step == 6'd1) begin
+                                if (holds == 3'(HOLDS - 1))
+                                    settled <= 1'b1;
+                                holds <= holds + 1'b1;
+                            end else if (holds == 3'(SHRINK - 1)) begin
+                                holds <= '0;
+                                if (level != 2'd3)
+                                    level <= level + 1'b1;
+                            end else
+                                holds <= holds + 1'b1;
+                        end
+                    end
+                end
+
+                default: state <= SETTLE;
+            endcase
+        end
+    end
+
+endmodule

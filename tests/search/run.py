@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run.py  search bench: build, run the seeds, print the figures
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = Path(__file__).resolve().parent
+sys.path += [str(ROOT), str(BENCH)]
+
+from cocotb_tools.runner import get_runner  # noqa: E402
+
+from gourdpulse.search import START_CODES, cases, figures, read_records, read_results  # noqa: E402
+
+# The model's frames are independent samples, so the bench shortens every
+# frame and wait by the same factor: FRAME_UNITS 100 against the product's
+# 1000, with the five-peaking-time wait scaled alike. The reset test keeps
+# the product's counts.
+FRAME_UNITS = 100
+SETTLE_UNITS = 250
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=20, help="seeds at each leakage")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel simulations, at most 4")
+    parser.add_argument("--params", default="gourdpulse/params_tt.toml")
+    parser.add_argument("--out", default="build/search")
+    return parser.parse_args()
+
+
+def simulate(start, chosen, params, out):
+    folder = out / f"start_{start}"
+    runner = get_runner("icarus")
+    runner.build(
+        sources=[ROOT / "rtl" / "gp_logic.sv", BENCH / "search_top.sv"],
+        hdl_toplevel="search_top",
+        parameters={"START_CODE": start, "FRAME_UNITS": FRAME_UNITS, "SETTLE_UNITS": SETTLE_UNITS},
+        build_args=["-g2012"],
+        build_dir=folder,
+        timescale=("1ns", "1ps"),
+        always=True,
+        log_file=folder / "build.log",
+    )
+    record = folder / "records.jsonl"
+    record.unlink(missing_ok=True)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    runner.test(
+        test_module="search_bench",
+        hdl_toplevel="search_top",
+        build_dir=folder,
+        test_dir=folder,
+        results_xml=str(results),
+        extra_env={
+            "SEARCH_CASES": json.dumps(chosen),
+            "SEARCH_FRAME_UNITS": str(FRAME_UNITS),
+            "SEARCH_START_CODE": str(start),
+            "SEARCH_PARAMS": str(params),
+            "SEARCH_RECORD": str(record),
+        },
+        log_file=folder / "test.log",
+    )
+    tests, failed = read_results(results)
+    if tests != len(chosen):
+        raise ValueError(f"{results}: {tests} tests run, {len(chosen)} expected")
+    return failed, read_records(record, [case["name"] for case in chosen])
+
+
+def main():
+    args = arguments()
+    if not 1 <= args.jobs <= 4:
+        sys.exit("run.py: --jobs takes 1 to 4")
+    out = (ROOT / args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    params = (ROOT / args.params).resolve()
+    table = cases(args.seeds)
+
+    # ---- one build and one simulation per start code ----
+    groups = {start: [case for case in table if case["start"] == start] for start in START_CODES}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = {start: pool.submit(simulate, start, chosen, params, out) for start, chosen in groups.items() if chosen}
+        outcome = {start: job.result() for start, job in jobs.items()}
+
+    failed = sum(count for count, _ in outcome.values())
+    records = [record for _, group in outcome.values() for record in group]
+    for name, value in figures(records).items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    if failed:
+        print(f"run.py: {failed} of {len(records)} seeds failed, see {out}/start_*/test.log", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
