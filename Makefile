@@ -9,7 +9,7 @@ BENCHES    := channel enc linearity csa_loop peaking peaking_ends dac_dnl power 
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) mismatch crossings clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) search logic-reset mismatch crossings clean
 
 all: netlists gmid
 
@@ -40,6 +40,13 @@ signoff:
 # one bench at one corner: make enc CORNER=slow
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---- search logic (command benches at no corner) ----
+search:
+	signoff sim $(CONFIG) search --corner tt
+
+logic-reset:
+	signoff sim $(CONFIG) logic_reset --corner tt
 
 # ---- long runs, outside CI ----
 mismatch:

@@ -1,0 +1,184 @@
+.. ---------------------------------------------------------------------------
+.. logic.rst  search logic gp_logic, its sequencer, search and benches
+.. ---------------------------------------------------------------------------
+
+Search logic
+============
+
+``gp_logic`` (``rtl/gp_logic.sv``) runs the channel frame by frame from a
+10 MHz clock and searches the shaper code of least noise. For each code it
+compares, it measures the spread of 256 baseline readings of the held output
+and the height of one test-charge reading. The spread is taken about the mean
+of those same readings, so the rest level of the held output never enters the
+figure. The search is a sign-gradient walk that compares the present code
+with a perturbed code and keeps the one with the lower figure.
+
+1 Ports
+-------
+
+The ports of ``gp_logic`` are listed in the table below. Every output is a
+register, and every output is 0 or 1 from the assertion of ``rst_n``.
+
+=============  =========  ==================================================
+Port           Direction  Function
+=============  =========  ==================================================
+``clk``        in         10 MHz clock
+``rst_n``      in         asynchronous reset, active low; restarts the search
+``adc_data``   in         10-bit reading of the chip's ADC, valid with ``adc_done``
+``adc_done``   in         one-cycle strobe, end of a conversion
+``adc_start``  out        one-cycle strobe, start of a conversion of ``out``
+``pd_rst``     out        peak detector reset; high in reset and between frames
+``tp``         out        test charge; rises one cycle after release in a test frame
+``code[5:0]``  out        shaper code, always 1 to 63; 8 after reset
+``mode``       out        high during a test frame, from release to the reading
+``settled``    out        high once the search has settled, until reset
+=============  =========  ==================================================
+
+2 Registers
+-----------
+
+The registers that hold the state of the search are listed in the table
+below. None of them is visible at a port other than ``code`` and ``settled``.
+
+===================  =====  ====================================================
+Register             Bits   Content
+===================  =====  ====================================================
+``base``             6      present code of the search
+``up``               1      side of the next probe (1 toward higher codes)
+``level``            2      halvings of the perturbation
+``holds``            3      comparisons in a row that the present code has won
+``moved_up``         1      direction of the last move (with ``moved``)
+``reference``        10     reading about which deviations are summed
+``deviation_sum``    16     sum of the 256 deviations from ``reference``
+``spread``           17     sum of absolute deviations, then the figure's spread
+``below[0..3]``      4x9    readings at or below ``reference`` - 2 .. + 1
+``height``           14     test reading less the mean, two fractional bits
+``spread_base``      16     spread of the present code
+``height_base``      12     test height of the present code
+===================  =====  ====================================================
+
+3 Sequencer
+-----------
+
+A frame starts with ``pd_rst`` high for ``RESET_CYCLES`` cycles, which lets
+the peak detector auto-zero. ``pd_rst`` then falls and the frame lasts two
+peaking times, which the logic counts without a divider: a timer adds the code
+every cycle until it reaches ``FRAME_UNITS``, so the frame lasts
+``FRAME_UNITS / code`` cycles (1000 / code cycles, 100 us / code, with the
+default). In a test frame ``tp`` rises one cycle after release. At the end of
+the frame ``adc_start`` is strobed, the logic waits for ``adc_done``, takes
+``adc_data``, and raises ``pd_rst`` again. ``tp`` falls one cycle after
+``pd_rst`` has risen, so the opposite charge of its falling edge is injected
+while the detector is in reset, and never during a conversion.
+
+Every estimate starts with a wait of five peaking times (``SETTLE_UNITS``,
+2500 code-cycles) with ``pd_rst`` high, counted in the same way at the new
+code. This covers the settling of the shaper after a code change and the
+response to the returned test charge of the previous estimate. An estimate
+is then 256 baseline frames followed by one test frame.
+
+The timing parameters and their product values are given in the table below.
+
+================  =======  =================================================
+Parameter         Default  Meaning
+================  =======  =================================================
+``FRAME_UNITS``   1000     frame length in code-cycles (two peaking times)
+``SETTLE_UNITS``  2500     wait after a code change in code-cycles (five)
+``RESET_CYCLES``  16       detector reset between frames, cycles
+``START_CODE``    8        code after reset
+================  =======  =================================================
+
+4 Figure of a code
+------------------
+
+The figure of a code is the mean absolute deviation of its 256 baseline
+readings from their own mean, divided by the test height, which is the test
+reading less that mean. Two figures are compared by cross-multiplication,
+spread of the probe times height of the present code against spread of the
+present code times height of the probe, so no divider is needed. A code whose
+test height is not positive loses every comparison.
+
+The readings are not stored. Each reading is taken as a deviation from a
+reference (the rounded mean of the previous estimate, or the first reading
+after reset), and the logic sums the deviations, their magnitudes, and counts
+the readings at or below each of the four levels -2 to +1 about the
+reference. Because the readings are whole numbers, the sum of absolute
+deviations is linear in the centre point between whole readings. After the
+test frame the logic moves the centre from the reference to the floor of the
+mean one level at a time, using the counts, and adds the remainder of the
+mean times the slope there. The result equals the sum of absolute deviations
+from the mean, exactly, whenever the mean lies within two readings of the
+reference. A mean further away is taken at the edge of that window, which
+only the first estimate after reset can meet in practice.
+
+5 Search
+--------
+
+The perturbation is d = max(1, c / 4) for code c (c shifted right by two),
+halved ``level`` times. The probe is c + d or c - d by the side ``up``,
+clamped to 1 to 63. At code 63 the probe is always downward and at code 1
+always upward. Each step is one comparison of the present code with its probe,
+from two fresh estimates:
+
+- If the probe has the lower figure, the search moves to it. A second move in
+  the same direction doubles d again (``level`` falls by one).
+- Otherwise the search stays and probes the other side next, which is a
+  reversal of the step direction.
+
+Four reversals in a row at d greater than 1 halve d. Four reversals in a row
+at d = 1 set ``settled``. The search then stops, the code holds, and the
+sequencer keeps running baseline frames at that code, without test frames,
+so that the chip's ADC sees the held output of every frame. A new search
+needs a reset.
+
+6 Verification
+--------------
+
+6.1 Search bench
+    ``make search`` runs the sign-off bench ``search`` (``tests/search/run.py``),
+    a cocotb testbench on Icarus around the behavioural model of the channel
+    with its typical parameter file. Each seed starts from reset at one of
+    codes 1, 8, 32 and 63 (``START_CODE`` of that build) and runs until
+    ``settled`` rises, or fails after 200 steps. There are 20 seeds at 10 pA
+    and 20 at 1 nA. The model's rest level moves by 20 mV from one seed to
+    the next, over -40 to +40 mV. On every ``adc_start`` the bench takes the
+    held voltage of that frame from the model (a test frame when ``tp`` rose
+    after release), converts it with the model's 10-bit ADC and returns it
+    four cycles later with a one-cycle ``adc_done``. Each of the following
+    counts as one failed check:
+
+    - ``code`` outside 1 to 63, or not the start code after reset (checked at
+      reset and at every change of its value, so on every clock);
+    - a release of ``pd_rst`` within five peaking times of a code change;
+    - ``tp`` rising while ``pd_rst`` is high, or falling while ``pd_rst`` is
+      low, in the cycle that ``pd_rst`` rises, or during a conversion;
+    - ``code`` changing within a frame, or ``mode`` differing from the kind
+      of frame;
+    - the code, ``settled`` or a test frame moving in the 16 frames after
+      settling.
+
+    The steps of a seed are its comparisons, counted as pairs of test frames.
+    The excess is the model's ENC at the settled code over its least ENC over
+    all 63 codes. The bench prints the worst steps and excess of each leakage
+    over its seeds and the sum of failed checks and unsettled seeds.
+
+    The bench shortens time by ten. It builds the logic with ``FRAME_UNITS``
+    100 and ``SETTLE_UNITS`` 250 in place of 1000 and 2500, so every frame and
+    every wait is a tenth of the product's. This is allowed because the
+    model's frames are independent samples of a noise record at each code,
+    whatever the time between them, and it keeps the bench within the CI
+    budget with four Icarus processes, one for each start code. The reset
+    test builds the product's values.
+
+6.2 Reset test
+    ``make logic-reset`` runs the sign-off bench ``logic_reset``
+    (``tests/logic_reset/run.py``). The Icarus testbench asserts ``rst_n``,
+    releases it, answers every conversion, and marks every output bit that is
+    ever other than 0 or 1 from the assertion of reset to 4000 cycles after
+    its release. It prints the number of such bits.
+
+6.3 Planted faults
+    Two planted faults test the benches. ``logic_unknown_output`` leaves
+    ``mode`` out of the reset branch, and row ``logic_reset`` must fail.
+    ``gradient_sign`` inverts the comparison, so the search climbs toward the
+    higher figure, and row ``search_enc_10pa`` must fail.

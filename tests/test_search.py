@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# test_search.py  cases, records and figures of the logic benches
+# ----------------------------------------------------------------------------
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+from gourdpulse import search
+
+RESET_RUNNER = Path(__file__).resolve().parent / "logic_reset" / "run.py"
+
+
+def reset_runner():
+    spec = importlib.util.spec_from_file_location("reset_run", RESET_RUNNER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def results_xml(path, outcomes):
+    cases = []
+    for index, outcome in enumerate(outcomes):
+        body = {"pass": "", "fail": "<failure message='x'/>", "error": "<error message='x'/>"}[outcome]
+        cases.append(f"<testcase name='case_{index}' classname='bench'>{body}</testcase>")
+    path.write_text(f"<testsuites><testsuite name='all' package='bench'>{''.join(cases)}</testsuite></testsuites>")
+
+
+def record(name, leakage_name, steps, settled=True, excess=1.0, failures=0, code=5):
+    return {"name": name, "leakage_name": leakage_name, "steps": steps, "settled": settled,
+            "code": code, "excess_pct": excess, "failures": failures}
+
+
+# ---- cases ----
+def test_cases_cover_starts_and_shift_rest():
+    table = search.cases(20)
+    assert len(table) == 40
+    for name in search.LEAKAGES:
+        chosen = [case for case in table if case["leakage_name"] == name]
+        assert {case["start"] for case in chosen} == {1, 8, 32, 63}
+        shifts = [case["rest_shift"] for case in chosen]
+        assert all(abs(later - earlier) >= 0.02 - 1e-12 for earlier, later in zip(shifts, shifts[1:]))
+
+
+def test_excess_against_least_code():
+    encs = [1000.0] * 63
+    encs[9] = 800.0
+    assert search.excess_pct(encs, 10) == pytest.approx(0.0)
+    assert search.excess_pct(encs, 1) == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        search.excess_pct(encs, 0)
+    with pytest.raises(ValueError):
+        search.excess_pct(encs[:62], 5)
+
+
+# ---- results file ----
+def test_results_counts_failures_and_errors(tmp_path):
+    path = tmp_path / "results.xml"
+    results_xml(path, ["pass", "fail", "pass", "error"])
+    assert search.read_results(path) == (4, 2)
+
+
+def test_results_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no results file"):
+        search.read_results(tmp_path / "results.xml")
+
+
+def test_results_garbled_file_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite><testcase name='a'")
+    with pytest.raises(ValueError, match="garbled"):
+        search.read_results(path)
+
+
+def test_results_without_tests_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites></testsuites>")
+    with pytest.raises(ValueError):
+        search.read_results(path)
+
+
+# ---- records ----
+def test_records_in_the_order_asked(tmp_path):
+    path = tmp_path / "records.jsonl"
+    path.write_text("\n".join(json.dumps(record(name, "10pa", 3)) for name in ("b", "a")) + "\n")
+    assert [entry["name"] for entry in search.read_records(path, ["a", "b"])] == ["a", "b"]
+
+
+def test_records_missing_case_fails(tmp_path):
+    path = tmp_path / "records.jsonl"
+    path.write_text(json.dumps(record("a", "10pa", 3)) + "\n")
+    with pytest.raises(ValueError, match="no record for b"):
+        search.read_records(path, ["a", "b"])
+
+
+def test_records_garbled_line_fails(tmp_path):
+    path = tmp_path / "records.jsonl"
+    path.write_text(json.dumps(record("a", "10pa", 3)) + "\n{\"name\": \"b\", \"steps\n")
+    with pytest.raises(ValueError, match="garbled"):
+        search.read_records(path, ["a"])
+
+
+def test_records_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no record file"):
+        search.read_records(tmp_path / "records.jsonl", ["a"])
+
+
+# ---- figures ----
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_worst_seed(order):
+    records = [record("a", "10pa", 12, excess=4.0), record("b", "10pa", 40, excess=1.0),
+               record("c", "1na", 7, excess=0.5), record("d", "1na", 3, excess=2.5, failures=2)][::order]
+    result = search.figures(records)
+    assert result["steps_10pa"] == 40
+    assert result["enc_excess_10pa_pct"] == 4.0
+    assert result["steps_1na"] == 7
+    assert result["enc_excess_1na_pct"] == 2.5
+    assert result["failures"] == 2
+
+
+def test_unsettled_seed_counts_past_the_limit():
+    records = [record("a", "10pa", 150, settled=False), record("b", "1na", 20)]
+    result = search.figures(records)
+    assert result["steps_10pa"] == search.STEP_LIMIT + 1
+    assert result["failures"] == 1
+
+
+def test_figures_need_both_leakages():
+    with pytest.raises(ValueError):
+        search.figures([record("a", "10pa", 10)])
+
+
+# ---- reset test output ----
+def test_reset_count_read():
+    assert reset_runner().unknown_outputs("VCD info\nunknown_outputs = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 0\n"])
+def test_reset_count_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        reset_runner().unknown_outputs(text)
