@@ -160,7 +160,12 @@ needs a reset.
     The steps of a seed are its comparisons, counted as pairs of test frames.
     The excess is the model's ENC at the settled code over its least ENC over
     all 63 codes. The bench prints the worst steps and excess of each leakage
-    over its seeds and the sum of failed checks and unsettled seeds.
+    over its seeds and the sum of failed checks and unsettled seeds. A seed
+    that has not settled after 200 steps is stopped and counts as 201 steps
+    and one failure, with the excess of the code it holds. A failed check
+    fails that seed's test, and the bench then exits non-zero after printing
+    its figures. An unsettled seed does not, so that the planted fault in the
+    search is judged on the figures.
 
     The bench shortens time by ten. It builds the logic with ``FRAME_UNITS``
     100 and ``SETTLE_UNITS`` 250 in place of 1000 and 2500, so every frame and

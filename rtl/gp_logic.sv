@@ -106,9 +106,10 @@ module gp_logic #(
             corner    = mean_floor[1:0];
             remainder = deviation_sum[7:0];
         end
-        slope      = $signed({below[2'(corner + 2'sd2)], 1'b0}) - 10'sd256;
+        // below[] is indexed by the level plus two
+        slope      = $signed({below[{!corner[1], corner[0]}], 1'b0}) - 10'sd256;
         walk_index = (walk < corner) ? walk : walk - 2'sd1;
-        walk_slope = $signed({below[2'(walk_index + 2'sd2)], 1'b0}) - 10'sd256;
+        walk_slope = $signed({below[{!walk_index[1], walk_index[0]}], 1'b0}) - 10'sd256;
     end
 
     // ---- figure for the comparison ----

@@ -5,7 +5,7 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import ClockCycles, Edge, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from gourdpulse.model import Channel, load_params
@@ -57,7 +57,7 @@ class Checker:
     # ---- code range and settling wait ----
     async def watch_code(self):
         while True:
-            await Edge(self.dut.code)
+            await self.dut.code.value_change
             await ReadOnly()
             code = level(self.dut.code)
             if code is None or not 1 <= code <= 63:
@@ -83,7 +83,7 @@ class Checker:
     # ---- test charge ----
     async def watch_test(self):
         while True:
-            await Edge(self.dut.tp)
+            await self.dut.tp.value_change
             await ReadOnly()
             if level(self.dut.tp) == 1:
                 if level(self.dut.pd_rst) != 0:
@@ -170,5 +170,7 @@ async def search(dut, case):
     dut._log.info("%s: start %d, code %d after %d steps, settled %s, excess %.2f%%, %d failed checks",
                   case["name"], case["start"], code, steps, settled, excess, checker.failures)
 
+    # A seed that does not settle fails rows search_steps and search_bench
+    # through its record, and the bench carries on, so that a planted fault
+    # in the search is judged on the printed figures and not on a void run.
     assert checker.failures == 0, f"{checker.failures} failed checks"
-    assert settled, f"not settled within {STEP_LIMIT} steps"

@@ -87,12 +87,13 @@ reset at least every ten peaking times for the figure to hold.
 The shortest bench of each block was also run at process and passive corners that the sign-off corners
 do not combine (`make crossings`, outside CI); the record, failures included, is `doc/crossings.rst`. The
 mismatch record with the mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`,
-outside CI). The model, the search logic with its benches, the logic flow and the datasheet are not
-built yet, so their rows stand in `signoff/pending` as well.
+outside CI). The search logic `gp_logic`, its search bench and its reset test are described in
+`doc/logic.rst`. The search bench waits for the behavioural model, which is not built yet, nor are the
+logic flow and the datasheet, so their rows stand in `signoff/pending` as well.
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in
+The project needs ngspice, Icarus Verilog 13 (`iverilog`, `vvp`), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE` (for the kit's PCells and the layout picture), Python 3 with the packages in
 `requirements.txt`, and the sign-off command `signoff`, which judges every figure against the locked
 limits. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
@@ -113,7 +114,8 @@ make test
 
 `bash .ci/run` installs what is missing, builds, draws the DAC array, runs the tests and then
 `signoff run` on every configuration in `signoff/`, and prints the open items. One bench runs at one
-corner with `make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the gm/ID tables with
+corner with `make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the search logic's benches
+with `make search` and `make logic-reset`, the gm/ID tables with
 `make gmid`, the mismatch record with `make mismatch` and the crossings record with `make crossings`.
 
 ## Layout of the repository
@@ -122,6 +124,7 @@ The table below lists where each part lives.
 
 | Path | Contents |
 |---|---|
+| `rtl/` | the search logic `gp_logic` in SystemVerilog |
 | `circuits/` | one SPICE subcircuit per block (`gp_csa`, `gp_ota`, `gp_shaper`, `gp_dac_array`, `gp_dac`, `gp_pd`, `gp_bias`, `gp_channel`) |
 | `benches/` | ngspice decks, one per sign-off bench |
 | `gourdpulse/` | measurement code that the benches call (loop gain, ENC, linearity, DAC linearity) |
@@ -130,4 +133,4 @@ The table below lists where each part lives.
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings run, outside CI |
 | `doc/` | design review, design notes, mismatch and crossings records, layout picture |
-| `tests/` | pytest tests of the measurement code and the generated netlists; planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code and the generated netlists; the search bench (`tests/search/`) and reset test (`tests/logic_reset/`) of the logic; planted faults in `tests/faults/` |
