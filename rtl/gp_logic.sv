@@ -160,6 +160,26 @@ module gp_logic #(
         end
     end
 
+    // ---- shift and add ----
+    // One adder serves the remainder product and both cross products. A
+    // cross product takes two cycles a bit: shift and add the probe's term,
+    // then subtract the present code's.
+    logic signed [28:0]      addend;
+    logic signed [28:0]      product_next;
+
+    always_comb begin
+        addend = '0;
+        if (state == SCALE) begin
+            if (remainder[bit_index[2:0]])
+                addend = 29'(slope);
+        end else if (!half) begin
+            if (height_base[bit_index])
+                addend = 29'(spread[15:0]);
+        end else if (height_now[bit_index])
+            addend = -29'(spread_base);
+        product_next = ((state == COMPARE && half) ? product : product <<< 1) + addend;
+    end
+
     logic probe_wins;
     assign probe_wins = valid_now && (!valid_base || product < 0);
 
@@ -280,10 +300,7 @@ module gp_logic #(
 
                 // ---- remainder times the slope ----
                 SCALE: begin
-                    if (remainder[bit_index[2:0]])
-                        product <= (product <<< 1) + 29'(slope);
-                    else
-                        product <= product <<< 1;
+                    product <= product_next;
                     if (bit_index == 4'd0)
                         state <= FIGURE;
                     else
@@ -310,11 +327,9 @@ module gp_logic #(
                 // ---- cross products ----
                 // product ends as spread_probe * height_base - spread_base * height_probe.
                 COMPARE: begin
-                    half <= !half;
-                    if (!half)
-                        product <= (product <<< 1) + (height_base[bit_index] ? 29'(spread[15:0]) : 29'sd0);
-                    else begin
-                        product <= product - (height_now[bit_index] ? 29'(spread_base) : 29'sd0);
+                    half    <= !half;
+                    product <= product_next;
+                    if (half) begin
                         if (bit_index == 4'd0)
                             state <= DECIDE;
                         else
