@@ -3,6 +3,7 @@
 # run.py  search bench: build, run the seeds, print the figures
 # ----------------------------------------------------------------------------
 import argparse
+import importlib.util
 import json
 import os
 import sys
@@ -79,6 +80,10 @@ def main():
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     params = (ROOT / args.params).resolve()
+    if not params.is_file():
+        sys.exit(f"run.py: no model parameter file {params}")
+    if importlib.util.find_spec("gourdpulse.model") is None:
+        sys.exit("run.py: the behavioural model gourdpulse.model is missing")
     table = cases(args.seeds)
 
     # ---- one build and one simulation per start code ----
