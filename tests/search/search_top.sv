@@ -20,8 +20,8 @@ module search_top #(
     output logic       settled
 );
 
-    // The clock runs here and not in cocotb, which would wake Python twice
-    // a cycle and slow the bench about tenfold.
+    // The clock runs here and not in cocotb. A cocotb clock wakes Python at
+    // every edge and made this bench about three and a half times slower.
     initial clk = 1'b0;
     always #50 clk = !clk;
 
