@@ -9,7 +9,7 @@ BENCHES    := channel enc linearity csa_loop peaking peaking_ends dac_dnl power 
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) search logic-reset mismatch crossings clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params search logic-reset mismatch crossings clean
 
 all: netlists gmid
 
@@ -40,6 +40,13 @@ signoff:
 # one bench at one corner: make enc CORNER=slow
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---- behavioural model ----
+# The typical parameter file feeds the search bench; it is remade from the
+# block runs of the model bench at tt.
+model-params:
+	signoff sim $(CONFIG) model --corner tt
+	cp build/signoff/gourdpulse.sim.model/spec/model/tt/params_tt.toml gourdpulse/params_tt.toml
 
 # ---- search logic (command benches at no corner) ----
 search:

@@ -21,7 +21,7 @@ SECTIONS = {
     "csa": ("charge_gain", "rise", "rest", "slope", "gate_current"),
     "shaper": ("codes", "tau1", "tau2", "gain", "offset"),
     "detector": ("gain", "rest"),
-    "noise": ("shot", "flicker", "white", "leakage"),
+    "noise": ("shot", "flicker", "white", "output_flicker", "leakage"),
 }
 
 
@@ -44,6 +44,7 @@ class Params:
     shot: float             # input current noise, A^2/Hz, leakage's own shot noise removed
     flicker: float          # A^2/Hz^2, series 1/f referred to the input current
     white: float            # A^2/Hz^3, series white referred to the input current
+    output_flicker: float   # V^2, 1/f noise of the shaper at sh_out
     leakage: float          # leakage of the noise fit, A
 
     def shaping(self, code):
@@ -81,7 +82,8 @@ def load_params(path):
         codes=list(shaper["codes"]), tau1=list(shaper["tau1"]), tau2=list(shaper["tau2"]),
         shaper_gain=list(shaper["gain"]), offset=list(shaper["offset"]),
         detector_gain=detector["gain"], detector_rest=detector["rest"],
-        shot=noise["shot"], flicker=noise["flicker"], white=noise["white"], leakage=noise["leakage"],
+        shot=noise["shot"], flicker=noise["flicker"], white=noise["white"],
+        output_flicker=noise["output_flicker"], leakage=noise["leakage"],
     )
 
 
@@ -183,19 +185,26 @@ def transfer(params, code, frequency, leakage):
     return csa * gain * (s * tau1 / (1 + s * tau1)) / (1 + s * tau2)
 
 
-def enc(params, code, leakage):
-    """ENC in electrons: the held peak less the baseline stored at release.
+def output_noise(params, code, frequency, leakage):
+    """sh_out noise density, V^2/Hz: the input noise through the channel, and the shaper's own 1/f."""
+    through = input_noise(params, frequency, leakage) * np.abs(transfer(params, code, frequency, leakage)) ** 2
+    return through + params.output_flicker / frequency
 
-    The difference of two samples D apart weights the output spectrum with
-    4 sin^2(pi f D), D being the time from release to the crest of an event
-    placed at release.
+
+def enc(params, code, leakage):
+    """ENC in electrons of the held step for an event at release.
+
+    The held step is the crest less the baseline stored at release, a time D
+    earlier, which weights the output spectrum with 4 sin^2(pi f D). D is the
+    crest time at this leakage, which Rf's pole shortens at 1 nA. Longer
+    waits from release pass more slow noise; the channel's enc bench takes the
+    longest wait of a frame instead.
     """
-    frequency = np.logspace(-2, 8, 4000)
-    spectrum = input_noise(params, frequency, leakage) * np.abs(transfer(params, code, frequency, leakage)) ** 2
     time, sh = response(params, code, 1000 * ELECTRON, leakage)
     crest = int(np.argmax(sh))
+    frequency = np.logspace(-2, 8, 4000)
     weight = 4 * np.sin(math.pi * frequency * time[crest]) ** 2
-    sigma = math.sqrt(np.trapezoid(spectrum * weight, frequency))
+    sigma = math.sqrt(np.trapezoid(output_noise(params, code, frequency, leakage) * weight, frequency))
     return sigma / (sh[crest] / 1000)
 
 
@@ -251,8 +260,7 @@ class Channel:
         dt = frame / self.POINTS
         frequency = np.fft.rfftfreq(count, dt)
         frequency[0] = frequency[1]
-        density = input_noise(self.params, frequency, self.leakage) \
-            * np.abs(transfer(self.params, code, frequency, self.leakage)) ** 2
+        density = output_noise(self.params, code, frequency, self.leakage)
         amplitude = np.sqrt(density * count / (4 * dt))
         spectrum = amplitude * (self.rng.standard_normal(frequency.size)
                                 + 1j * self.rng.standard_normal(frequency.size))
@@ -271,4 +279,5 @@ class Channel:
         excursion = noise - noise[0]
         if test:
             excursion = excursion + self._test_wave(code)
-        return self.rest + max(detector(self.params, code, float(excursion.max())), 0.0)
+        # the release offset is the same in every frame, so it is left out
+        return self.rest + self.params.detector_gain * max(float(excursion.max()), 0.0)

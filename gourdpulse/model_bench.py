@@ -148,15 +148,23 @@ def fit_shaper(time, csa, sh, v1, event, code):
     return tau1, tau2, gain * y.max() / smooth(result.x).max()
 
 
-def fit_noise(path):
-    """a + b f + c f^2 (A^2/Hz) to the input current noise, relative error, 10 Hz to 300 kHz."""
+def fit_noise(path, params):
+    """Noise densities from sh_out at code 8, relative error, 1 Hz to 300 kHz.
+
+    The input-referred density is a + b f + c f^2 + d / (f |H|^2): shot,
+    series 1/f and series white at the input, and the shaper's own 1/f at
+    sh_out (d / f there), which the baseline stored at release mostly cancels.
+    """
     table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ValueError(f"{path}: expected frequency, inoise and onoise")
     frequency, density = table[:, 0], table[:, 1] ** 2
-    window = (frequency >= 10) & (frequency <= 3e5)
+    window = (frequency >= 1) & (frequency <= 3e5)
     f, s = frequency[window], density[window]
-    if f.size < 10:
+    if f.size < 20:
         raise ValueError(f"{path}: too few noise points")
-    rows = np.column_stack([1 / s, f / s, f ** 2 / s])
+    gain = np.abs(model.transfer(params, 8, f, FIT_LEAKAGE)) ** 2
+    rows = np.column_stack([1 / s, f / s, f ** 2 / s, 1 / (f * gain * s)])
     coefficients, _ = optimize.nnls(rows, np.ones_like(f))
     return coefficients
 
@@ -182,11 +190,13 @@ def fit(folder, corner):
         crest = sh[time >= events[code]].max() - np.interp(before, time, sh)
         held = out[-1] - np.interp(before, time, out)
         offsets.append(detector_gain * crest - held)
-    shot, flicker, white = fit_noise(folder / "noise_input.txt")
-    return model.Params(
+    params = model.Params(
         corner=corner, charge_gain=charge_gain, rise=rise, rest=rest, slope=slope, gate_current=gate,
         codes=list(model.FIT_CODES), tau1=tau1, tau2=tau2, shaper_gain=gains, offset=offsets,
-        detector_gain=detector_gain, detector_rest=large_base, shot=shot, flicker=flicker, white=white, leakage=FIT_LEAKAGE)
+        detector_gain=detector_gain, detector_rest=large_base,
+        shot=0.0, flicker=0.0, white=0.0, output_flicker=0.0, leakage=FIT_LEAKAGE)
+    params.shot, params.flicker, params.white, params.output_flicker = fit_noise(folder / "noise_input.txt", params)
+    return params
 
 
 # ---- comparison ----
@@ -221,7 +231,7 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     kit.prepare_run_folder(folder)
     cell_file(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    compare_channel = not args.blocks_only and os.environ.get("SIGNOFF_COMPARE", "1") != "0"
+    compare_channel = not args.blocks_only and float(os.environ.get("SIGNOFF_COMPARE", "1")) != 0
 
     run_deck("blocks", folder)
     params = fit(folder, corner)

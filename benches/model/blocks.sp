@@ -92,7 +92,7 @@ alterparam ileak = 1e-11
 reset
 noise v(sh_out) Iq dec 10 1 10meg 1
 setplot noise1
-wrdata noise_input.txt inoise_spectrum
+wrdata noise_input.txt inoise_spectrum onoise_spectrum
 destroy all
 
 * ---- detector gain ----
