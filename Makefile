@@ -9,7 +9,7 @@ BENCHES    := channel enc linearity csa_loop peaking peaking_ends dac_dnl power 
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params search logic-reset mismatch crossings clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records search logic-reset mismatch crossings clean
 
 all: netlists gmid
 
@@ -42,11 +42,19 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---- behavioural model ----
-# The typical parameter file feeds the search bench; it is remade from the
-# block runs of the model bench at tt.
+# Parameter files from the block runs of the model bench at each corner; the
+# typical one feeds the search bench.
+MODEL_CORNERS := tt slow fast slow_cold
+
 model-params:
-	signoff sim $(CONFIG) model --corner tt
-	cp build/signoff/gourdpulse.sim.model/spec/model/tt/params_tt.toml gourdpulse/params_tt.toml
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --at compare=0 && \
+	    cp build/signoff/gourdpulse.sim.model/spec/model/$${corner}_compare_0.0/params_$$corner.toml gourdpulse/ || exit 1; \
+	done
+
+# ENC against code, linearity at every code and the light-pulse gain
+model-records:
+	$(PYTHON) scripts/model_records.py --out doc/model_records.rst --plots doc/plots
 
 # ---- search logic (command benches at no corner) ----
 search:

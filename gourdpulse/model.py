@@ -19,7 +19,7 @@ FIT_CODES = (1, 8, 63)
 
 SECTIONS = {
     "csa": ("charge_gain", "rise", "rest", "slope", "gate_current"),
-    "shaper": ("codes", "tau1", "tau2", "gain", "offset"),
+    "shaper": ("codes", "tau1", "tau2", "gain", "expansion", "offset"),
     "detector": ("gain", "rest"),
     "noise": ("shot", "flicker", "white", "output_flicker", "leakage"),
 }
@@ -38,6 +38,7 @@ class Params:
     tau1: list              # CR time constant C1 / Gm1, s
     tau2: list              # RC time constant C2 / Gm3, s
     shaper_gain: list       # Gm2 / Gm3
+    expansion: list         # rise of Gm2 with its input, 1/V
     offset: list            # held step lost to the detector's settling after release, V
     detector_gain: float
     detector_rest: float    # held output after release, V
@@ -55,6 +56,9 @@ class Params:
         tau2 = math.exp(np.interp(at, x, np.log(self.tau2)))
         gain = float(np.interp(at, x, self.shaper_gain))
         return tau1, tau2, gain
+
+    def shaper_expansion(self, code):
+        return float(np.interp(math.log(code), np.log(np.asarray(self.codes, dtype=float)), self.expansion))
 
     def release_offset(self, code):
         return float(np.interp(math.log(code), np.log(np.asarray(self.codes, dtype=float)), self.offset))
@@ -80,7 +84,7 @@ def load_params(path):
         charge_gain=csa["charge_gain"], rise=csa["rise"], rest=csa["rest"],
         slope=csa["slope"], gate_current=csa["gate_current"],
         codes=list(shaper["codes"]), tau1=list(shaper["tau1"]), tau2=list(shaper["tau2"]),
-        shaper_gain=list(shaper["gain"]), offset=list(shaper["offset"]),
+        shaper_gain=list(shaper["gain"]), expansion=list(shaper["expansion"]), offset=list(shaper["offset"]),
         detector_gain=detector["gain"], detector_rest=detector["rest"],
         shot=noise["shot"], flicker=noise["flicker"], white=noise["white"],
         output_flicker=noise["output_flicker"], leakage=noise["leakage"],
@@ -94,7 +98,7 @@ def write_params(params, path, header):
     lines += [f"{key:<14} = {getattr(params, key):.6e}" for key in SECTIONS["csa"]]
     lines += ["", "[shaper]", f"codes          = {list(params.codes)}"]
     for key, values in (("tau1", params.tau1), ("tau2", params.tau2), ("gain", params.shaper_gain),
-                        ("offset", params.offset)):
+                        ("expansion", params.expansion), ("offset", params.offset)):
         lines.append(f"{key:<14} = [{', '.join(f'{value:.6e}' for value in values)}]")
     lines += ["", "[detector]",
               f"gain           = {params.detector_gain:.6e}",
@@ -125,9 +129,10 @@ def response(params, code, charge, leakage, duration=None, pulse=50e-9, decay=No
     leakage and the input gate current:  Cf dx/dt = i_in - I0 (exp(v/s) - 1).
     csa_out follows x with the CSA's rise time. The CR stage is a follower
     integrator (v1 follows csa_out with tau1), and the RC stage gives
-    gain (csa_out - v1) through tau2.
+    gain (d + expansion d^2) through tau2, d = csa_out - v1.
     """
     tau1, tau2, gain = params.shaping(code)
+    expansion = params.shaper_expansion(code)
     standing = leakage + params.gate_current
     if duration is None:
         duration = 6 * peaking_time(params, code)
@@ -144,7 +149,8 @@ def response(params, code, charge, leakage, duration=None, pulse=50e-9, decay=No
         x += dt * params.charge_gain * (i_in - rf)
         csa += follow_rise * (x - csa)
         v1 += follow_1 * (csa - v1)
-        out += follow_2 * (gain * (csa - v1) - out)
+        difference = csa - v1
+        out += follow_2 * (gain * difference * (1 + expansion * difference) - out)
         sh[index] = out
     return time, sh
 

@@ -18,7 +18,8 @@ from gourdpulse.spicefiles import read_rows
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CIRCUITS = ROOT / "circuits"
-FIT_CHARGE = 2000 * model.ELECTRON
+FIT_CHARGE = 1000 * model.ELECTRON
+LARGE_CHARGE = 50000 * model.ELECTRON
 FIT_LEAKAGE = 10e-12
 COMPARE_CODES = (1, 8, 63)
 COMPARE_ELECTRONS = (1000, 20000, 100000)
@@ -169,11 +170,23 @@ def fit_noise(path, params):
     return coefficients
 
 
+def fit_expansion(params, code, crest):
+    """Gm2's rise with its input, from the shaper's crest at 50,000 electrons."""
+    index = model.FIT_CODES.index(code)
+    duration = 3 * model.peaking_time(params, code)
+
+    def excess(value):
+        params.expansion[index] = value
+        return model.response(params, code, LARGE_CHARGE, FIT_LEAKAGE, duration=duration)[1].max() - crest
+
+    params.expansion[index] = optimize.brentq(excess, -50.0, 50.0, xtol=1e-4)
+
+
 def fit(folder, corner):
     levels = read_rows(folder / "blocks.txt", "level", 4)
     slope, gate, rest = fit_levels([tuple(row[:3]) for row in levels])
     events = {int(row[0]): row[1] for row in read_rows(folder / "blocks.txt", "event", 2)}
-    detector = read_rows(folder / "blocks.txt", "detector", 7)[0]
+    detector = read_rows(folder / "detector.txt", "detector", 7)[0]
     input_base, input_small, input_large, small_base, small_held, large_base, large_held = detector
     detector_gain = (large_held - large_base - small_held + small_base) / (input_large - input_small)
 
@@ -194,7 +207,10 @@ def fit(folder, corner):
         corner=corner, charge_gain=charge_gain, rise=rise, rest=rest, slope=slope, gate_current=gate,
         codes=list(model.FIT_CODES), tau1=tau1, tau2=tau2, shaper_gain=gains, offset=offsets,
         detector_gain=detector_gain, detector_rest=large_base,
+        expansion=[0.0] * len(model.FIT_CODES),
         shot=0.0, flicker=0.0, white=0.0, output_flicker=0.0, leakage=FIT_LEAKAGE)
+    for row in read_rows(folder / "blocks.txt", "large", 3):
+        fit_expansion(params, int(row[0]), row[2] - row[1])
     params.shot, params.flicker, params.white, params.output_flicker = fit_noise(folder / "noise_input.txt", params)
     return params
 
@@ -233,6 +249,7 @@ def main(argv=None):
     cell_file(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
     compare_channel = not args.blocks_only and float(os.environ.get("SIGNOFF_COMPARE", "1")) != 0
 
+    run_deck("detector", folder)
     run_deck("blocks", folder)
     params = fit(folder, corner)
     header = [f"Model parameters at the {corner} corner, from the block runs of the model bench.",
