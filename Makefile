@@ -9,7 +9,7 @@ BENCHES    := channel enc linearity csa_loop peaking peaking_ends dac_dnl power 
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records search logic-reset mismatch crossings clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset mismatch crossings clean
 
 all: netlists gmid
 
@@ -55,6 +55,12 @@ model-params:
 # ENC against code, linearity at every code and the light-pulse gain
 model-records:
 	$(PYTHON) scripts/model_records.py --out doc/model_records.rst --plots doc/plots
+
+# ---- datasheet plots ----
+# The schematic plots read the enc and linearity runs of the last
+# `make signoff`, and the search plot the records of the last `make search`.
+datasheet: model-records layout-png
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/gourdpulse/spec --search build/search --plots doc/plots
 
 # ---- search logic (command benches at no corner) ----
 search:

@@ -561,3 +561,73 @@ Layout
     The cause is not yet found, and the case is listed in
     ``signoff/pending``.
 
+
+7 Behavioural model
+-------------------
+
+7.1 Time constants not separable
+    The first shaper fit took tau1, tau2 and the gain from csa_out to sh_out
+    alone. A CR-RC response is unchanged when tau1 and tau2 are swapped and
+    the gain scaled, so the fit returned equal time constants from a
+    symmetric start. The blocks deck now saves the CR node v1, tau1 is fitted
+    from v1 following csa_out, and tau2 and the gain from csa_out - v1 to
+    sh_out.
+
+7.2 Crest 2 to 4% low
+    A least-squares fit of the two first-order stages over the whole response
+    left the crest 2% low at codes 1 and 8 and 4% low at code 63, because the
+    OTAs add poles of their own. The gain is now scaled so that the fitted
+    crest equals the measured one, since the held value depends on the crest
+    alone. The shaper crest then agrees within 0.4% at 1,000 electrons (model
+    bench at tt).
+
+7.3 Detector creep after release
+    After release the held output creeps up by 0.2 to 0.9 mV over the 150 us
+    before an event at code 1, while the loop sits at its auto-zeroed
+    threshold, and the step read against the level just before the event
+    loses that much. With a plain detector gain the model was 128% high at
+    code 1 and 1,000 electrons, and 31% at code 8. A first fix took the creep
+    and droop from a detector copy driven by a source step, but there the
+    input stays at the top and the held value creeps up where the channel's
+    droops, which gave the wrong sign. The offset at each fitted code is now
+    taken from the channel's own run at 1,000 electrons, and the held value is
+    read two peaking times after the event, as the search logic reads it, so
+    that droop over a long hold does not enter.
+
+7.4 Offset that followed the simulator
+    The offset fitted in a separate block deck differed from the comparison
+    run by up to 0.18 mV at code 1 (12.5% at 1,000 electrons at slow_cold),
+    with the same circuit and charge, because the creep is a small current on
+    the hold capacitor and follows the time steps. The block runs now use the
+    rig's channel netlist and the same time steps as the comparison runs,
+    probed at the block boundaries, and the detector's gain comes from its own
+    deck. Because the offsets are fitted at 1,000 electrons, the comparison at
+    1,000 electrons mostly checks the fit, and the points at 20,000 and
+    100,000 electrons check the model.
+
+7.5 Shaper expansion at full scale
+    The transistor shaper's crest rises by 1.3 to 4.4% more than a linear
+    shaper at 100,000 electrons, most at code 63 and at slow_cold, which left
+    the model 4.4% low there. Gm2's gain is now k (1 + e d) in its input d,
+    with e fitted at each code from the crest at 50,000 electrons. The model
+    bench then gives peak_err_pct of 0.75 (tt), 1.97 (slow), 0.76 (fast) and
+    0.93% (slow_cold).
+
+7.6 Shaper 1/f noise at sh_out
+    A fit of shot, series 1/f and series white noise to the input-referred
+    density left the transistor's sh_out spectrum 10 to 100 times higher
+    below 100 Hz, where the shaper's own 1/f noise reaches sh_out without
+    gain. A fourth term, d / f at sh_out, now stands for it. The baseline
+    stored at release removes most of it, so it moves the model's ENC by a
+    few percent.
+
+7.7 Search figure against ENC at 1 nA
+    The search figure is the spread of the peak-held baseline over a frame of
+    two peaking times, while the model's ENC is that of the held step for an
+    event at release. At 10 pA both have their least value at code 4. At
+    1 nA the ENC is least at code 6, while the figure is nearly flat from
+    code 6 to code 16, so a search that ends at code 14 to 18 lies 7 to 12%
+    above the least ENC. With the ENC weighted over one peaking time instead
+    of the crest time, the least ENC moved to code 12 and the searches at
+    10 pA ended low. The crest time is kept, because it is the held step of an
+    event at release.
