@@ -22,7 +22,7 @@ module gp_logic #(
     // ---- sizes ----
     localparam int FRAMES     = 256;
     localparam int HOLDS      = 4;
-    localparam int SHRINK     = 4;
+    localparam int SHRINK     = 6;
     localparam int TIME_WIDTH = $clog2((SETTLE_UNITS > FRAME_UNITS ? SETTLE_UNITS : FRAME_UNITS) + 64);
 
     typedef enum logic [3:0] {
@@ -57,10 +57,11 @@ module gp_logic #(
     // ---- search ----
     logic [5:0]              base;
     logic                    up;
-    logic [1:0]              level;
+    logic                    halved;
     logic                    moved;
     logic                    moved_up;
     logic [2:0]              holds;
+    logic [2:0]              wide_holds;
 
     // ---- reading against the reference ----
     logic signed [10:0]      offset;
@@ -136,8 +137,10 @@ module gp_logic #(
     logic [5:0]              probe;
     logic                    probe_up;
 
+    // A halved step rounds up, so codes 12 and above keep a step of at least
+    // 2 and the search settles only at codes 1 to 11.
     always_comb begin
-        step = 6'(base[5:2] >> level);
+        step = halved ? 6'(({1'b0, base[5:2]} + 5'd1) >> 1) : 6'(base[5:2]);
         if (step == 6'd0)
             step = 6'd1;
         probe_up = up;
@@ -212,10 +215,11 @@ module gp_logic #(
             valid_base      <= 1'b0;
             base            <= 6'(START_CODE);
             up              <= 1'b0;
-            level           <= '0;
+            halved          <= 1'b0;
             moved           <= 1'b0;
             moved_up        <= 1'b0;
             holds           <= '0;
+            wide_holds      <= '0;
         end else begin
             adc_start <= 1'b0;
 
@@ -351,12 +355,16 @@ module gp_logic #(
                     end else begin
                         probing <= 1'b0;
                         if (probe_wins) begin
+                            // After every move the lower side is probed first,
+                            // so that a tie of figures goes to the lower code.
                             base     <= code;
+                            up       <= 1'b0;
                             moved    <= 1'b1;
                             moved_up <= up;
-                            holds    <= '0;
-                            if (moved && moved_up == up && level != 2'd0)
-                                level <= level - 1'b1;
+                            if (moved && moved_up == up) begin
+                                holds      <= '0;
+                                wide_holds <= '0;
+                            end
                         end else begin
                             // The present code won: probe the other side next.
                             code <= base;
@@ -365,12 +373,11 @@ module gp_logic #(
                                 if (holds == 3'(HOLDS - 1))
                                     settled <= 1'b1;
                                 holds <= holds + 1'b1;
-                            end else if (holds == 3'(SHRINK - 1)) begin
-                                holds <= '0;
-                                if (level != 2'd3)
-                                    level <= level + 1'b1;
+                            end else if (wide_holds == 3'(SHRINK - 1)) begin
+                                wide_holds <= '0;
+                                halved     <= 1'b1;
                             end else
-                                holds <= holds + 1'b1;
+                                wide_holds <= wide_holds + 1'b1;
                         end
                     end
                 end
