@@ -561,3 +561,19 @@ Layout
     The cause is not yet found, and the case is listed in
     ``signoff/pending``.
 
+
+6.6 Search wandering at 1 nA
+    The first search bench run around the behavioural model read 201 steps
+    and an excess of 11.85% at 1 nA, with six seeds unsettled and others
+    settled at codes 14 to 18 (10 pA: 92 steps, 3.19%). The search then
+    halved d after four reversals in a row and doubled it again after a
+    second move in the same direction. At 1 nA the figure is nearly flat
+    from code 6 to code 19, because the baseline reading holds the largest
+    excursion over two peaking times, so the long frames of the low codes
+    carry more slow noise than the ENC of an event at release. A halving
+    took codes 12 to 15 straight from d = 3 to d = 1, where the walk could
+    settle. The search now probes the lower side first after every move,
+    counts reversals over the moves until a second move in the same
+    direction, and halves d once only, after six reversals, rounding up.
+    The search bench reads 38 steps and 3.19% at 10 pA, 87 steps and 3.27%
+    at 1 nA, with no failure.

@@ -45,8 +45,9 @@ Register             Bits   Content
 ===================  =====  ====================================================
 ``base``             6      present code of the search
 ``up``               1      side of the next probe (1 toward higher codes)
-``level``            2      halvings of the perturbation
-``holds``            3      comparisons in a row that the present code has won
+``halved``           1      perturbation halved, rounded up
+``holds``            3      comparisons won by the present code at d = 1
+``wide_holds``       3      comparisons won by the present code at d > 1
 ``moved_up``         1      direction of the last move (with ``moved``)
 ``reference``        10     reading about which deviations are summed
 ``deviation_sum``    16     sum of the 256 deviations from ``reference``
@@ -114,22 +115,48 @@ only the first estimate after reset can meet in practice.
 5 Search
 --------
 
-The perturbation is d = max(1, c / 4) for code c (c shifted right by two),
-halved ``level`` times. The probe is c + d or c - d by the side ``up``,
-clamped to 1 to 63. At code 63 the probe is always downward and at code 1
-always upward. Each step is one comparison of the present code with its probe,
-from two fresh estimates:
+The perturbation is d = max(1, c / 4) for code c (c shifted right by two).
+The probe is c + d or c - d by the side ``up``, clamped to 1 to 63. At code
+63 the probe is always downward and at code 1 always upward. Each step is one
+comparison of the present code with its probe, from two fresh estimates:
 
-- If the probe has the lower figure, the search moves to it. A second move in
-  the same direction doubles d again (``level`` falls by one).
-- Otherwise the search stays and probes the other side next, which is a
-  reversal of the step direction.
+- If the probe has the lower figure, the search moves to it, and the next
+  probe is on the lower side.
+- Otherwise the search stays and probes the other side next. This is a
+  reversal, and it is counted in ``holds`` at d = 1 and in ``wide_holds`` at
+  d greater than 1.
 
-Four reversals in a row at d greater than 1 halve d. Four reversals in a row
-at d = 1 set ``settled``. The search then stops, the code holds, and the
+Both counts are kept over the moves, and they are cleared only by a second
+move in the same direction as the last one, which marks a walk down or up a
+slope. Six reversals at d greater than 1 halve d once, rounding up, so the
+perturbation of codes 8 to 11 becomes 1 and that of codes 12 and above stays
+2 or more. Four reversals at d = 1 set ``settled``, which can therefore
+happen at codes 1 to 11 only. The search then stops, the code holds, and the
 sequencer keeps running baseline frames at that code, without test frames,
 so that the chip's ADC sees the held output of every frame. A new search
 needs a reset.
+
+The lower side is probed first after a move, and the halved step is
+limited to codes 11 and below, because the figure weights slow noise more
+than the ENC of an event at release does. The baseline reading holds the
+largest excursion over two peaking times, which at 1 nA makes the figure
+nearly flat from code 6 to code 19 (least near codes 10 to 12), while the
+ENC is least at code 6 and is 5.5% above that at code 13. The figures of
+the search bench with this rule are given in the table below.
+
+=========  ===========  ============  =============
+Leakage    Worst steps  Worst excess  Settled codes
+=========  ===========  ============  =============
+10 pA      38           3.19%         3 to 7
+1 nA       87           3.27%         4 to 11
+=========  ===========  ============  =============
+
+On 120 seeds of the same rotation of start codes and rest shifts, run with a
+Python copy of the rule on the model, 3 seeds at 10 pA settled outside the 5%
+band (code 2 once, code 9 twice) and none at 1 nA. The rule cannot settle
+above code 11, so a channel whose least-noise code is higher will run
+without settling. The design review (row R1) put the least-ENC code at
+1 nA near code 14 before the behavioural model placed it at code 6.
 
 6 Verification
 --------------
@@ -186,4 +213,6 @@ needs a reset.
     Two planted faults test the benches. ``logic_unknown_output`` leaves
     ``mode`` out of the reset branch, and row ``logic_reset`` must fail.
     ``gradient_sign`` inverts the comparison, so the search climbs toward the
-    higher figure, and row ``search_enc_10pa`` must fail.
+    higher figure, and row ``search_enc_10pa`` must fail. With the patch
+    applied, the search bench reads an excess of 105.57% at 10 pA and 61.14%
+    at 1 nA (code 63), and 17 of the 40 seeds do not settle.
