@@ -110,7 +110,7 @@ def main():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, (name, records) in zip(axes, sorted(search_traces(args.search).items(), reverse=True)):
         for record in records:
-            axis.step(range(len(record["trace"])), record["trace"], where="post", linewidth=0.8)
+            axis.step(np.arange(len(record["trace"])) / 2, record["trace"], where="post", linewidth=0.8)
         axis.set_yscale("log")
         axis.set_xlabel("step")
         axis.set_title(f"Search, {name.replace('pa', ' pA').replace('na', ' nA')} (model)")

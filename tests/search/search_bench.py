@@ -41,6 +41,7 @@ class Checker:
         self.log = log
         self.failures = 0
         self.tests = 0
+        self.trace = []
         self.code = START_CODE
         self.code_changed = 0.0
         self.pd_rst_rose = 0.0
@@ -110,6 +111,7 @@ class Checker:
             reading = self.channel.adc(self.channel.frame(self.frame_code, self.test_frame))
             if self.test_frame:
                 self.tests += 1
+                self.trace.append(self.frame_code)
                 if self.tests > 2 * STEP_LIMIT:
                     self.limit.set()
             await Timer((ADC_LATENCY - 0.5) * CLOCK_NS, unit="ns")
@@ -164,7 +166,8 @@ async def search(dut, case):
             checker.fail("code, test frames or settled moved after settling")
 
     excess = excess_pct(least_encs(channel, case["leakage"]), code)
-    record = dict(case, steps=steps, settled=settled, code=code, excess_pct=excess, failures=checker.failures)
+    record = dict(case, steps=steps, settled=settled, code=code, excess_pct=excess, failures=checker.failures,
+                  trace=checker.trace)
     with open(RECORD, "a") as handle:
         handle.write(json.dumps(record) + "\n")
     dut._log.info("%s: start %d, code %d after %d steps, settled %s, excess %.2f%%, %d failed checks",
