@@ -9,7 +9,7 @@ BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends da
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) search logic-reset flow mismatch crossings csi clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset flow mismatch crossings csi clean
 
 all: netlists gmid
 
@@ -40,6 +40,27 @@ signoff:
 # one bench at one corner: make enc CORNER=slow
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---- behavioural model ----
+# Parameter files from the block runs of the model bench at each corner; the
+# typical one feeds the search bench.
+MODEL_CORNERS := tt slow fast slow_cold
+
+model-params:
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --at compare=0 && \
+	    cp build/signoff/gourdpulse.sim.model/spec/model/$${corner}_compare_0.0/params_$$corner.toml gourdpulse/ || exit 1; \
+	done
+
+# ENC against code, linearity at every code and the light-pulse gain
+model-records:
+	$(PYTHON) scripts/model_records.py --out doc/model_records.rst --plots doc/plots
+
+# ---- datasheet plots ----
+# The schematic plots read the enc and linearity runs of the last
+# `make signoff`, and the search plot the records of the last `make search`.
+datasheet: model-records layout-png
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/gourdpulse/spec --search build/search --plots doc/plots
 
 # ---- search logic (command benches at no corner) ----
 search:

@@ -19,9 +19,9 @@ FIT_CODES = (1, 8, 63)
 
 SECTIONS = {
     "csa": ("charge_gain", "rise", "rest", "slope", "gate_current"),
-    "shaper": ("codes", "tau1", "tau2", "gain", "offset"),
+    "shaper": ("codes", "tau1", "tau2", "gain", "expansion", "offset"),
     "detector": ("gain", "rest"),
-    "noise": ("shot", "flicker", "white", "leakage"),
+    "noise": ("shot", "flicker", "white", "output_flicker", "leakage"),
 }
 
 
@@ -38,12 +38,14 @@ class Params:
     tau1: list              # CR time constant C1 / Gm1, s
     tau2: list              # RC time constant C2 / Gm3, s
     shaper_gain: list       # Gm2 / Gm3
+    expansion: list         # rise of Gm2 with its input, 1/V
     offset: list            # held step lost to the detector's settling after release, V
     detector_gain: float
     detector_rest: float    # held output after release, V
     shot: float             # input current noise, A^2/Hz, leakage's own shot noise removed
     flicker: float          # A^2/Hz^2, series 1/f referred to the input current
     white: float            # A^2/Hz^3, series white referred to the input current
+    output_flicker: float   # V^2, 1/f noise of the shaper at sh_out
     leakage: float          # leakage of the noise fit, A
 
     def shaping(self, code):
@@ -54,6 +56,9 @@ class Params:
         tau2 = math.exp(np.interp(at, x, np.log(self.tau2)))
         gain = float(np.interp(at, x, self.shaper_gain))
         return tau1, tau2, gain
+
+    def shaper_expansion(self, code):
+        return float(np.interp(math.log(code), np.log(np.asarray(self.codes, dtype=float)), self.expansion))
 
     def release_offset(self, code):
         return float(np.interp(math.log(code), np.log(np.asarray(self.codes, dtype=float)), self.offset))
@@ -79,9 +84,10 @@ def load_params(path):
         charge_gain=csa["charge_gain"], rise=csa["rise"], rest=csa["rest"],
         slope=csa["slope"], gate_current=csa["gate_current"],
         codes=list(shaper["codes"]), tau1=list(shaper["tau1"]), tau2=list(shaper["tau2"]),
-        shaper_gain=list(shaper["gain"]), offset=list(shaper["offset"]),
+        shaper_gain=list(shaper["gain"]), expansion=list(shaper["expansion"]), offset=list(shaper["offset"]),
         detector_gain=detector["gain"], detector_rest=detector["rest"],
-        shot=noise["shot"], flicker=noise["flicker"], white=noise["white"], leakage=noise["leakage"],
+        shot=noise["shot"], flicker=noise["flicker"], white=noise["white"],
+        output_flicker=noise["output_flicker"], leakage=noise["leakage"],
     )
 
 
@@ -92,7 +98,7 @@ def write_params(params, path, header):
     lines += [f"{key:<14} = {getattr(params, key):.6e}" for key in SECTIONS["csa"]]
     lines += ["", "[shaper]", f"codes          = {list(params.codes)}"]
     for key, values in (("tau1", params.tau1), ("tau2", params.tau2), ("gain", params.shaper_gain),
-                        ("offset", params.offset)):
+                        ("expansion", params.expansion), ("offset", params.offset)):
         lines.append(f"{key:<14} = [{', '.join(f'{value:.6e}' for value in values)}]")
     lines += ["", "[detector]",
               f"gain           = {params.detector_gain:.6e}",
@@ -123,9 +129,10 @@ def response(params, code, charge, leakage, duration=None, pulse=50e-9, decay=No
     leakage and the input gate current:  Cf dx/dt = i_in - I0 (exp(v/s) - 1).
     csa_out follows x with the CSA's rise time. The CR stage is a follower
     integrator (v1 follows csa_out with tau1), and the RC stage gives
-    gain (csa_out - v1) through tau2.
+    gain (d + expansion d^2) through tau2, d = csa_out - v1.
     """
     tau1, tau2, gain = params.shaping(code)
+    expansion = params.shaper_expansion(code)
     standing = leakage + params.gate_current
     if duration is None:
         duration = 6 * peaking_time(params, code)
@@ -142,7 +149,8 @@ def response(params, code, charge, leakage, duration=None, pulse=50e-9, decay=No
         x += dt * params.charge_gain * (i_in - rf)
         csa += follow_rise * (x - csa)
         v1 += follow_1 * (csa - v1)
-        out += follow_2 * (gain * (csa - v1) - out)
+        difference = csa - v1
+        out += follow_2 * (gain * difference * (1 + expansion * difference) - out)
         sh[index] = out
     return time, sh
 
@@ -183,19 +191,26 @@ def transfer(params, code, frequency, leakage):
     return csa * gain * (s * tau1 / (1 + s * tau1)) / (1 + s * tau2)
 
 
-def enc(params, code, leakage):
-    """ENC in electrons: the held peak less the baseline stored at release.
+def output_noise(params, code, frequency, leakage):
+    """sh_out noise density, V^2/Hz: the input noise through the channel, and the shaper's own 1/f."""
+    through = input_noise(params, frequency, leakage) * np.abs(transfer(params, code, frequency, leakage)) ** 2
+    return through + params.output_flicker / frequency
 
-    The difference of two samples D apart weights the output spectrum with
-    4 sin^2(pi f D), D being the time from release to the crest of an event
-    placed at release.
+
+def enc(params, code, leakage):
+    """ENC in electrons of the held step for an event at release.
+
+    The held step is the crest less the baseline stored at release, a time D
+    earlier, which weights the output spectrum with 4 sin^2(pi f D). D is the
+    crest time at this leakage, which Rf's pole shortens at 1 nA. Longer
+    waits from release pass more slow noise; the channel's enc bench takes the
+    longest wait of a frame instead.
     """
-    frequency = np.logspace(-2, 8, 4000)
-    spectrum = input_noise(params, frequency, leakage) * np.abs(transfer(params, code, frequency, leakage)) ** 2
     time, sh = response(params, code, 1000 * ELECTRON, leakage)
     crest = int(np.argmax(sh))
+    frequency = np.logspace(-2, 8, 4000)
     weight = 4 * np.sin(math.pi * frequency * time[crest]) ** 2
-    sigma = math.sqrt(np.trapezoid(spectrum * weight, frequency))
+    sigma = math.sqrt(np.trapezoid(output_noise(params, code, frequency, leakage) * weight, frequency))
     return sigma / (sh[crest] / 1000)
 
 
@@ -251,8 +266,7 @@ class Channel:
         dt = frame / self.POINTS
         frequency = np.fft.rfftfreq(count, dt)
         frequency[0] = frequency[1]
-        density = input_noise(self.params, frequency, self.leakage) \
-            * np.abs(transfer(self.params, code, frequency, self.leakage)) ** 2
+        density = output_noise(self.params, code, frequency, self.leakage)
         amplitude = np.sqrt(density * count / (4 * dt))
         spectrum = amplitude * (self.rng.standard_normal(frequency.size)
                                 + 1j * self.rng.standard_normal(frequency.size))
@@ -271,4 +285,5 @@ class Channel:
         excursion = noise - noise[0]
         if test:
             excursion = excursion + self._test_wave(code)
-        return self.rest + max(detector(self.params, code, float(excursion.max())), 0.0)
+        # the release offset is the same in every frame, so it is left out
+        return self.rest + self.params.detector_gain * max(float(excursion.max()), 0.0)

@@ -18,7 +18,8 @@ from gourdpulse.spicefiles import read_rows
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CIRCUITS = ROOT / "circuits"
-FIT_CHARGE = 2000 * model.ELECTRON
+FIT_CHARGE = 1000 * model.ELECTRON
+LARGE_CHARGE = 50000 * model.ELECTRON
 FIT_LEAKAGE = 10e-12
 COMPARE_CODES = (1, 8, 63)
 COMPARE_ELECTRONS = (1000, 20000, 100000)
@@ -148,24 +149,44 @@ def fit_shaper(time, csa, sh, v1, event, code):
     return tau1, tau2, gain * y.max() / smooth(result.x).max()
 
 
-def fit_noise(path):
-    """a + b f + c f^2 (A^2/Hz) to the input current noise, relative error, 10 Hz to 300 kHz."""
+def fit_noise(path, params):
+    """Noise densities from sh_out at code 8, relative error, 1 Hz to 300 kHz.
+
+    The input-referred density is a + b f + c f^2 + d / (f |H|^2): shot,
+    series 1/f and series white at the input, and the shaper's own 1/f at
+    sh_out (d / f there), which the baseline stored at release mostly cancels.
+    """
     table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ValueError(f"{path}: expected frequency, inoise and onoise")
     frequency, density = table[:, 0], table[:, 1] ** 2
-    window = (frequency >= 10) & (frequency <= 3e5)
+    window = (frequency >= 1) & (frequency <= 3e5)
     f, s = frequency[window], density[window]
-    if f.size < 10:
+    if f.size < 20:
         raise ValueError(f"{path}: too few noise points")
-    rows = np.column_stack([1 / s, f / s, f ** 2 / s])
+    gain = np.abs(model.transfer(params, 8, f, FIT_LEAKAGE)) ** 2
+    rows = np.column_stack([1 / s, f / s, f ** 2 / s, 1 / (f * gain * s)])
     coefficients, _ = optimize.nnls(rows, np.ones_like(f))
     return coefficients
+
+
+def fit_expansion(params, code, crest):
+    """Gm2's rise with its input, from the shaper's crest at 50,000 electrons."""
+    index = model.FIT_CODES.index(code)
+    duration = 3 * model.peaking_time(params, code)
+
+    def excess(value):
+        params.expansion[index] = value
+        return model.response(params, code, LARGE_CHARGE, FIT_LEAKAGE, duration=duration)[1].max() - crest
+
+    params.expansion[index] = optimize.brentq(excess, -50.0, 50.0, xtol=1e-4)
 
 
 def fit(folder, corner):
     levels = read_rows(folder / "blocks.txt", "level", 4)
     slope, gate, rest = fit_levels([tuple(row[:3]) for row in levels])
     events = {int(row[0]): row[1] for row in read_rows(folder / "blocks.txt", "event", 2)}
-    detector = read_rows(folder / "blocks.txt", "detector", 7)[0]
+    detector = read_rows(folder / "detector.txt", "detector", 7)[0]
     input_base, input_small, input_large, small_base, small_held, large_base, large_held = detector
     detector_gain = (large_held - large_base - small_held + small_base) / (input_large - input_small)
 
@@ -182,11 +203,16 @@ def fit(folder, corner):
         crest = sh[time >= events[code]].max() - np.interp(before, time, sh)
         held = out[-1] - np.interp(before, time, out)
         offsets.append(detector_gain * crest - held)
-    shot, flicker, white = fit_noise(folder / "noise_input.txt")
-    return model.Params(
+    params = model.Params(
         corner=corner, charge_gain=charge_gain, rise=rise, rest=rest, slope=slope, gate_current=gate,
         codes=list(model.FIT_CODES), tau1=tau1, tau2=tau2, shaper_gain=gains, offset=offsets,
-        detector_gain=detector_gain, detector_rest=large_base, shot=shot, flicker=flicker, white=white, leakage=FIT_LEAKAGE)
+        detector_gain=detector_gain, detector_rest=large_base,
+        expansion=[0.0] * len(model.FIT_CODES),
+        shot=0.0, flicker=0.0, white=0.0, output_flicker=0.0, leakage=FIT_LEAKAGE)
+    for row in read_rows(folder / "blocks.txt", "large", 3):
+        fit_expansion(params, int(row[0]), row[2] - row[1])
+    params.shot, params.flicker, params.white, params.output_flicker = fit_noise(folder / "noise_input.txt", params)
+    return params
 
 
 # ---- comparison ----
@@ -221,8 +247,9 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     kit.prepare_run_folder(folder)
     cell_file(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
-    compare_channel = not args.blocks_only and os.environ.get("SIGNOFF_COMPARE", "1") != "0"
+    compare_channel = not args.blocks_only and float(os.environ.get("SIGNOFF_COMPARE", "1")) != 0
 
+    run_deck("detector", folder)
     run_deck("blocks", folder)
     params = fit(folder, corner)
     header = [f"Model parameters at the {corner} corner, from the block runs of the model bench.",
