@@ -52,8 +52,8 @@ Derate                       ``-early 0.95``, ``-late 1.05``               5% on
 
 The figures below come from ``signoff sim signoff/gourdpulse.toml flow`` on
 the routed layout of the logic with its extracted parasitics. The run took
-2 min 59 s of wall time on two cores, of which detailed routing took 97 s.
-It printed ``violations = 0`` and ``worst_slack_ns = 0.176``, the hold slack
+3 min 15 s of wall time on two cores, of which detailed routing took 115 s.
+It printed ``violations = 0`` and ``worst_slack_ns = 0.172``, the hold slack
 of ``clk`` at the fast corner. The table below gives the figures of each
 corner.
 
@@ -61,17 +61,19 @@ corner.
 Figure                          Slow    Fast    Limit
 ==============================  ======  ======  ==========
 Detailed-route DRC errors       0               at most 0
-Setup slack, ``clk`` (ns)       74.879  77.992  at least 0
-Setup slack, asynchronous (ns)  77.404  79.007  at least 0
-Hold slack, ``clk`` (ns)        0.427   0.176   at least 0
-Hold slack, asynchronous (ns)   19.823  19.915  at least 0
+Setup slack, ``clk`` (ns)       74.411  77.811  at least 0
+Setup slack, asynchronous (ns)  78.096  79.273  at least 0
+Hold slack, ``clk`` (ns)        0.419   0.172   at least 0
+Hold slack, asynchronous (ns)   20.176  20.042  at least 0
 ==============================  ======  ======  ==========
 
-The routed block holds 2,638 standard cells with 215 flip-flops, 32,349 um2
-of cells on a 275 um square die (57% utilisation). The flow's final report
-gives a logic power of 0.197 mW at the slow corner and 0.301 mW at the fast
-corner, with OpenSTA's default switching activity. The clock tree and the
-flip-flops' internal power make up about three quarters of it.
+The routed block holds 2,681 standard cells with 217 flip-flops, 33,781 um2
+of cells on a 274.5 um square die (60% utilisation). The flow's final report
+gives a logic power of 0.47 mW at the slow corner and 0.72 mW at the fast
+corner. It is computed with OpenSTA's default switching activity on every
+data net, not with the activity of the search, so its combinational part is
+only an estimate. The flip-flops and the clock tree, whose power follows the
+10 MHz clock rather than the data, draw 0.24 mW of it at the slow corner.
 
 3 Limitations
 -------------

@@ -88,12 +88,16 @@ The shortest bench of each block was also run at process and passive corners tha
 do not combine (`make crossings`, outside CI); the record, failures included, is `doc/crossings.rst`. The
 mismatch record with the mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`,
 outside CI). The search logic `gp_logic`, its search bench and its reset test are described in
-`doc/logic.rst`. The search bench waits for the behavioural model, which is not built yet, nor are the
-logic flow and the datasheet, so their rows stand in `signoff/pending` as well.
+`doc/logic.rst`. The search bench waits for the behavioural model, which is not built yet, nor is the
+datasheet, so their rows stand in `signoff/pending` as well. The logic goes through the stock OpenROAD
+flow at the slow and fast corners with a 5% derate (`make flow`, also the sign-off bench `flow`); its
+settings and figures are in `doc/flow.rst`. The test-charge bench checks the held height of the 5 fC
+test charge at every corner, and the CsI(Tl) record `doc/csi_pulse.rst` (`make csi`, outside CI) gives
+the loss of a 1 us light decay against the testbench's 50 ns pulse.
 
 ## Use
 
-The project needs ngspice, Icarus Verilog 13 (`iverilog`, `vvp`), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in
+The project needs ngspice, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE` (for the kit's PCells and the layout picture), Python 3 with the packages in
 `requirements.txt`, and the sign-off command `signoff`, which judges every figure against the locked
 limits. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
@@ -116,7 +120,8 @@ make test
 `signoff run` on every configuration in `signoff/`, and prints the open items. One bench runs at one
 corner with `make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the search logic's benches
 with `make search` and `make logic-reset`, the gm/ID tables with
-`make gmid`, the mismatch record with `make mismatch` and the crossings record with `make crossings`.
+`make gmid`, the mismatch record with `make mismatch`, the crossings record with `make crossings`, the
+CsI(Tl) record with `make csi` and the logic flow with `make flow`.
 
 ## Layout of the repository
 
@@ -125,12 +130,13 @@ The table below lists where each part lives.
 | Path | Contents |
 |---|---|
 | `rtl/` | the search logic `gp_logic` in SystemVerilog |
+| `flow/` | the OpenROAD flow script of the logic, its ORFS settings, SDC and per-corner slack script |
 | `circuits/` | one SPICE subcircuit per block (`gp_csa`, `gp_ota`, `gp_shaper`, `gp_dac_array`, `gp_dac`, `gp_pd`, `gp_bias`, `gp_channel`) |
 | `benches/` | ngspice decks, one per sign-off bench |
 | `gourdpulse/` | measurement code that the benches call (loop gain, ENC, linearity, DAC linearity) |
 | `layout/` | the DAC unit array: kit PCells (`devices.py`), the gdstk placement and wiring, the layout picture |
-| `scripts/` | gm/ID tables (`make gmid`), the DAC array netlist generator, the mismatch and crossings records |
+| `scripts/` | gm/ID tables (`make gmid`), the DAC array netlist generator, the mismatch, crossings and CsI(Tl) records |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings run, outside CI |
-| `doc/` | design review, design notes, mismatch and crossings records, layout picture |
+| `doc/` | design review, design notes, mismatch, crossings and CsI(Tl) records, logic and flow, layout picture |
 | `tests/` | pytest tests of the measurement code and the generated netlists; the search bench (`tests/search/`) and reset test (`tests/logic_reset/`) of the logic; planted faults in `tests/faults/` |
