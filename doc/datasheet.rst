@@ -1,0 +1,253 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  gourdpulse readout channel datasheet
+.. ---------------------------------------------------------------------------
+
+gourdpulse readout channel
+==========================
+
+1 Description
+-------------
+
+gourdpulse is one readout channel for a CsI(Tl) scintillator read by a 50 pF
+photodiode, for a wearable radiation dosimeter in IHP SG13G2 with sg13_lv
+devices only. A folded-cascode charge-sensitive amplifier (CSA) integrates
+the photodiode charge on a 0.5 pF MIM capacitor and returns it through a
+subthreshold PMOS. A Gm-C CR-RC shaper of three degenerated subthreshold OTAs
+forms a pulse whose peaking time follows the OTA bias current, which a 6-bit
+binary current-steering DAC sets from about 1.1 us (code 63) to 43 us
+(code 1). An auto-zeroed peak detector holds the pulse height for the chip's
+10-bit ADC. The search logic ``gp_logic`` measures the noise of the held
+output at the present code and at a perturbed code, and steps toward the code
+of least noise for the present detector leakage.
+
+The channel follows the adaptive front end of Yun and Stanacevic ("An
+Adaptive Front-end Readout System for Radiation Detection", Stony Brook
+University). Section 6 gives what changed in carrying it to a 1.2 V process.
+
+.. image:: gp_dac_array_layout.png
+   :width: 45%
+
+2 Ports
+-------
+
+The ports of the analog channel ``gp_channel`` are listed below. The logic's
+ports are listed in the search logic's description (``doc/logic.rst``,
+section 1).
+
+=============  =========  ================================  ==============================================
+Port           Direction  Range                             Function
+=============  =========  ================================  ==============================================
+``in``         in         0.05 to 0.25 V, set by the CSA    photodiode cathode; electrons arrive, leakage of 0 to 1 nA leaves
+``out``        out        0.2 to 1.0 V, 1 pF                held pulse height for the ADC; rests near 0.29 V after release
+``iref``       in         10 uA                             bias reference, sunk from the supply
+``code[5:0]``  in         CMOS                              shaper code 1 to 63; 0 switches the shaper off
+``tp``         in         CMOS                              rising edge takes 5 fC from ``in``, the sign of an event
+``pd_rst``     in         CMOS                              high resets and auto-zeroes the detector; falling edge releases it
+``csa_out``    out        0.3 to 0.7 V                      CSA output, test only, gates only
+``sh_out``     out        vref (about 0.6 V) plus the pulse shaper output, test only
+``vdd``        supply     1.08 to 1.32 V                    supply
+``vss``        supply     0 V                               ground
+=============  =========  ================================  ==============================================
+
+3 Operating conditions
+----------------------
+
+Every figure in section 4 holds over the conditions below, without trim.
+
+=====================  =====================================================
+Condition              Range
+=====================  =====================================================
+Supply                 1.08 to 1.32 V
+Temperature            -20 to 85 C
+Detector capacitance   5 to 50 pF (50 pF for noise, gain and linearity)
+Detector leakage       0 to 1 nA (10 pA for noise, gain and linearity)
+Reference current      10 uA from 10 Mohm and 1 pF
+ADC load on ``out``    1 pF
+Clock of the logic     10 MHz
+Reset interval         at most ten peaking times from release to reading
+=====================  =====================================================
+
+4 Electrical characteristics
+----------------------------
+
+The figures below come from ``signoff run signoff/gourdpulse.toml`` on this
+revision (the run named in the README's results). They are from the schematic
+of every block, with the DAC unit array simulated from its extracted layout
+(capacitance only). Min and Max are over the four sign-off corners (tt; ss,
+1.08 V, 85 C, wcs passives; ff, 1.32 V, -20 C, bcs passives; ss, 1.08 V,
+-20 C, wcs passives) and the conditions that the row names, and Typ is tt.
+
+=================================  ==================================  ========  ========  ========  ======
+Parameter                          Conditions                          Min       Typ       Max       Unit
+=================================  ==================================  ========  ========  ========  ======
+ENC at the best code               50 pF, 10 pA, detector noise in               644       704       e- rms
+Best code for ENC                  10 pA                               8         9         13
+Charge gain at code 8              20,000 e-, 50 ns pulse              13.51     14.96     16.44     mV/fC
+Charge gain over codes 1 to 63     1,000 to 100,000 e-                 12.42     14.96     18.05     mV/fC
+Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.884     0.979     1.080
+Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.694
+Integral nonlinearity              1,000 to 100,000 e-, 5 codes                  0.42      1.64      % FS
+Peaking time, code 63                                                          1.10      1.40      us
+Peaking time, code 1                                                   34.3      43.1                us
+CSA phase margin                   5 to 50 pF                          57.0                          deg
+CSA open-loop gain                 50 pF, 10 pA and 1 nA               80.4                96.0      dB
+Rest level of ``out``              after release                       0.258     0.289                V
+Top of range of ``out``            rest plus 100,000 e-                          0.525     0.543     V
+DAC DNL                            extracted array, 30 samples                   0.092     0.095     LSB
+Power                              code 63                                       0.620               mW
+Start-up time                      supply ramp                                   2.28      3.52      ms
+=================================  ==================================  ========  ========  ========  ======
+
+The figures under mismatch (30 samples, fixed seeds) are given below as the
+mean and the mean less and plus three sigma, from the mismatch record
+(``doc/mismatch.rst``).
+
+===========================  =========  ======  ==============  ==============
+Figure                       Corner     Mean    Mean - 3 sigma  Mean + 3 sigma
+===========================  =========  ======  ==============  ==============
+Held step ratio, code 8      tt         0.981   0.957           1.005
+Rest level of ``out`` (V)    slow_cold  0.269   0.249           0.290
+Peaking time, code 63 (us)   slow       1.403   1.381           1.425
+Peaking time, code 1 (us)    fast       34.32   33.06           35.57
+===========================  =========  ======  ==============  ==============
+
+Three rows of the specification are missed on the schematic and are listed
+with their best figures in ``signoff/pending``: the CSA open-loop gain at
+slow (87.6 dB at 10 pA, 80.4 dB at 1 nA, against 90 dB) and the charge gain
+at the end codes (12.42 mV/fC at code 1 at slow_cold and 18.05 mV/fC at
+code 63 at fast, against 13.2 to 16.8 mV/fC). The gain at code 8, which the
+charge-gain row judges, is inside its band at every corner.
+
+5 Charge gain, noise and pulse shape
+------------------------------------
+
+The plots below show the ENC against code at each corner from the enc bench
+(schematic), and the held step against charge at tt and the charge gain at
+the linearity bench's codes at each corner (schematic).
+
+.. image:: plots/enc_code_schematic.png
+   :width: 48%
+.. image:: plots/held_gain_schematic.png
+   :width: 95%
+
+The behavioural model gives the same curves at every code and at 1 nA
+(section 8), shown below, with the charge gain for a CsI(Tl) light pulse at
+tt. The light of CsI(Tl) decays in about 1 us, so at the short peaking times
+part of the charge arrives after the crest. The table below gives the held
+step for 20,000 electrons of a 1 us exponential current against the 50 ns
+pulse of the benches, at tt, from the transistor channel (``make csi``,
+recorded in ``doc/csi_pulse.rst``) and from the model.
+
+====  ===================  ================
+Code  Schematic, loss (%)  Model, loss (%)
+====  ===================  ================
+8     1.5                  1.1
+63    29.4                 22.0
+====  ===================  ================
+
+The model's shaper is two first-order stages fitted to the response to a
+short charge, and it misses 7.4 points of the loss at code 63, so its
+light-pulse curve below holds at the long peaking times only. At the short
+peaking times the schematic figures stand.
+
+.. image:: plots/enc_code.png
+   :width: 95%
+.. image:: plots/peaking_gain_code.png
+   :width: 95%
+
+6 Technique at 1.2 V
+--------------------
+
+The adaptive front end sets the shaping time by the bias of subthreshold
+OTAs, because their transconductance is proportional to the bias current,
+and looks for the bias at which the output noise per unit of signal is
+least. Three parts of the original were changed for a 1.2 V process.
+
+- The bias voltage sweep became a 6-bit binary current-steering DAC of
+  cascoded PMOS units. At 1.08 V there is no room for a bias voltage swept
+  over the subthreshold range with margin, while a current steered into the
+  OTA tails sets Gm directly, is monotonic by construction and gives a
+  peaking time of about 50 us over the code.
+- The analog RMS block became a sign-gradient search in SystemVerilog. An
+  RMS detector for noise of a few hundred microvolts would need its own
+  offset and gain trim at 1.2 V, while the held output is read by the chip's
+  ADC in any case, so the mean absolute deviation of 256 readings serves as
+  the noise figure. A test charge at each code scales the figure by the
+  gain, which the leakage through Rf lowers at the long peaking times.
+- The peak detector hands its held value to the chip's ADC instead of an
+  on-channel comparator, and auto-zeroes on the live baseline at every
+  reset, so that OTA offsets never act as a threshold.
+
+7 Search
+--------
+
+The search compares the present code c with c + d, d = max(1, c/4), and
+steps toward the lower figure, with codes clamped to 1 to 63. Its sequencer,
+registers and rule are described in ``doc/logic.rst``. The self-checking
+cocotb bench runs the RTL in Icarus around the model's typical parameters
+with 20 seeds at each leakage. The figures of the last search bench run are
+given in the README's results, and the codes over the steps of every seed
+are plotted below (model).
+
+.. image:: plots/search_steps.png
+   :width: 95%
+
+8 Behavioural model
+-------------------
+
+``gourdpulse/model.py`` follows the equations of the front end. The CSA
+integrates the input current on 1/charge_gain, Rf returns it with its
+exponential I-V around the standing current of the leakage and the input
+device's gate current, and csa_out follows with the CSA's rise time. The CR
+stage is a follower-integrator (tau1) and the RC stage gives the gain, with
+a small expansion at full scale, through tau2. The detector adds its gain
+less a release offset at each code. The noise is shot, series 1/f and series
+white at the input, and the shaper's own 1/f at sh_out. Seeded records of
+that noise, read through a 10-bit ADC of 0.2 to 1.0 V, feed the search
+bench.
+
+Its parameters come from block runs at each corner through the model bench
+(``python3 -m gourdpulse.model_bench``): CSA operating points at 10 and
+100 pA, .noise of sh_out, the channel's response to 1,000 electrons at
+codes 1, 8 and 63 probed at csa_out, v1, sh_out and out, the crest at
+50,000 electrons, and the detector alone. The model's held step is compared
+with a transistor channel run at codes 1, 8 and 63 and at 1,000, 20,000 and
+100,000 electrons. The worst difference at each corner is given below
+(model against schematic). The offsets are fitted at 1,000 electrons, so the
+points at 20,000 and 100,000 electrons are the test of the model.
+
+=========  ====================  ==================  ================  ============
+Corner     Worst difference (%)  Rf exponent (mV)    Gate current (pA)  tau2 / tau1
+=========  ====================  ==================  ================  ============
+tt         0.75                  30.9                21.2              1.026
+slow       1.97                  37.2                7.4               1.095
+fast       0.76                  26.0                52.1              0.993
+slow_cold  0.93                  25.7                9.9               1.004
+=========  ====================  ==================  ================  ============
+
+The long records (ENC against code at 10 pA and 1 nA, linearity at every
+code and the light-pulse gain) are in ``doc/model_records.rst``. The model's
+ENC is that of the held step for an event at release, without the
+detector's own noise, so it reads lower than the enc bench, which takes the
+longest wait of a frame.
+
+9 Layout
+--------
+
+Only the DAC unit array is drawn, by ``layout/gp_dac_array.py``: 63 cascoded
+PMOS units and a dummy in an 8 x 8 common-centroid placement, bit lines
+routed symmetrically, a dummy ring and a guard ring. Its configuration
+``signoff/gp_dac_array.toml`` finds no DRC error, an LVS match and 0.092 LSB
+of DNL over 30 samples on the extraction. The picture at the head of this
+datasheet is made by ``make layout-png``.
+
+10 Estimates
+------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every ENC here is an estimate from .noise, weighted by
+4 sin^2(pi f D) for the baseline that the detector stores at release, with
+the detector's own noise added from copies of it. The plots are made by
+``make datasheet`` (schematic plots from the enc and linearity runs of the
+last ``make signoff``, the search plot from the last ``make search``, the
+model plots from ``make model-records``).
