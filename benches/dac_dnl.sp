@@ -48,7 +48,10 @@ set width=200
 * later plot can still reach
 let current = vector(64)
 let code = 0
-tran 10n 128u 0 50n
+
+* The code edges set the steps, and the 200 ns limit binds only where a
+* code has settled.
+tran 10n 128u 0 200n
 while code < 64
   let moment = 2u * code + 1.9u
   meas tran level find i(Vout) at=$&moment

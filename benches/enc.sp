@@ -35,7 +35,10 @@ Rtp   tp_drive tp 100
 * so that every contribution to their outputs is the detector's. The bench
 * resistors are noiseless for the same reason. The tracking copy is held in
 * peak mode as in the pd_loop bench, with 10 nA through the charging device
-* as just ahead of the crest.
+* as just ahead of the crest. The copies are removed (copies = 0) before the
+* code sweep, where they would only add devices to every solution.
+.param copies = 1
+.if (copies == 1)
 Iref_track   vdd  iref_track 10u
 Rref_track   vdd  iref_track 10meg
 Cref_track   vdd  iref_track 1p
@@ -64,6 +67,7 @@ Rrst_zero    rst_drive rst_zero 100
 Xpd_zero     in_zero out_zero rst_zero ib_zero vref_zero vdd 0 gp_pd
 Cadc_zero    out_zero 0 1p
 Esample      sample 0 poly(2) xpd_zero.fb 0 out_zero 0 0 1 -0.2
+.endif
 
 .control
 set num_threads=1
@@ -92,21 +96,34 @@ let gain = mag(v(out_track))
 echo "detector_gain $&gain" >> enc_peak.txt
 destroy all
 
+* channel alone for the code sweep
+alterparam copies = 0
+reset
+
 * vectors made before the first analysis live in the const plot, which every
 * later plot can still reach
+let supply = @vdd[dc]
 let code = 1
 let stop = 0
 let step = 0
 let rise = 0
 let delay = 0
-save sh_out
 while code < 64
-  alterparam code = $&code
-  reset
+
+  * code drive set on the sources, because a reset for each code costs
+  * as much as a noise run
+  alter vb5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
+  alter vb4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter vb3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter vb2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb0 dc = supply * (code - 2 * floor(code / 2))
 
   * output noise: every contribution integrated, then the spectrum, which
   * each noise run leaves in noise1, because the plots of the code before
-  * are destroyed
+  * are destroyed. A noise run with only sh_out saved stops with no data,
+  * so the save of the transient below is deleted first.
+  delete all
   noise v(sh_out) Iq dec 20 0.1 100meg 1
   echo "code $&code" >> enc_noise.txt
   print all >> enc_noise.txt
@@ -114,10 +131,17 @@ while code < 64
   echo "spectrum $&code" >> enc_spectrum.txt
   print onoise_spectrum >> enc_spectrum.txt
 
-  * charge response; the peaking time is near 50 us / code
-  let stop = 1u + 300u / code
+  * charge response over three nominal peaking times (50 us / code)
+  * A crest in the last third of the window is simulated again over six.
+  let stop = 1u + 150u / code
   let step = 0.5u / code
+  save sh_out
   tran $&step $&stop 0 $&step
+  meas tran crest max_at v(sh_out) from=1u
+  if crest > 1u + 100u / code
+    let stop = 1u + 300u / code
+    tran $&step $&stop 0 $&step
+  end
   meas tran base find v(sh_out) at=0.9u
   meas tran top max v(sh_out) from=1u
   meas tran crest max_at v(sh_out) from=1u

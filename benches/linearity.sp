@@ -33,9 +33,14 @@ echo "* code electrons step_v" > linearity.txt
 
 * vectors made before the first analysis live in the const plot, which every
 * later plot can still reach
+let supply = @vdd[dc]
 let code = 0
 let electrons = 0
+let current = 0
 let event = 0
+let rising = 0
+let falling = 0
+let ended = 0
 let reading = 0
 let before = 0
 let stop = 0
@@ -44,16 +49,30 @@ let rise = 0
 save out
 foreach index 0 1 2 3 4
   let code = codes[$index]
-  alterparam code = $&code
+
+  * code drive and charge set on the sources, in place of a reset for
+  * each run
+  alter vb5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
+  alter vb4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter vb3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter vb2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb0 dc = supply * (code - 2 * floor(code / 2))
+  let event = 5u + 150u / code
+  let rising = event + 5n
+  let falling = event + 45n
+  let ended = event + 50n
+  let reading = event + 300u / code
+  let before = event - 0.1u
+  let stop = reading + 1u
+
+  * step limit of one hundredth of the nominal peaking time, as in the
+  * peaking bench
+  let step = 0.5u / code
   foreach column 0 1 2 3 4 5 6
     let electrons = charges[$column]
-    alterparam qe = $&electrons
-    reset
-    let event = 5u + 150u / code
-    let reading = event + 300u / code
-    let before = event - 0.1u
-    let stop = reading + 1u
-    let step = 0.2u / code
+    let current = electrons * 1.602176634e-19 / 45n
+    alter @iq[pwl] = [ 0 0 $&event 0 $&rising $&current $&falling $&current $&ended 0 ]
     tran 10n $&stop 0 $&step
     meas tran base find v(out) at=$&before
     meas tran held find v(out) at=$&reading

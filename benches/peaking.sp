@@ -28,6 +28,7 @@ set num_threads=1
 * vectors made before the first analysis live in the const plot, which every
 * later plot can still reach
 let peaking = vector(64)
+let supply = @vdd[dc]
 let code = 1
 let stop = 0
 let step = 0
@@ -36,16 +37,31 @@ let rough = 0
 let start = 0
 save sh_out
 while code < 64
-  alterparam code = $&code
-  reset
+
+  * code drive set on the sources, because a reset for each code costs
+  * as much as the operating point
+  alter vb5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
+  alter vb4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter vb3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter vb2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb0 dc = supply * (code - 2 * floor(code / 2))
+
+  * three nominal peaking times (50 us / code)
+  * A crest in the last third of the window is simulated again over six.
+  let stop = 1u + 150u / code
+  let step = 0.5u / code
+  tran $&step $&stop 0 $&step
+  meas tran rough max_at v(sh_out) from=1.05u
+  if rough > 1u + 100u / code
+    let stop = 1u + 300u / code
+    tran $&step $&stop 0 $&step
+    meas tran rough max_at v(sh_out) from=1.05u
+  end
 
   * peak where the slope of sh_out falls through zero next to the largest
   * sample; time from the middle of the charge pulse
-  let stop = 1u + 300u / code
-  let step = 0.5u / code
-  tran $&step $&stop 0 $&step
   let slope = deriv(v(sh_out))
-  meas tran rough max_at v(sh_out) from=1.05u
   let start = rough - 0.2 * (rough - 1u)
   meas tran crest when slope=0 fall=1 from=$&start
   let this = crest - 1.025u

@@ -30,6 +30,7 @@ let height = vector(2)
 let codes = vector(2)
 let codes[0] = 63
 let codes[1] = 1
+let supply = @vdd[dc]
 let index = 0
 let code = 0
 let stop = 0
@@ -40,17 +41,31 @@ let start = 0
 save sh_out
 while index < 2
   let code = codes[index]
-  alterparam code = $&code
-  reset
 
-  * crest where the slope falls through zero next to the largest sample
-  let stop = 1u + 300u / code
+  * code drive set on the sources, in place of a reset for each code
+  alter vb5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
+  alter vb4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter vb3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter vb2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb0 dc = supply * (code - 2 * floor(code / 2))
+
+  * three nominal peaking times (50 us / code)
+  * A crest in the last third of the window is simulated again over six.
+  let stop = 1u + 150u / code
   let step = 0.5u / code
   tran $&step $&stop 0 $&step
+  meas tran rough max_at v(sh_out) from=1.05u
+  if rough > 1u + 100u / code
+    let stop = 1u + 300u / code
+    tran $&step $&stop 0 $&step
+    meas tran rough max_at v(sh_out) from=1.05u
+  end
+
+  * crest where the slope falls through zero next to the largest sample
   let slope = deriv(v(sh_out))
   meas tran base find v(sh_out) at=0.99u
   meas tran top max v(sh_out) from=1.05u
-  meas tran rough max_at v(sh_out) from=1.05u
   let start = rough - 0.2 * (rough - 1u)
   meas tran crest when slope=0 fall=1 from=$&start
   let peaking[index] = crest - 1.025u

@@ -44,7 +44,9 @@ let supply_op = -i(Vdd)
 echo "* operating point: csa_out $&v(csa_out) V, sh_out $&v(sh_out) V, vref $&v(xch.vref) V, supply $&supply_op A"
 
 * ramp from zero
-tran 1u 20m 0 2u uic
+* A step limit of 10 us stopped with the timestep too small at ff, 1.32 V
+* and 85 C. 4 us finishes at every corner and supply and temperature end.
+tran 1u 20m 0 4u uic
 meas tran csa_final find v(csa_out) at=20m
 meas tran shaper_final find v(sh_out) at=20m
 meas tran out_final find v(out) at=20m

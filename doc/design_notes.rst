@@ -561,3 +561,87 @@ Layout
     The cause is not yet found, and the case is listed in
     ``signoff/pending``.
 
+
+6.6 Bench speed-up
+    CI took 31 min 50 s on 8 cores, over its aim of 30 minutes. The ngspice
+    statistics (``rusage``) of the enc deck at tt put about 3.5 s of each
+    analysis in its operating point, which needs gmin stepping, 2.4 s in each
+    ``reset`` and 4.8 s in the transient of each code. The detector copies
+    of the enc deck raised the operating point from 661 to 1034 iterations.
+    The benches now keep their charges, codes, leakage, detector, loads and
+    edges, and save their run time as follows.
+
+    The code loops of enc, peaking, peaking_ends and linearity set the code
+    on the drive sources with ``alter``, in place of ``alterparam`` and a
+    ``reset`` for every run, and linearity sets its charge pulse the same
+    way. enc removes its detector copies (``copies = 0`` and one ``reset``)
+    after the detector noise runs, because nothing in the code sweep reaches
+    them. A noise run with a ``save`` list stops with no data, so enc deletes
+    the save of sh_out before each noise run.
+
+    enc, peaking and peaking_ends simulate the charge response over three
+    nominal peaking times (150 us / code) in place of six, with the same
+    step. The crest comes within 1.8 nominal peaking times at every corner
+    (code 63 at slow), and a crest in the last third of the window is
+    simulated again over six. Up to the stop time the waveform is the same
+    as before, so every peaking time is unchanged.
+
+    linearity limits its step to 0.5 us / code, as peaking does, in place of
+    0.2 us / code. dac_dnl limits its step to 200 ns in place of 50 ns,
+    because the steps after each code edge are set by the truncation error
+    either way. startup limits its step to 4 us in place of 2 us (see 6.4),
+    and all 40 runs of the bench finish at the four corners and the nine
+    supply and temperature points.
+
+    The table below gives each figure before and after, from ``signoff sim``
+    of the bench alone at the named corner (schematic, DAC array extracted).
+    dac_dnl and peaking_ends ran three mismatch samples, and their figures
+    are the worst of the three. The startup figure at fast is at 1.32 V and
+    85 C. CPU is the user time of the command in seconds, on a machine shared
+    with other runs, so it compares only within a row. The startup times
+    after come from the run folders of the whole bench, whose 40 runs took
+    1,436 s.
+
+    ============  ==============  =========  ========  ========  ======  ======
+    Bench         Figure          Corner     Before    After     CPU     CPU
+                                                                 before  after
+    ============  ==============  =========  ========  ========  ======  ======
+    enc           enc_e (e-)      tt         644.0     644.4     1050    444
+    enc           best_code       tt         9         9
+    enc           enc_e (e-)      slow       704.4     704.3     1027    379
+    enc           best_code       slow       7         7
+    linearity     gain_mv_fc      tt         14.9634   14.9648   788     374
+    linearity     inl_pct         tt         0.4235    0.4323
+    linearity     gain_min_mv_fc  tt         13.873    13.874
+    linearity     gain_max_mv_fc  tt         15.842    15.845
+    linearity     gain_mv_fc      slow       13.6658   13.6662   804     303
+    linearity     inl_pct         slow       0.2831    0.2832
+    linearity     gain_min_mv_fc  slow       13.508    13.510
+    linearity     gain_max_mv_fc  slow       14.125    14.127
+    peaking       tp_short_us     tt         1.0987    1.0987    496     290
+    peaking       tp_long_us      tt         43.148    43.148
+    peaking       tp_short_us     slow       1.4033    1.4033    495     287
+    peaking       tp_long_us      slow       45.591    45.591
+    peaking_ends  tp_short_us     tt         1.0978    1.0978    47      29
+    peaking_ends  tp_long_us      tt         42.384    42.384
+    peaking_ends  tp_short_us     slow       1.4021    1.4021    48      31
+    peaking_ends  tp_long_us      slow       44.833    44.833
+    dac_dnl       dnl_lsb         tt         0.03838   0.03838   150     113
+    dac_dnl       dnl_lsb         slow       0.03534   0.03532   155     118
+    startup       settle_ms       tt         2.2786    2.2780    62      32
+    startup       settle_ms       fast       1.6663    1.6654    63      35
+    ============  ==============  =========  ========  ========  ======  ======
+
+    Both peaking benches gave the same time at every code and sample, and
+    no run reversed a code. The worst change of ENC at any code was 0.11%
+    (code 1 at tt), from the operating point, which differs within its
+    tolerance of a few microvolts once the copies are gone. The INL at tt
+    rose by 0.009% FS at code 1, where the held step of 1,000 electrons
+    moves by about 30 uV with the step limit (1.785 mV at 0.2 us,
+    1.756 mV at 0.5 us and 1.777 mV at 1 us, scratch runs). The worst
+    change of DNL in any one sample was 0.0004 LSB.
+
+    The last whole run before the change spent about 11,500 CPU seconds,
+    with startup still at 10 us. With the ratios above, a whole run is
+    estimated at about 6,900 CPU seconds. A whole run has not been made
+    since the change.
