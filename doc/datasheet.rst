@@ -70,8 +70,8 @@ Reset interval         at most ten peaking times from release to reading
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from ``signoff run signoff/gourdpulse.toml`` on this
-revision (the run named in the README's results). They are from the schematic
+The figures below come from ``bash .ci/run`` on a clean clone of this
+revision, which runs ``signoff run signoff/gourdpulse.toml``. They are from the schematic
 of every block, with the DAC unit array simulated from its extracted layout
 (capacitance only). Min and Max are over the four sign-off corners (tt; ss,
 1.08 V, 85 C, wcs passives; ff, 1.32 V, -20 C, bcs passives; ss, 1.08 V,
@@ -80,22 +80,24 @@ of every block, with the DAC unit array simulated from its extracted layout
 =================================  ==================================  ========  ========  ========  ======
 Parameter                          Conditions                          Min       Typ       Max       Unit
 =================================  ==================================  ========  ========  ========  ======
-ENC at the best code               50 pF, 10 pA, detector noise in               644       704       e- rms
-Best code for ENC                  10 pA                               8         9         13
+ENC at the best code               50 pF, 10 pA, detector noise in     532       644       704       e- rms
+Best code for ENC                  50 pF, 10 pA                                  9
 Charge gain at code 8              20,000 e-, 50 ns pulse              13.51     14.96     16.44     mV/fC
-Charge gain over codes 1 to 63     1,000 to 100,000 e-                 12.42     14.96     18.05     mV/fC
+Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.42               18.05     mV/fC
 Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.884     0.979     1.080
-Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.694
-Integral nonlinearity              1,000 to 100,000 e-, 5 codes                  0.42      1.64      % FS
-Peaking time, code 63                                                          1.10      1.40      us
-Peaking time, code 1                                                   34.3      43.1                us
-CSA phase margin                   5 to 50 pF                          57.0                          deg
+Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.694               0.859
+Held test charge height            code 8, over 75 mV                  0.883     0.987     1.085
+Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.28      0.43      1.64      % FS
+Peaking time, code 63                                                  0.87      1.10      1.40      us
+Peaking time, code 1                                                   34.3      43.1      50.1      us
+CSA phase margin                   5 to 50 pF                          57.0                84.2      deg
 CSA open-loop gain                 50 pF, 10 pA and 1 nA               80.4                96.0      dB
-Rest level of ``out``              after release                       0.258     0.289                V
-Top of range of ``out``            rest plus 100,000 e-                          0.525     0.543     V
-DAC DNL                            extracted array, 30 samples                   0.092     0.095     LSB
+Peak detector phase margin                                             58.3      66.2      72.4      deg
+Rest level of ``out``              after release, 30 samples           0.258               0.305     V
+Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.472               0.543     V
+DAC DNL                            extracted array, 30 samples                             0.095     LSB
 Power                              code 63                                       0.620               mW
-Start-up time                      supply ramp                                   2.28      3.52      ms
+Start-up time                      supply ramp                         1.66      2.28      3.52      ms
 =================================  ==================================  ========  ========  ========  ======
 
 The figures under mismatch (30 samples, fixed seeds) are given below as the

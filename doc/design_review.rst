@@ -224,3 +224,18 @@ the design and the row that covers it. Figures are from the schematic.
      - moderate
      - Their ``.lib`` and ``.param vdd`` lines are gone.
      - read
+
+4 Changes since the reviews
+---------------------------
+
+Two changes to the plan were made after the reviews above and have not been
+reviewed by reviewers who had no part in them. The search rule of the plan
+(perturbation d = max(1, c/4), settled after four reversals at d = 1) cannot
+settle above code 7, and at 1 nA it wandered over a flat figure, so the
+search now probes the lower side first, counts reversals over its moves and
+halves d once after six reversals (``doc/logic.rst``, section 5, and the
+design notes, section 6.6). It can therefore settle at codes 1 to 11 only.
+The model's ENC is that of the held step for an event at release, while the
+search figure holds the largest excursion over a frame, and the two differ
+at 1 nA (design notes, section 7.7). Both stand as open questions for the
+next review.

@@ -142,13 +142,14 @@ than the ENC of an event at release does. The baseline reading holds the
 largest excursion over two peaking times, which at 1 nA makes the figure
 nearly flat from code 6 to code 19 (least near codes 10 to 12), while the
 ENC is least at code 6 and is 5.5% above that at code 13. The figures of
-the search bench with this rule are given in the table below.
+the search bench with this rule, from the clean-clone CI run with the
+committed typical parameter file, are given in the table below.
 
 =========  ===========  ============  =============
 Leakage    Worst steps  Worst excess  Settled codes
 =========  ===========  ============  =============
-10 pA      38           3.19%         3 to 7
-1 nA       87           3.27%         4 to 11
+10 pA      31           3.20%         3 to 7
+1 nA       74           3.27%         4 to 11
 =========  ===========  ============  =============
 
 On 120 seeds of the same rotation of start codes and rest shifts, run with a
