@@ -239,7 +239,7 @@ longest wait of a frame.
 Only the DAC unit array is drawn, by ``layout/gp_dac_array.py``: 63 cascoded
 PMOS units and a dummy in an 8 x 8 common-centroid placement, bit lines
 routed symmetrically, a dummy ring and a guard ring. Its configuration
-``signoff/gp_dac_array.toml`` finds no DRC error, an LVS match and 0.092 LSB
+``signoff/gp_dac_array.toml`` finds no DRC error, an LVS match and 0.095 LSB
 of DNL over 30 samples on the extraction. The picture at the head of this
 datasheet is made by ``make layout-png``.
 

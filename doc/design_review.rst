@@ -11,8 +11,7 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan, and who reported only faults they could show with
 a failing case. The table below lists each fault, its fix in the design and the
-test or run that covers it. Where the covering run belongs to a part that is
-not built yet, the table says so, and the part stands in ``signoff/pending``.
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,23 +30,24 @@ not built yet, the table says so, and the part stands in ``signoff/pending``.
      - A 50 fF MIM test capacitor in gp_csa, stepped down by 100 mV when
        ``tp`` rises, lets the logic measure the test height at each code; the
        search minimises mean excursion over test height.
-     - Test charge built in gp_csa with the sign of arriving electrons. The
-       search bench at 1 nA and the model's ENC against code belong to the
-       search logic and the model, which are not built yet.
+     - Test charge built in gp_csa with the sign of arriving electrons; the
+       search bench at 1 nA (search_enc_1na) and the model's ENC against code
+       at 1 nA (``doc/model_records.rst``).
    * - R2
      - At the 10 pA optimum (code 1) the step rule reaches code 0, the OTAs
        lose their tails and code 0 wins every comparison.
      - serious
      - Codes clamped to 1 to 63, probes inward at the ends, reset code 8.
-     - Search logic, not built yet (cocotb runs from codes 1, 2 and 63 and the
-       reset test).
+     - Search bench from codes 1, 8, 32 and 63 with the code checked on
+       every clock (search_bench); reset test (logic_reset).
    * - R3
      - 64-sample estimates and one-code steps cannot resolve the ENC slope,
        and "settled" fires by chance.
      - serious
      - Perturbation max(1, c/4), 256 frames per estimate, five peaking times
        of wait, settled after four reversals at d = 1.
-     - Search logic, not built yet (at least 20 seeds per leakage).
+     - Search bench, 20 seeds per leakage (search_steps_*, search_enc_*);
+       the rule was changed later (section 4).
    * - R4
      - Peak-detector and shaper offsets act as a threshold, so small events
        and baseline samples vanish.
@@ -79,8 +79,8 @@ not built yet, the table says so, and the part stands in ``signoff/pending``.
      - serious
      - Cf of 0.5 pF keeps the full-scale step near one UT; linearity split
        0.9/0.6/0.3% FS; the model uses the exponential I-V.
-     - linearity bench at fast; the model bench at codes 1 and 2 belongs to
-       the model, not built yet.
+     - linearity bench at fast; the model bench at codes 1, 8 and 63 and
+       100,000 electrons (model_agreement).
    * - R8
      - gp_bias noise is outside the ENC bench and budget.
      - serious
@@ -124,14 +124,14 @@ below. Each was checked against the design as it now stands.
      - Fixed: the plate rests at ``vtp`` while ``tp`` is low and drops to
        0 V when ``tp`` rises, the sign of arriving electrons.
      - gp_csa transient (design notes); the held test height in a
-       transistor channel run belongs to the search logic, not built yet.
+       transistor channel run at every corner (test_charge).
    * - 3
      - The search subtracts an assumed 0.3 V rest level, so an untrimmed rest
        level biases the search toward low-gain codes.
-     - Not built yet: the search must subtract the mean of its own 256
-       baseline readings, and its bench must vary the model's rest level by
-       at least 20 mV.
-     - Search logic and its bench, listed in ``signoff/pending``.
+     - Fixed: the search subtracts the mean of its own 256 baseline
+       readings, and its bench moves the model's rest level by 20 mV from
+       seed to seed.
+     - Search bench (search_enc_10pa, search_enc_1na).
    * - 4
      - The plan centres the typical gain at 14.8 mV/fC while the row judges
        against 15.0, so 13.1% above typical passes the row.

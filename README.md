@@ -90,7 +90,7 @@ conditions the row names. The run ends in `SIGNOFF OPEN`, and every unmet row is
 | flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | | 0.172 ns (hold, fast) | | met |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
-same run its layout has no DRC error, matches its schematic in LVS, and gives 0.092 LSB of DNL over 30
+same run its layout has no DRC error, matches its schematic in LVS, and gives 0.095 LSB of DNL over 30
 samples on the extraction. The layout is shown in `doc/gp_dac_array_layout.png`, drawn by `make layout-png`.
 
 The ENC is estimated from `.noise`, because ngspice has no periodic noise analysis and its devices are
