@@ -41,8 +41,9 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on both configurations (32 min 15 s wall time on 8 cores, over the 30 minutes that CI
-aims at, and listed in `signoff/pending`). They are from the schematic of every block, with the DAC
+runs `signoff run` on both configurations (29 min 05 s wall time on 8 cores on the last run, 32 min 15 s on an
+earlier one with the same benches, so the 30 minutes that CI aims at are not held reliably; this is
+listed in `signoff/pending`). They are from the schematic of every block, with the DAC
 unit array simulated from its extracted layout (capacitance only), except the rows marked model, which
 come from the behavioural model, and the logic's rows, which come from its RTL. Typ is the tt corner,
 and Worst is the worst over the four sign-off corners (tt, slow, fast and slow_cold) and over the
