@@ -83,11 +83,11 @@ alter Vbase_zero dc = $&baseline
 alter Vfb_track dc = $&feedback
 echo "* detector copies at $&baseline V" >> enc_peak.txt
 destroy all
-noise v(out_track) Vbase_track dec 20 0.1 100meg 1
+noise v(out_track) Vbase_track dec 10 10 100meg 1
 setplot noise1
 print onoise_spectrum > enc_track.txt
 destroy all
-noise v(sample) Vbase_zero dec 20 0.1 100meg 1
+noise v(sample) Vbase_zero dec 10 10 100meg 1
 setplot noise1
 print onoise_spectrum > enc_sample.txt
 destroy all
@@ -123,8 +123,10 @@ while code < 64
   * each noise run leaves in noise1, because the plots of the code before
   * are destroyed. A noise run with only sh_out saved stops with no data,
   * so the save of the transient below is deleted first.
+  * Ten points a decade from 10 Hz gave every code's ENC within 0.21% of
+  * twenty from 0.1 Hz (tt), at 40% of the points.
   delete all
-  noise v(sh_out) Iq dec 20 0.1 100meg 1
+  noise v(sh_out) Iq dec 10 10 100meg 1
   echo "code $&code" >> enc_noise.txt
   print all >> enc_noise.txt
   setplot noise1
@@ -152,7 +154,21 @@ while code < 64
   * every plot but the constants is dropped, or the per-device noise vectors
   * of 63 codes fill the memory
   destroy all
-  let code = code + 1
+
+  * every code up to 24, where the least ENC lies at both leakages, and every
+  * fourth code above it; the post script fails if the least falls between
+  if code < 24
+    let code = code + 1
+  else
+    if code = 63
+      let code = 64
+    else
+      let code = code + 4
+      if code > 63
+        let code = 63
+      end
+    end
+  end
 end
 .endc
 .end

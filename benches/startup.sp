@@ -16,7 +16,9 @@ gourdpulse startup: channel from a supply ramp to its operating point
 * the drive all start from zero together. The operating point sees the DC
 * value and the transient, with uic, the ramp.
 Vdd   vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Iref  vdd iref 10u
+* The reference ramps with the supply, as a real one must: a full 10 uA into
+* iref at zero supply stopped the run with the timestep too small at iref.
+Iref  vdd iref dc 10u pwl(0 0 10u 10u)
 Rref  vdd iref 10meg
 Cref  vdd iref 1p
 Cdet  in 0 50p

@@ -6,25 +6,29 @@
 * ---- reference branch ----
 * Wide-swing cascodes hold every bottom device at the same Vds, because the
 * lv NMOS alone gave 15% more current at the 0.7 V outputs than in the diode.
+* ib_csa sits only 0.33 V up at 1.08 V, so the bottom devices run in weak
+* inversion near 0.17 V and the cascodes keep 0.15 V. With 4 um bottoms and
+* vcn 0.3 V higher the cascode of ib_csa was in triode and the CSA current
+* moved 10% per volt of supply.
 XMRC  iref  vcn  nref vss sg13_lv_nmos w=8u l=1u    $ cascode, 10 uA
-XMR1  nref  iref vss  vss sg13_lv_nmos w=4u l=12u   $ 5 uA unit, long for low mirrored 1/f noise
-XMR2  nref  iref vss  vss sg13_lv_nmos w=4u l=12u   $ second unit
+XMR1  nref  iref vss  vss sg13_lv_nmos w=16u l=12u  $ 5 uA unit, long for low mirrored 1/f noise
+XMR2  nref  iref vss  vss sg13_lv_nmos w=16u l=12u  $ second unit
 
 * ---- output mirrors ----
 XMCC  ib_csa vcn ncsa vss sg13_lv_nmos w=8u l=1u    $ ib_csa 10 uA, two units
-XMC1  ncsa  iref vss  vss sg13_lv_nmos w=4u l=12u
-XMC2  ncsa  iref vss  vss sg13_lv_nmos w=4u l=12u
+XMC1  ncsa  iref vss  vss sg13_lv_nmos w=16u l=12u
+XMC2  ncsa  iref vss  vss sg13_lv_nmos w=16u l=12u
 XMPC  ib_pd vcn  npd  vss sg13_lv_nmos w=4u l=1u    $ ib_pd 5 uA, one unit
-XMP1  npd   iref vss  vss sg13_lv_nmos w=4u l=12u
+XMP1  npd   iref vss  vss sg13_lv_nmos w=16u l=12u
 XMAC  ib_dac vcn ndac vss sg13_lv_nmos w=4u l=1u    $ ib_dac 5 uA, one unit
-XMA1  ndac  iref vss  vss sg13_lv_nmos w=4u l=12u
+XMA1  ndac  iref vss  vss sg13_lv_nmos w=16u l=12u
 
 * ---- cascode bias ----
 XMS1  pdiode vcn nsrc vss sg13_lv_nmos w=4u l=1u    $ 5 uA into the PMOS diode
-XMS0  nsrc  iref vss  vss sg13_lv_nmos w=4u l=12u
+XMS0  nsrc  iref vss  vss sg13_lv_nmos w=16u l=12u
 XMS2  pdiode pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ gm/ID 10 at 5 uA
 XMS4  vcn   pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ 5 uA into the cascode-bias diode
-XMN0  vcn   vcn  vss  vss sg13_lv_nmos w=0.7u l=8u  $ high density, so vcn sits one Vdsat above Vgs
+XMN0  vcn   vcn  vss  vss sg13_lv_nmos w=2.8u l=8u $ vcn near 0.49 V: 0.17 V for the bottom devices
 
 * ---- start-up ----
 * vcn comes from a PMOS copy of a branch that vcn itself cascodes, so the

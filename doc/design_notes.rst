@@ -732,3 +732,53 @@ Layout
     of the crest time, the least ENC moved to code 12 and the searches at
     10 pA ended low. The crest time is kept, because it is the held step of an
     event at release.
+
+8 Supply rejection
+------------------
+
+8.1 Ripple split by node
+    An ``.ac`` run from vdd at tt, code 8 (scratch deck, per-node transfers)
+    put 0.14 V/V on csa_out from 1 kHz to 1 MHz with only 0.58 mV/V at in, so
+    the CSA's own input offset moved with the supply and the detector's noise
+    gain of about 100 carried it to csa_out. Three paths were found:
+
+    - The fold node x follows vdd through vcp, and the single input cascode
+      XM1C (gm ro near 40) passed 24 mV/V of it to y, the drain of XM1.
+    - The gate of XM2, ibf, moved 13 mV/V against vdd below 1 kHz, falling to
+      1.8 mV/V above 30 kHz. With gm2 / gm1 = 0.24 this is the largest term
+      at codes 1 and 8. Below the ibf filter corner it came from ib_csa, whose
+      gp_bias cascode had only 18 to 45 mV across it at 1.08 to 1.2 V, so the
+      CSA current moved 10% per volt.
+    - At slow, vcp follows vdd by only 78%. XMBCS sinks the vcp diode's current
+      near the edge of saturation, and any single lv NMOS sink changes its
+      current by about 65% a volt (Early voltage near 1.5 V). x then moves 0.18
+      V/V against vdd and XM2, 50 mV from saturation, changes its current.
+
+    vref moves 16 mV/V through the input gate capacitance of Gm3 and reaches
+    sh_out low-passed, which matters only at code 63.
+
+8.2 Second input cascode
+    XM1D now stacks on XM1C, with its gate 150 mV above vcn1 on a rppd in the
+    cascode bias stack, so XM1C keeps 0.15 V and XM1D 0.55 V at tt. y moves
+    4.7 mV/V instead of 24 mV/V. The supply bench's worst figure at tt went
+    from 693 to 766 e- per mV: codes 8 and 63 fell to 226 and 114, while
+    code 1 rose because the path through ibf was now exposed.
+
+8.3 Bias sink with room
+    The bottom devices of gp_bias are now 16/12 um in weak inversion and vcn
+    is 0.3 V lower (XMN0 four times wider), so the ib_csa cascode keeps
+    0.15 V at 1.08 V. The CSA current moves 3.4% per volt at tt instead of
+    10%, and ibf 4.4 mV/V below 1 kHz. Supply bench, worst of codes 1, 8 and
+    63 (before the two changes, then after): tt 693 to 201, slow 2,800 to 970,
+    fast 471 to 143, slow_cold 833 to 325 e- per mV. The channel's held step
+    at tt stayed at 0.979 and the start-up rows at tt stayed met.
+
+8.4 Weak-inversion vcp sink (not kept)
+    XMBCS was replaced by a weak-inversion copy of its own diode, so that it
+    stays saturated at 0.15 V. vcp then followed vdd worse at tt (13% against
+    4%), because a saturated lv NMOS sink of L = 4 um still changes its
+    current by about 65% a volt, and the halo implant raised its current to
+    12 uA. The change was reverted. The row stays open (signoff/pending) at
+    201 e- per mV at tt and 970 at slow, after three attempts. What is left
+    needs a vdd-referred cascode bias with a stiff sink, or more decoupling on
+    ibf than the area allows.

@@ -148,7 +148,14 @@ def enc_by_code(spectra, peaks, electrons, detector=()):
 
 
 def best(table):
+    """Least ENC and its code. A neighbour that the sweep stepped over fails."""
     code = min(table, key=lambda key: (table[key], key))
+    lower = [near for near in table if near < code - 1]
+    upper = [near for near in table if near > code + 1]
+    missing = [code - 1] if lower and code - 1 not in table else []
+    missing += [code + 1] if upper and code + 1 not in table else []
+    if missing:
+        raise ValueError(f"the least ENC is at code {code}, but code {missing[0]} was not run")
     return code, table[code]
 
 

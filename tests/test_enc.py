@@ -145,3 +145,12 @@ def test_missing_and_garbled_detector_inputs_fail(tmp_path):
     peak = (tmp_path / "enc_peak.txt").read_text().replace("detector_gain 5.0\n", "")
     (tmp_path / "enc_peak.txt").write_text(peak)
     assert enc.main([str(tmp_path)]) == 1
+
+
+def test_best_code_needs_its_neighbours():
+    assert enc.best({7: 700.0, 8: 650.0, 9: 660.0, 12: 690.0}) == (8, 650.0)
+    assert enc.best({1: 500.0, 2: 520.0}) == (1, 500.0)
+    with pytest.raises(ValueError, match="code 27"):
+        enc.best({24: 700.0, 28: 600.0, 32: 650.0})
+    with pytest.raises(ValueError, match="code 62"):
+        enc.best({60: 700.0, 63: 600.0})
