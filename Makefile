@@ -9,7 +9,7 @@ BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends da
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset flow mismatch crossings csi clean
+.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset peaking-table flow mismatch crossings csi clean
 
 all: netlists gmid
 
@@ -69,9 +69,17 @@ search:
 logic-reset:
 	signoff sim $(CONFIG) logic_reset --corner tt
 
+# Peaking time of every code at each corner, which the search bench's
+# checker holds the logic's wait against.
+peaking-table:
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) peaking --corner $$corner --out build/peaking/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/peaking_table.py --runs build/peaking --out gourdpulse/peaking.toml
+
 # ---- logic flow ----
 flow:
-	bash flow/run.sh
+	signoff sim $(CONFIG) flow --corner tt
 
 # ---- long runs, outside CI ----
 mismatch:

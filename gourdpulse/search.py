@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+import re
+import tomllib
 from pathlib import Path
 from xml.etree import ElementTree
 
@@ -10,6 +12,18 @@ LEAKAGES = {"10pa": 10e-12, "1na": 1e-9}
 START_CODES = (1, 8, 32, 63)
 REST_SHIFTS = (-0.04, -0.02, 0.0, 0.02, 0.04)
 STEP_LIMIT = 200
+
+# ---- counts of gp_logic ----
+# The product's defaults in rtl/gp_logic.sv, and the search bench's, which
+# shortens every frame, wait and reset tenfold.
+CLOCK_S = 100e-9
+PRODUCT_COUNTS = {"FRAME_UNITS": 1000, "SETTLE_UNITS": 4000, "RESET_CYCLES": 16}
+COMPRESSION = 10
+BENCH_COUNTS = {name: -(-value // COMPRESSION) for name, value in PRODUCT_COUNTS.items()}
+SETTLE_PEAKING_TIMES = 5
+PEAKING_TABLE = Path(__file__).resolve().parent / "peaking.toml"
+CORNERS = ("tt", "slow", "fast", "slow_cold")
+PEAKING_LINE = re.compile(r"^\* code (\d+) peaking (\S+)\s*$", re.MULTILINE)
 
 
 # ---- cases ----
@@ -36,6 +50,63 @@ def excess_pct(encs, code):
     if not 1 <= code <= 63:
         raise ValueError(f"code {code} outside 1 to 63")
     return 100.0 * (encs[code - 1] / min(encs) - 1.0)
+
+
+# ---- wait after a code change ----
+def wait_cycles(code, counts):
+    """Clock cycles from a code change to the release of the first frame.
+
+    The timer adds the code every cycle until it reaches SETTLE_UNITS, and
+    the detector reset of RESET_CYCLES follows before the release.
+    """
+    if not 1 <= code <= 63:
+        raise ValueError(f"code {code} outside 1 to 63")
+    return -(-counts["SETTLE_UNITS"] // code) + counts["RESET_CYCLES"]
+
+
+def read_peaking_log(text):
+    """Peaking time of every code, in seconds, from the peaking bench's log."""
+    found = {int(code): float(value) for code, value in PEAKING_LINE.findall(text)}
+    missing = [code for code in range(1, 64) if code not in found]
+    if missing:
+        raise ValueError(f"no peaking time for codes {missing[:5]}{' ...' if len(missing) > 5 else ''}")
+    if not all(math.isfinite(value) and 0 < value < 1e-3 for value in found.values()):
+        raise ValueError("a peaking time is not a positive time under 1 ms")
+    return [found[code] for code in range(1, 64)]
+
+
+def load_peaking(path=PEAKING_TABLE):
+    """Peaking time of every code at each corner, in seconds; every sign-off corner must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no peaking table")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: garbled peaking table ({error})") from None
+    result = {}
+    for corner in CORNERS:
+        values = table.get(corner, {}).get("peaking_us")
+        if not isinstance(values, list) or len(values) != 63 or not all(
+                isinstance(value, (int, float)) and 0 < value < 1000 for value in values):
+            raise ValueError(f"{path}: [{corner}] needs peaking_us for the 63 codes")
+        result[corner] = [value * 1e-6 for value in values]
+    return result
+
+
+def longest_peaking(table):
+    """Longest peaking time of every code over the corners, in seconds."""
+    return [max(values[index] for values in table.values()) for index in range(63)]
+
+
+def wait_margins(counts, peaking, compression=1):
+    """Wait after a change over SETTLE_PEAKING_TIMES peaking times, for every code.
+
+    The counts may be shortened by a compression factor, and the peaking
+    times are then shortened alike.
+    """
+    return [wait_cycles(code, counts) * CLOCK_S / (SETTLE_PEAKING_TIMES * peaking[code - 1] / compression)
+            for code in range(1, 64)]
 
 
 # ---- results of the simulator ----

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 module gp_logic #(
     parameter int FRAME_UNITS  = 1000,
-    parameter int SETTLE_UNITS = 2500,
+    parameter int SETTLE_UNITS = 4000,
     parameter int RESET_CYCLES = 16,
     parameter int START_CODE   = 8
 ) (

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -140,3 +141,68 @@ def test_reset_count_read():
 def test_reset_count_missing_or_garbled_fails(text):
     with pytest.raises(ValueError):
         reset_runner().unknown_outputs(text)
+
+
+# ---- wait after a code change ----
+def peaking_log(values):
+    return "".join(f"* code {code} peaking {value:.5E}\n" for code, value in enumerate(values, 1))
+
+
+def test_wait_counts_units_then_reset():
+    counts = {"FRAME_UNITS": 1000, "SETTLE_UNITS": 4000, "RESET_CYCLES": 16}
+    assert search.wait_cycles(1, counts) == 4016
+    assert search.wait_cycles(63, counts) == 64 + 16
+    with pytest.raises(ValueError):
+        search.wait_cycles(0, counts)
+
+
+def test_peaking_log_read_in_code_order():
+    values = [50e-6 / code for code in range(1, 64)]
+    lines = peaking_log(values).splitlines()
+    text = "other line\n" + "\n".join(lines[::-1]) + "\n"
+    assert search.read_peaking_log(text) == pytest.approx(values, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", ["", peaking_log([1e-6] * 62), peaking_log([1e-6] * 62 + [-1e-6]),
+                                  peaking_log([1e-6] * 62 + [2.0])])
+def test_peaking_log_missing_or_wrong_fails(text):
+    with pytest.raises(ValueError):
+        search.read_peaking_log(text)
+
+
+def test_longest_peaking_over_corners():
+    table = {"tt": [2e-6] * 63, "slow": [1e-6] * 63}
+    table["slow"][10] = 3e-6
+    longest = search.longest_peaking(table)
+    assert longest[10] == 3e-6 and longest[0] == 2e-6
+
+
+def test_margin_against_five_peaking_times():
+    counts = {"FRAME_UNITS": 1000, "SETTLE_UNITS": 4000, "RESET_CYCLES": 16}
+    peaking = [1e-6] * 63
+    margins = search.wait_margins(counts, peaking)
+    assert margins[62] == pytest.approx(80 * 100e-9 / 5e-6)
+    assert margins[0] == pytest.approx(4016 * 100e-9 / 5e-6)
+    shortened = search.wait_margins(search.BENCH_COUNTS, peaking, compression=10)
+    assert shortened[62] == pytest.approx((7 + 2) * 100e-9 / 0.5e-6)
+
+
+def test_peaking_table_missing_or_short_fails(tmp_path):
+    with pytest.raises(ValueError, match="no peaking table"):
+        search.load_peaking(tmp_path / "absent.toml")
+    path = tmp_path / "peaking.toml"
+    path.write_text("[tt]\npeaking_us = [1.0, 2.0]\n")
+    with pytest.raises(ValueError):
+        search.load_peaking(path)
+
+
+def test_product_wait_covers_five_peaking_times():
+    longest = search.longest_peaking(search.load_peaking())
+    assert min(search.wait_margins(search.PRODUCT_COUNTS, longest)) >= 1.0
+    assert min(search.wait_margins(search.BENCH_COUNTS, longest, search.COMPRESSION)) >= 1.0
+
+
+def test_product_counts_are_the_rtl_defaults():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "gp_logic.sv").read_text()
+    for name, value in search.PRODUCT_COUNTS.items():
+        assert re.search(rf"parameter int {name}\s*=\s*{value},", text), name

@@ -16,14 +16,12 @@ sys.path += [str(ROOT), str(BENCH)]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-from gourdpulse.search import START_CODES, cases, figures, read_records, read_results  # noqa: E402
+from gourdpulse.search import (BENCH_COUNTS, COMPRESSION, START_CODES, cases, figures, read_records,  # noqa: E402
+                               read_results)
 
 # The model's frames are independent samples, so the bench shortens every
-# frame and wait by the same factor: FRAME_UNITS 100 against the product's
-# 1000, with the five-peaking-time wait scaled alike. The reset test keeps
-# the product's counts.
-FRAME_UNITS = 100
-SETTLE_UNITS = 250
+# frame, wait and reset tenfold (BENCH_COUNTS). The reset test and the flow
+# keep the product's counts.
 
 
 def arguments():
@@ -41,7 +39,7 @@ def simulate(start, chosen, params, out):
     runner.build(
         sources=[ROOT / "rtl" / "gp_logic.sv", BENCH / "search_top.sv"],
         hdl_toplevel="search_top",
-        parameters={"START_CODE": start, "FRAME_UNITS": FRAME_UNITS, "SETTLE_UNITS": SETTLE_UNITS},
+        parameters={"START_CODE": start, **BENCH_COUNTS},
         build_args=["-g2012"],
         build_dir=folder,
         timescale=("1ns", "1ps"),
@@ -60,7 +58,7 @@ def simulate(start, chosen, params, out):
         results_xml=str(results),
         extra_env={
             "SEARCH_CASES": json.dumps(chosen),
-            "SEARCH_FRAME_UNITS": str(FRAME_UNITS),
+            "SEARCH_COMPRESSION": str(COMPRESSION),
             "SEARCH_START_CODE": str(start),
             "SEARCH_PARAMS": str(params),
             "SEARCH_RECORD": str(record),

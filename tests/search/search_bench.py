@@ -9,18 +9,22 @@ from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, Ri
 from cocotb.utils import get_sim_time
 
 from gourdpulse.model import Channel, load_params
-from gourdpulse.search import STEP_LIMIT, excess_pct
+from gourdpulse.search import SETTLE_PEAKING_TIMES, STEP_LIMIT, excess_pct, load_peaking, longest_peaking
 
 CLOCK_NS = 100                      # search_top.sv
 ADC_LATENCY = 4
 AFTER_SETTLED_FRAMES = 16
 
 CASES = json.loads(os.environ.get("SEARCH_CASES", "[]"))
-FRAME_UNITS = int(os.environ["SEARCH_FRAME_UNITS"])
+COMPRESSION = int(os.environ["SEARCH_COMPRESSION"])
 START_CODE = int(os.environ["SEARCH_START_CODE"])
 PARAMS = load_params(os.environ["SEARCH_PARAMS"])
 RECORD = os.environ["SEARCH_RECORD"]
 ENCS = {}
+
+# Longest peaking time of each code over the sign-off corners, in this
+# bench's cycles, which are the product's shortened by COMPRESSION.
+PEAKING_CYCLES = [value / COMPRESSION / (CLOCK_NS * 1e-9) for value in longest_peaking(load_peaking())]
 
 
 def cycles():
@@ -72,10 +76,10 @@ class Checker:
         while True:
             await FallingEdge(self.dut.pd_rst)
             wait = cycles() - self.code_changed
-            needed = 5 * FRAME_UNITS / (2 * self.code)
+            needed = SETTLE_PEAKING_TIMES * PEAKING_CYCLES[self.code - 1]
             if wait < needed:
                 self.fail(f"frame released {wait:.0f} cycles after the change to code {self.code}, "
-                          f"under five peaking times ({needed:.0f})")
+                          f"under {SETTLE_PEAKING_TIMES} peaking times ({needed:.1f})")
             self.frame_code = self.code
             self.test_frame = False
             await RisingEdge(self.dut.pd_rst)

@@ -5,7 +5,8 @@
 
 module search_top #(
     parameter int FRAME_UNITS  = 1000,
-    parameter int SETTLE_UNITS = 2500,
+    parameter int SETTLE_UNITS = 4000,
+    parameter int RESET_CYCLES = 16,
     parameter int START_CODE   = 8
 ) (
     input  logic       rst_n,
@@ -28,6 +29,7 @@ module search_top #(
     gp_logic #(
         .FRAME_UNITS  (FRAME_UNITS),
         .SETTLE_UNITS (SETTLE_UNITS),
+        .RESET_CYCLES (RESET_CYCLES),
         .START_CODE   (START_CODE)
     ) logic_block (
         .clk       (clk),
