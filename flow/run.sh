@@ -39,6 +39,19 @@ for corner in slow fast; do
         > "$work/slack_$corner.log" 2>&1 || fail "slack at $corner failed, see build/flow/slack_$corner.log"
 done
 
+# ---- switching record of the routed netlist ----
+cells="$platform/verilog/sg13g2_stdcell.v"
+iverilog -g2012 -o "$work/activity.vvp" -s activity_tb "$cells" "$results/6_final.v" "$root/flow/activity_tb.sv" \
+    > "$work/activity.log" 2>&1 || fail "the activity run did not compile, see build/flow/activity.log"
+(cd "$work" && vvp -n activity.vvp >> activity.log 2>&1) || fail "the activity run failed, see build/flow/activity.log"
+grep -q "^activity_cycles = " "$work/activity.log" || fail "the activity run did not finish, see build/flow/activity.log"
+
+# ---- power per corner ----
+ACTIVITY_VCD="$work/activity.vcd" ACTIVITY_SCOPE="activity_tb/logic_block" \
+    openroad -no_init -no_splash -exit "$root/flow/power.tcl" \
+    > "$work/power.log" 2>&1 || fail "the power report failed, see build/flow/power.log"
+
 # ---- figures ----
 cd "$root"
-python3 -m gourdpulse.flow "$logs/5_2_route.json" "$work/slack_slow.log" "$work/slack_fast.log"
+python3 -m gourdpulse.flow "$logs/5_2_route.json" "$work/slack_slow.log" "$work/slack_fast.log" \
+    --power "$work/power.log" --channel "${SIGNOFF_DIR:-$work}/channel"

@@ -186,11 +186,63 @@ module gp_logic #(
     logic probe_wins;
     assign probe_wins = valid_now && (!valid_base || product < 0);
 
-    // ---- sequencer and search ----
+    // ---- timer ----
+    logic settle_done;
+    logic reset_done;
+    logic frame_done;
+
+    assign settle_done = timer + TIME_WIDTH'(code) >= TIME_WIDTH'(SETTLE_UNITS);
+    assign reset_done  = timer == TIME_WIDTH'(RESET_CYCLES - 1);
+    assign frame_done  = timer + TIME_WIDTH'(code) >= TIME_WIDTH'(FRAME_UNITS);
+
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            timer <= '0;
+        else
+            case (state)
+                SETTLE:  timer <= settle_done ? '0 : timer + TIME_WIDTH'(code);
+                RESET:   timer <= reset_done ? '0 : timer + 1'b1;
+                FRAME:   timer <= frame_done ? '0 : timer + TIME_WIDTH'(code);
+                default: timer <= '0;
+            endcase
+    end
+
+    // ---- clock gate ----
+    // Only the timer needs every clock edge. The rest of the logic is
+    // clocked in the cycles where one of its registers can change: the end
+    // of a wait, reset or frame, the test charge, the strobes, a conversion
+    // and the arithmetic after a test frame.
+    logic active;
+    logic active_clk;
+
+    always_comb begin
+        case (state)
+            SETTLE:  active = settle_done;
+            RESET:   active = reset_done;
+            FRAME:   active = frame_done || (mode && timer == '0);
+            CONVERT: active = adc_done;
+            default: active = 1'b1;
+        endcase
+        if (adc_start || (pd_rst && tp))
+            active = 1'b1;
+    end
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 active_gate (.CLK(clk), .GATE(active), .GCLK(active_clk));
+`else
+    logic active_open;
+
+    always_latch
+        if (!clk)
+            active_open = active;
+
+    assign active_clk = clk && active_open;
+`endif
+
+    // ---- sequencer and search ----
+    always_ff @(posedge active_clk or negedge rst_n) begin
         if (!rst_n) begin
             state           <= SETTLE;
-            timer           <= '0;
             frame           <= '0;
             probing         <= 1'b0;
             adc_start       <= 1'b0;
@@ -231,35 +283,26 @@ module gp_logic #(
             case (state)
 
                 // ---- wait after a code change ----
-                SETTLE: begin
-                    if (timer + TIME_WIDTH'(code) >= TIME_WIDTH'(SETTLE_UNITS)) begin
-                        timer <= '0;
+                SETTLE:
+                    if (settle_done)
                         state <= RESET;
-                    end else
-                        timer <= timer + TIME_WIDTH'(code);
-                end
 
                 // ---- detector reset ----
-                RESET: begin
-                    if (timer == TIME_WIDTH'(RESET_CYCLES - 1)) begin
-                        timer  <= '0;
+                RESET:
+                    if (reset_done) begin
                         pd_rst <= 1'b0;
                         mode   <= !settled && frame == 9'(FRAMES);
                         state  <= FRAME;
-                    end else
-                        timer <= timer + 1'b1;
-                end
+                    end
 
                 // ---- frame of two peaking times ----
                 FRAME: begin
                     if (mode && timer == '0)
                         tp <= 1'b1;
-                    if (timer + TIME_WIDTH'(code) >= TIME_WIDTH'(FRAME_UNITS)) begin
-                        timer     <= '0;
+                    if (frame_done) begin
                         adc_start <= 1'b1;
                         state     <= CONVERT;
-                    end else
-                        timer <= timer + TIME_WIDTH'(code);
+                    end
                 end
 
                 // ---- conversion and sums ----
