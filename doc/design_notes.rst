@@ -732,3 +732,32 @@ Layout
     of the crest time, the least ENC moved to code 12 and the searches at
     10 pA ended low. The crest time is kept, because it is the held step of an
     event at release.
+
+8 Search logic timing and power
+-------------------------------
+
+8.1 Short wait after a code change
+    The wait after a code change counted 2500 code-cycles, five times the
+    nominal peaking time of 50 us / code. The peaking bench gives a peaking
+    time times the code of 43 us at code 1 rising to 69 us at code 63 at tt
+    and 88 us at slow, so with the detector reset the first frame was
+    released 3.65 peaking times after the change at code 20 at slow, and
+    3.99 at code 63. The search bench's check held the release against five
+    times half a frame, the same nominal figure, and passed. The wait now
+    counts 4000 code-cycles, which gives at least 5.54 peaking times at
+    every code and sign-off corner (code 32 at slow). The check takes the
+    longest peaking time of each code over the four corners from the peaking
+    table, and fails 102 times on four seeds with the old count.
+
+8.2 Logic power in the clock
+    The flow's report with OpenSTA's default activity gave 0.47 mW (slow) and
+    0.72 mW (fast) for the logic. A gate-level run of the routed netlist at
+    the product's counts gave 201.8 uW and 309.0 uW, against 50 uW, with
+    under 3 uW in the data nets. The rest was the internal power of 217
+    flip-flops at every edge of the 10 MHz clock and the clock tree. Every
+    register but the 12 of the timer now takes its clock through a
+    latch-based gate that opens only in the cycles where one of them can
+    change, which gave 22.05 uW and 32.01 uW. The tree of the ungated clock
+    then drew 7.3 uW at fast in six large buffers for 13 sinks. With the
+    clock tree built of ``sg13g2_buf_2`` and ``sg13g2_buf_4`` the logic
+    draws 16.70 uW and 23.87 uW, with a hold slack of 0.177 ns at fast.

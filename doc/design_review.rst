@@ -233,7 +233,7 @@ reviewed by reviewers who had no part in them. The search rule of the plan
 (perturbation d = max(1, c/4), settled after four reversals at d = 1) cannot
 settle above code 7, and at 1 nA it wandered over a flat figure, so the
 search now probes the lower side first, counts reversals over its moves and
-halves d once after six reversals (``doc/logic.rst``, section 5, and the
+halves d once after six reversals (``doc/logic.rst``, section 6, and the
 design notes, section 6.6). It can therefore settle at codes 1 to 11 only.
 The model's ENC is that of the held step for an event at release, while the
 search figure holds the largest excursion over a frame, and the two differ

@@ -6,15 +6,44 @@ Logic flow
 ==========
 
 ``gp_logic`` is synthesised, placed and routed by the stock OpenROAD flow
-scripts (ORFS) for ihp-sg13g2, driven by ``flow/run.sh`` (``make flow``). The
-sign-off bench ``flow`` runs the same script. The flow works in
-``build/flow`` and sends every tool's output to log files there. The script
-then prints two figures: the detailed-route DRC count from the route step's
-metrics (``violations``), and the worst setup or hold slack at the slow and
-fast corners (``worst_slack_ns``). The slack is read by ``flow/slack.tcl`` in
-a separate OpenSTA session per corner, on the final database, the final SDC
-and the extracted parasitics. A missing report or an unreadable figure stops
-the script with a non-zero exit.
+scripts (ORFS) for ihp-sg13g2, driven by ``flow/run.sh``. The sign-off bench
+``flow`` runs the script (``make flow`` runs the bench at tt). The flow works
+in ``build/flow`` and sends every tool's output to log files there. The
+script then prints the figures listed in the table below. A missing report or
+an unreadable figure stops the script with a non-zero exit.
+
+=========================  ===================================================
+Figure                     Source
+=========================  ===================================================
+``violations``             detailed-route DRC count from the route step's metrics
+``worst_slack_ns``         worst setup or hold slack at the slow and fast corners
+``logic_power_slow_uw``    power of the routed logic at the slow corner
+``logic_power_fast_uw``    power of the routed logic at the fast corner
+``logic_power_uw``         the worse of the two
+``channel_power_mw``       the channel's power deck at code 63, at the bench's corner
+``ip_power_mw``            ``channel_power_mw`` plus ``logic_power_uw``
+=========================  ===================================================
+
+The slack is read by ``flow/slack.tcl`` in a separate OpenSTA session per
+corner, on the final database, the final SDC and the extracted parasitics.
+
+The power is read by ``flow/power.tcl`` on the same views, with the switching
+of every net annotated from a record of a gate-level run. Icarus runs the
+routed netlist (``6_final.v``) with the kit's cell models in
+``flow/activity_tb.sv``, at the product's counts and the 10 MHz clock, from
+reset through the first two estimates at codes 8 and 6 and the comparison
+between them, with an ADC model that answers each conversion four cycles
+later. This is the busiest part of a search, so the figure bounds the
+settled logic, which runs no test frames and no arithmetic. The script fails
+when less than 99% of the pins are annotated from the record, so that a
+wrong scope cannot fall back to OpenSTA's default activity.
+
+The channel's power comes from the power deck of the sign-off bench
+``power`` (``benches/power.sp``), which the flow bench runs again on the
+netlist and corner that the sign-off command gives it. The bench therefore
+lists the channel's cells and runs at tt, the corner of its rows, so that the
+power of the whole IP is the figure of one bench. The logic's worse flow
+corner is added to it.
 
 1 Settings
 ----------
@@ -40,6 +69,7 @@ Derate                       ``-early 0.95``, ``-late 1.05``               5% on
 ``PLACE_DENSITY``            0.65
 ``CTS_CLUSTER_SIZE``         8                                             Liberty fanout limit of 8
 ``CTS_BUF_DISTANCE``         100 um
+``CTS_BUF_LIST``             ``sg13g2_buf_2 sg13g2_buf_4``                 small buffers in the tree of the ungated clock
 ``MAKE_TRACKS``              0.48 um in x, 0.42 um in y, Metal1 to Metal5  tracks on the cells' grid
 ``FASTROUTE_TCL``            adjustment 0.3, Metal2 0.7, Metal3 0.5        trunks move off the pin-access layers
 ``FILL_CELLS``               ``sg13g2_fill_1 sg13g2_fill_2``               no decap cells in the fill
@@ -50,35 +80,63 @@ Derate                       ``-early 0.95``, ``-late 1.05``               5% on
 2 Results
 ---------
 
-The figures below come from ``signoff sim signoff/gourdpulse.toml flow`` on
-the routed layout of the logic with its extracted parasitics. The run took
-3 min 15 s of wall time on two cores, of which detailed routing took 115 s.
-It printed ``violations = 0`` and ``worst_slack_ns = 0.172``, the hold slack
-of ``clk`` at the fast corner. The table below gives the figures of each
-corner.
+The figures below come from ``signoff sim signoff/gourdpulse.toml flow
+--corner tt`` on the routed layout of the logic with its extracted
+parasitics, and the channel's schematic with the extracted DAC array. The
+run took 3 min 30 s of wall time on two cores. It printed
+``violations = 0`` and ``worst_slack_ns = 0.177``, the hold slack of ``clk``
+at the fast corner. The table below gives the figures of each corner.
 
 ==============================  ======  ======  ==========
 Figure                          Slow    Fast    Limit
 ==============================  ======  ======  ==========
 Detailed-route DRC errors       0               at most 0
-Setup slack, ``clk`` (ns)       74.411  77.811  at least 0
-Setup slack, asynchronous (ns)  78.096  79.273  at least 0
-Hold slack, ``clk`` (ns)        0.419   0.172   at least 0
-Hold slack, asynchronous (ns)   20.176  20.042  at least 0
+Setup slack, ``clk`` (ns)       74.793  77.960  at least 0
+Setup slack, asynchronous (ns)  78.018  79.254  at least 0
+Hold slack, ``clk`` (ns)        0.445   0.177   at least 0
+Hold slack, asynchronous (ns)   19.385  19.727  at least 0
+Logic power (uW)                16.70   23.87   at most 50
 ==============================  ======  ======  ==========
 
-The routed block holds 2,681 standard cells with 217 flip-flops, 33,781 um2
-of cells on a 274.5 um square die (60% utilisation). The flow's final report
-gives a logic power of 0.47 mW at the slow corner and 0.72 mW at the fast
-corner. It is computed with OpenSTA's default switching activity on every
-data net, not with the activity of the search, so its combinational part is
-only an estimate. The flip-flops and the clock tree, whose power follows the
-10 MHz clock rather than the data, draw 0.24 mW of it at the slow corner.
+The channel drew 0.6202 mW at code 63 at tt in the same run, so the IP
+draws 0.6440 mW (at most 0.8 mW). The routed block holds 2,632 standard
+cells with 217 flip-flops and one clock gate, 31,288 um2 of cells on a
+272.4 um square die (56% utilisation).
+
+The power of the logic before the clock gate, from the same activity run on
+the routed block of the previous revision, and the power with OpenSTA's
+default activity, are compared in the table below. Almost all of it was the
+clock: the internal power of the flip-flops at every edge and the clock
+tree, while the data nets drew about 3 uW. With the gate, 12 flip-flops of
+the timer see every edge, and the other 205 a few edges a frame. The tree of
+the ungated clock then drew 7.3 uW at fast in six buffers of the flow's
+default sizes (``sg13g2_buf_8`` and ``sg13g2_buf_16``) for 13 sinks, which
+the smaller buffers of ``CTS_BUF_LIST`` replace.
+
+=========================================  ========  ========
+Logic power                                Slow      Fast
+=========================================  ========  ========
+Single clock, default activity (flow)      470 uW    720 uW
+Single clock, activity of the run          201.8 uW  309.0 uW
+Gated clock, activity of the run           22.05 uW  32.01 uW
+Gated clock, small clock buffers           16.70 uW  23.87 uW
+=========================================  ========  ========
+
+At the fast corner the 23.87 uW are 13.22 uW in the flip-flops (9.56 uW of
+it in the 12 of the timer), 7.94 uW in the clock tree and the gate, and
+2.71 uW in the other cells. 0.92 uW of the total is leakage. The flow's own
+final report, with default activity on the data nets, now gives 36 uW at
+slow and 53 uW at fast, because that activity does not pass through the
+clock gate.
 
 3 Limitations
 -------------
 
-LVS of the logic is not run, because the flow's ``make lvs`` fails as
+The activity run starts at the reset code 8, and the searches of the search
+bench settle at codes 3 to 11. A search held at code 63 would run about 4.4
+times as many frames a second. Scaling the gated part of this run (about
+6 uW at fast) by that rate gives about 44 uW at fast, an estimate that no
+run has checked. LVS of the logic is not run, because the flow's ``make lvs`` fails as
 installed and the specification holds no LVS row for the logic. The slack is
 judged with the flow's own Liberty corners (1.08 V at 125 C and 1.32 V at
 -40 C), which enclose the channel's range of 1.08 to 1.32 V and -20 to 85 C.

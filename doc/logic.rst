@@ -72,11 +72,31 @@ the frame ``adc_start`` is strobed, the logic waits for ``adc_done``, takes
 ``pd_rst`` has risen, so the opposite charge of its falling edge is injected
 while the detector is in reset, and never during a conversion.
 
-Every estimate starts with a wait of five peaking times (``SETTLE_UNITS``,
-2500 code-cycles) with ``pd_rst`` high, counted in the same way at the new
-code. This covers the settling of the shaper after a code change and the
-response to the returned test charge of the previous estimate. An estimate
-is then 256 baseline frames followed by one test frame.
+Every estimate starts with a wait with ``pd_rst`` high, counted in the same
+way at the new code until ``SETTLE_UNITS`` is reached, and followed by the
+detector reset. The first frame is therefore released 4000 / code + 16
+cycles after a code change. This covers the settling of the shaper after the
+change and the response to the returned test charge of the previous
+estimate. An estimate is then 256 baseline frames followed by one test
+frame.
+
+The wait must last at least five peaking times at every code and corner.
+The peaking time times the code is not constant, as the frame's count
+assumes. It grows from 43 us at code 1 to 69 us at code 63 at tt, and to
+88 us at code 63 at slow, so a wait of a fixed number of code-cycles is
+shortest, in peaking times, at the high codes and the slow corner. The table
+below gives the wait in peaking times of the peaking bench at each sign-off
+corner (schematic, ``make peaking-table``). The least over all codes and
+corners is 5.54, at code 32 at slow. The earlier count of 2500 gave 3.65
+at code 20 at slow.
+
+=========  ======  ======  ======  =========  ===========
+Code       tt      slow    fast    slow_cold  Wait (us)
+=========  ======  ======  ======  =========  ===========
+1          9.31    8.81    11.71   8.01       401.6
+8          7.29    5.94    9.16    7.00       51.6
+63         7.28    5.70    9.16    7.12       8.0
+=========  ======  ======  ======  =========  ===========
 
 The timing parameters and their product values are given in the table below.
 
@@ -84,12 +104,41 @@ The timing parameters and their product values are given in the table below.
 Parameter         Default  Meaning
 ================  =======  =================================================
 ``FRAME_UNITS``   1000     frame length in code-cycles (two peaking times)
-``SETTLE_UNITS``  2500     wait after a code change in code-cycles (five)
+``SETTLE_UNITS``  4000     wait after a code change in code-cycles
 ``RESET_CYCLES``  16       detector reset between frames, cycles
 ``START_CODE``    8        code after reset
 ================  =======  =================================================
 
-4 Figure of a code
+4 Clocking
+----------
+
+Only the timer of the sequencer is clocked on every edge of ``clk``. Every
+other register, 205 of the 217, is clocked by ``active_clk``, which a
+latch-based clock gate (the kit's ``sg13g2_lgcp_1`` under synthesis, and a
+latch and an AND gate in simulation) lets through only in the cycles where
+one of those registers can change. These are listed in the table below.
+Outside them the logic holds its state exactly as before, so the gated
+logic is cycle for cycle the same as a single clock.
+
+=============  ===================================================
+State          Cycles with ``active_clk``
+=============  ===================================================
+``SETTLE``     the last cycle of the wait
+``RESET``      the last cycle of the detector reset
+``FRAME``      the first cycle of a test frame, the last cycle
+``CONVERT``    the cycle of ``adc_done``
+other states   every cycle
+any state      ``adc_start`` high, or ``tp`` high with ``pd_rst``
+=============  ===================================================
+
+The gated registers see four edges in the 147 cycles of a baseline frame at
+code 8. The routed logic draws 16.70 uW at the flow's slow corner and
+23.87 uW at its fast corner, from a gate-level run of its first two
+estimates at the product's counts, against 201.8 uW and 309.0 uW with a
+single clock. The run and the figures are described with the flow
+(``doc/flow.rst``).
+
+5 Figure of a code
 ------------------
 
 The figure of a code is the mean absolute deviation of its 256 baseline
@@ -112,7 +161,7 @@ from the mean, exactly, whenever the mean lies within two readings of the
 reference. A mean further away is taken at the edge of that window, which
 only the first estimate after reset can meet in practice.
 
-5 Search
+6 Search
 --------
 
 The perturbation is d = max(1, c / 4) for code c (c shifted right by two).
@@ -143,7 +192,9 @@ largest excursion over two peaking times, which at 1 nA makes the figure
 nearly flat from code 6 to code 19 (least near codes 10 to 12), while the
 ENC is least at code 6 and is 5.5% above that at code 13. The figures of
 the search bench with this rule, from the clean-clone CI run with the
-committed typical parameter file, are given in the table below.
+committed typical parameter file, are given in the table below. The bench
+gave the same figures after the longer wait and the clock gate, because
+neither changes the order of the frames (``make search``).
 
 =========  ===========  ============  =============
 Leakage    Worst steps  Worst excess  Settled codes
@@ -159,10 +210,10 @@ above code 11, so a channel whose least-noise code is higher will run
 without settling. The design review (row R1) put the least-ENC code at
 1 nA near code 14 before the behavioural model placed it at code 6.
 
-6 Verification
+7 Verification
 --------------
 
-6.1 Search bench
+7.1 Search bench
     ``make search`` runs the sign-off bench ``search`` (``tests/search/run.py``),
     a cocotb testbench on Icarus around the behavioural model of the channel
     with its typical parameter file. Each seed starts from reset at one of
@@ -177,7 +228,10 @@ without settling. The design review (row R1) put the least-ENC code at
 
     - ``code`` outside 1 to 63, or not the start code after reset (checked at
       reset and at every change of its value, so on every clock);
-    - a release of ``pd_rst`` within five peaking times of a code change;
+    - a release of ``pd_rst`` within five peaking times of a code change,
+      taking for each code the longest peaking time over the four sign-off
+      corners from the peaking table (``gourdpulse/peaking.toml``), shortened
+      like the counts;
     - ``tp`` rising while ``pd_rst`` is high, or falling while ``pd_rst`` is
       low, in the cycle that ``pd_rst`` rises, or during a conversion;
     - ``code`` changing within a frame, or ``mode`` differing from the kind
@@ -196,21 +250,22 @@ without settling. The design review (row R1) put the least-ENC code at
     search is judged on the figures.
 
     The bench shortens time by ten. It builds the logic with ``FRAME_UNITS``
-    100 and ``SETTLE_UNITS`` 250 in place of 1000 and 2500, so every frame and
-    every wait is a tenth of the product's. This is allowed because the
+    100, ``SETTLE_UNITS`` 400 and ``RESET_CYCLES`` 2 in place of 1000, 4000
+    and 16, so every frame, wait and reset is a tenth of the product's,
+    rounded up. This is allowed because the
     model's frames are independent samples of a noise record at each code,
     whatever the time between them, and it keeps the bench within the CI
     budget with four Icarus processes, one for each start code. The reset
     test builds the product's values.
 
-6.2 Reset test
+7.2 Reset test
     ``make logic-reset`` runs the sign-off bench ``logic_reset``
     (``tests/logic_reset/run.py``). The Icarus testbench asserts ``rst_n``,
     releases it, answers every conversion, and marks every output bit that is
     ever other than 0 or 1 from the assertion of reset to 4000 cycles after
     its release. It prints the number of such bits.
 
-6.3 Planted faults
+7.3 Planted faults
     Two planted faults test the benches. ``logic_unknown_output`` leaves
     ``mode`` out of the reset branch, and row ``logic_reset`` must fail.
     ``gradient_sign`` inverts the comparison, so the search climbs toward the

@@ -28,6 +28,9 @@ export MAKE_TRACKS             = $(PROJECT_ROOT)/flow/make_tracks.tcl
 # The Liberty fanout limit of 8 binds the clock tree as well.
 export CTS_CLUSTER_SIZE        = 8
 export CTS_BUF_DISTANCE        = 100
+# Small buffers: the tree of the ungated clock drives 13 sinks at 10 MHz,
+# and its power is most of the logic's.
+export CTS_BUF_LIST            = sg13g2_buf_2 sg13g2_buf_4
 
 # ---- routing and fill ----
 export FASTROUTE_TCL           = $(PROJECT_ROOT)/flow/fastroute.tcl
