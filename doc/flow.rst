@@ -33,8 +33,9 @@ routed netlist (``6_final.v``) with the kit's cell models in
 ``flow/activity_tb.sv``, at the product's counts and the 10 MHz clock, from
 reset through the first two estimates at codes 8 and 6 and the comparison
 between them, with an ADC model that answers each conversion four cycles
-later. This is the busiest part of a search, so the figure bounds the
-settled logic, which runs no test frames and no arithmetic. The script fails
+later. This part of a search holds its test frames and arithmetic, which
+the settled logic no longer runs, at the reset code. Section 3 gives an
+estimate for codes with shorter frames. The script fails
 when less than 99% of the pins are annotated from the record, so that a
 wrong scope cannot fall back to OpenSTA's default activity.
 
@@ -49,7 +50,7 @@ corner is added to it.
 ----------
 
 The settings that the project sets in ``flow/config.mk``,
-``flow/constraint.sdc`` and the two Tcl files beside them are listed in the
+``flow/constraint.sdc`` and the two Tcl files that ``config.mk`` names are listed in the
 table below. Everything else is the platform's default.
 
 ===========================  ============================================  =================================================
@@ -136,7 +137,9 @@ The activity run starts at the reset code 8, and the searches of the search
 bench settle at codes 3 to 11. A search held at code 63 would run about 4.4
 times as many frames a second. Scaling the gated part of this run (about
 6 uW at fast) by that rate gives about 44 uW at fast, an estimate that no
-run has checked. LVS of the logic is not run, because the flow's ``make lvs`` fails as
+run has checked.
+
+LVS of the logic is not run, because the flow's ``make lvs`` fails as
 installed and the specification holds no LVS row for the logic. The slack is
 judged with the flow's own Liberty corners (1.08 V at 125 C and 1.32 V at
 -40 C), which enclose the channel's range of 1.08 to 1.32 V and -20 to 85 C.

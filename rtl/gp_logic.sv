@@ -208,10 +208,9 @@ module gp_logic #(
     end
 
     // ---- clock gate ----
-    // Only the timer needs every clock edge. The rest of the logic is
-    // clocked in the cycles where one of its registers can change: the end
-    // of a wait, reset or frame, the test charge, the strobes, a conversion
-    // and the arithmetic after a test frame.
+    // Only the timer takes every edge. The other registers are clocked in
+    // the cycles where one of them can change, so any new assignment in the
+    // sequencer below must be covered by active, or it is lost.
     logic active;
     logic active_clk;
 
