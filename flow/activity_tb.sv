@@ -3,11 +3,10 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// The routed netlist runs with the product's counts from reset, at the
-// bench clock of 10 MHz, through the first two estimates at codes 8 and 6
-// and the comparison between them. That is the busiest part of a search,
-// with a conversion every frame and the arithmetic after each test frame,
-// so the power drawn from this record bounds that of the settled logic.
+// The routed netlist runs with the product's counts, none shortened, and
+// the bench clock of 10 MHz, from reset through the first two estimates at
+// codes 8 and 6 and the comparison between them: a conversion every frame,
+// a test frame and the arithmetic after it in each estimate.
 module activity_tb;
 
     localparam int ESTIMATES = 2;
