@@ -116,9 +116,9 @@ Only the timer of the sequencer is clocked on every edge of ``clk``. Every
 other register, 205 of the 217, is clocked by ``active_clk``, which a
 latch-based clock gate (the kit's ``sg13g2_lgcp_1`` under synthesis, and a
 latch and an AND gate in simulation) lets through only in the cycles where
-one of those registers can change. These are listed in the table below.
-Outside them the logic holds its state exactly as before, so the gated
-logic is cycle for cycle the same as a single clock.
+one of those registers can change. These are listed in the table below. In
+every other cycle none of them would change, so the logic runs cycle for
+cycle as it would on a single clock.
 
 =============  ===================================================
 State          Cycles with ``active_clk``
