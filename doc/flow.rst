@@ -34,8 +34,8 @@ routed netlist (``6_final.v``) with the kit's cell models in
 reset through the first two estimates at codes 8 and 6 and the comparison
 between them, with an ADC model that answers each conversion four cycles
 later. This part of a search holds its test frames and arithmetic, which
-the settled logic no longer runs, at the reset code. Section 3 gives an
-estimate for codes with shorter frames. The script fails
+the settled logic no longer runs, at the reset code. Section 3 gives the
+power at the code with the shortest frames. The script fails
 when less than 99% of the pins are annotated from the record, so that a
 wrong scope cannot fall back to OpenSTA's default activity.
 
@@ -134,10 +134,11 @@ clock gate.
 -------------
 
 The activity run starts at the reset code 8, and the searches of the search
-bench settle at codes 3 to 11. A search held at code 63 would run about 4.4
-times as many frames a second. Scaling the gated part of this run (about
-6 uW at fast) by that rate gives about 44 uW at fast, an estimate that no
-run has checked.
+bench settle at codes 3 to 11. A search at code 63 runs about 4.4 times as
+many frames a second. A scratch run of the same flow with ``START_CODE`` set
+to 63 (through the flow's ``VERILOG_TOP_PARAMS``), with the same activity
+testbench through the first two estimates at codes 63 and 48, gave
+27.37 uW at slow and 40.09 uW at fast. That run is not part of the bench.
 
 LVS of the logic is not run, because the flow's ``make lvs`` fails as
 installed and the specification holds no LVS row for the logic. The slack is
