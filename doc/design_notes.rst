@@ -760,4 +760,6 @@ Layout
     change, which gave 22.05 uW and 32.01 uW. The tree of the ungated clock
     then drew 7.3 uW at fast in six large buffers for 13 sinks. With the
     clock tree built of ``sg13g2_buf_2`` and ``sg13g2_buf_4`` the logic
-    draws 16.70 uW and 23.87 uW, with a hold slack of 0.177 ns at fast.
+    draws 16.70 uW and 23.87 uW, with a hold slack of 0.177 ns at fast. A
+    scratch run that starts the search at code 63, where the frames are
+    shortest, gives 27.37 uW and 40.09 uW.
