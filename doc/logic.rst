@@ -270,5 +270,6 @@ without settling. The design review (row R1) put the least-ENC code at
     ``mode`` out of the reset branch, and row ``logic_reset`` must fail.
     ``gradient_sign`` inverts the comparison, so the search climbs toward the
     higher figure, and row ``search_enc_10pa`` must fail. With the patch
-    applied, the search bench reads an excess of 105.57% at 10 pA and 61.14%
-    at 1 nA (code 63), and 17 of the 40 seeds do not settle.
+    applied to the present logic, a run of the search bench read an excess of
+    105.00% at 10 pA and 59.90% at 1 nA, and 16 of the 40 seeds did not
+    settle.
