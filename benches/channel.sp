@@ -24,9 +24,13 @@ Rrst  rst_drive pd_rst 100
 Vtp   tp_drive 0 0
 Rtp   tp_drive tp 100
 
+* Every operating point of the channel needs gmin stepping, so the direct
+* Newton attempt is skipped.
+.option noopiter
+
 .control
 set num_threads=1
-tran 10n 72u 0 100n
+tran 10n 72u 0 200n
 meas tran base find v(out) at=19.9u
 meas tran held find v(out) at=70u
 let ratio = (held - base) / 15.0e12 / (20000 * 1.602176634e-19)
