@@ -14,7 +14,7 @@ gourdpulse linearity: held step against charge at codes 1, 2, 8, 32 and 63
 
 .param qe      = 1000
 .param ipulse  = {qe * 1.602176634e-19 / 45n}
-.param release = 5u
+.param release = 1u
 .param event   = {release + 150u / code}    $ three peaking times after release
 .param reading = {event + 300u / code}      $ six peaking times of hold
 
@@ -24,6 +24,10 @@ Vrst  rst_drive 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0)
 Rrst  rst_drive pd_rst 100
 Vtp   tp_drive 0 0
 Rtp   tp_drive tp 100
+
+* Every operating point of the channel needs gmin stepping, so the direct
+* Newton attempt is skipped.
+.option noopiter
 
 .control
 set num_threads=1
@@ -58,7 +62,10 @@ foreach index 0 1 2 3 4
   alter vb2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
   alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
   alter vb0 dc = supply * (code - 2 * floor(code / 2))
-  let event = 5u + 150u / code
+
+  * The channel rests at its operating point until release, so release
+  * comes at 1 us.
+  let event = 1u + 150u / code
   let rising = event + 5n
   let falling = event + 45n
   let ended = event + 50n
