@@ -16,11 +16,17 @@ gourdpulse peaking: peaking time at every code
 .param ipulse = {qe * 1.602176634e-19 / 45n}
 
 * ---- charge and drive ----
-Iq    in 0 pwl(0 0 1u 0 {1u + 5n} {ipulse} {1u + 45n} {ipulse} {1u + 50n} 0)
+* The channel rests at its operating point until the charge, which comes
+* at 0.2 us.
+Iq    in 0 pwl(0 0 0.2u 0 0.205u {ipulse} 0.245u {ipulse} 0.25u 0)
 Vrst  rst_drive 0 {vdd}
 Rrst  rst_drive pd_rst 100
 Vtp   tp_drive 0 0
 Rtp   tp_drive tp 100
+
+* Every operating point of the channel needs gmin stepping, so the direct
+* Newton attempt is skipped.
+.option noopiter
 
 .control
 set num_threads=1
@@ -47,24 +53,25 @@ while code < 64
   alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
   alter vb0 dc = supply * (code - 2 * floor(code / 2))
 
-  * three nominal peaking times (50 us / code)
-  * A crest in the last third of the window is simulated again over six.
-  let stop = 1u + 150u / code
+  * 2.1 nominal peaking times (50 us / code)
+  * The crest comes within 1.8 at every corner. A largest sample beyond 1.9
+  * is no crest, and the code is simulated again over six.
+  let stop = 0.2u + 105u / code
   let step = 0.5u / code
   tran $&step $&stop 0 $&step
-  meas tran rough max_at v(sh_out) from=1.05u
-  if rough > 1u + 100u / code
-    let stop = 1u + 300u / code
+  meas tran rough max_at v(sh_out) from=0.25u
+  if rough > 0.2u + 95u / code
+    let stop = 0.2u + 300u / code
     tran $&step $&stop 0 $&step
-    meas tran rough max_at v(sh_out) from=1.05u
+    meas tran rough max_at v(sh_out) from=0.25u
   end
 
   * peak where the slope of sh_out falls through zero next to the largest
   * sample; time from the middle of the charge pulse
   let slope = deriv(v(sh_out))
-  let start = rough - 0.2 * (rough - 1u)
+  let start = rough - 0.2 * (rough - 0.2u)
   meas tran crest when slope=0 fall=1 from=$&start
-  let this = crest - 1.025u
+  let this = crest - 0.225u
   let peaking[code] = this
   echo "* code $&code peaking $&this"
   destroy all
