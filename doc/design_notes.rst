@@ -662,6 +662,128 @@ Layout
     estimated at about 6,900 CPU seconds. A whole run has not been made
     since the change.
 
+6.8 Bench CPU time
+    A whole CI run still took well over its aim. The last one spent, in CPU
+    seconds summed over its runs, 2,133 in linearity, 1,555 in dac_dnl,
+    1,469 in peaking, 1,335 in the model bench and 1,259 in channel. The
+    ngspice statistics (``rusage``) of scratch copies of the channel and
+    linearity decks at tt put about 2.3 s of each run in netlist expansion,
+    2 s in an operating point of 540 to 790 iterations and the rest in
+    transient steps, nearly all of them held at the step limit. Every
+    operating point of the channel, at every corner, begins with a direct
+    Newton attempt of 100 iterations that fails, and is then found by
+    dynamic gmin stepping. A linearity run at code 63 took 1,700 steps, 630
+    of them before the release at 5 us, while the channel sat at its
+    operating point. The changes below keep every charge, code, leakage,
+    detector, load and edge.
+
+    linearity, peaking, peaking_ends and channel skip the direct Newton
+    attempt (``.option noopiter``). Gmin stepping then starts from zero
+    instead of from the failed iterate, so the operating point differs
+    within its tolerance. This alone moves the peaking time of code 1 by up
+    to 0.21% (fast), because its crest is broad, and the height of code 1 in
+    peaking_ends by 0.26%. A scratch run of five codes with the other
+    changes to peaking but without this one moved no code by more than
+    0.01%.
+
+    linearity releases the detector at 1 us instead of 5 us, and peaking and
+    peaking_ends inject the charge at 0.2 us instead of 1 us. Nothing moves
+    in the channel before that edge, and the time from release to the
+    charge is unchanged. peaking and peaking_ends simulate 2.1 nominal
+    peaking times after the charge (105 us / code) instead of three, and a
+    largest sample later than 1.9 is simulated again over six, as before.
+    The crest comes within 1.8 nominal peaking times at every corner, so no
+    code was simulated twice at tt, slow or fast.
+
+    channel limits its step to 200 ns instead of 100 ns. The held step,
+    read 50 us after the charge, moves by 0.13% or less at every point
+    but -20 C and 1.08 V, where the detector's creep follows the time steps
+    more closely (detector_gain -0.45% at tt, -0.19% at slow and slow_cold).
+
+    The table below gives each figure before and after, from ``signoff
+    sim`` of the bench alone at the named corner with ``-j 1 --samples 0``
+    (schematic, DAC array extracted), so the mismatch rows of channel and
+    peaking_ends were not run. CPU is the user time of the command in
+    seconds. The machine was shared with three other workers, whose load
+    moves these times by up to 20%. The channel figures are those of the
+    corner itself. The bench also ran its crossings, dark and 1 nA points,
+    all within 0.5%, and was run at slow_cold as well (held_ratio 0.88633
+    before, 0.88507 after).
+
+    ============  ===============  =========  ========  ========  ======  ======
+    Bench         Figure           Corner     Before    After     CPU     CPU
+                                                                  before  after
+    ============  ===============  =========  ========  ========  ======  ======
+    linearity     inl_pct          tt         0.4644    0.4664    362     357
+    linearity     gain_mv_fc       tt         14.9687   14.9687
+    linearity     gain_min_mv_fc   tt         13.8103   13.8106
+    linearity     gain_max_mv_fc   tt         15.8649   15.8648
+    linearity     inl_pct          slow       0.2622    0.2612    354     330
+    linearity     gain_mv_fc       slow       13.6809   13.6808
+    linearity     gain_min_mv_fc   slow       13.4779   13.4774
+    linearity     gain_max_mv_fc   slow       14.1583   14.1583
+    linearity     inl_pct          fast       1.7261    1.7289    418     335
+    linearity     gain_mv_fc       fast       16.4098   16.4099
+    linearity     gain_min_mv_fc   fast       13.2472   13.2464
+    linearity     gain_max_mv_fc   fast       18.0662   18.0662
+    peaking       tp_short_us      tt         1.09498   1.09504   294     233
+    peaking       tp_long_us       tt         42.9467   43.0176
+    peaking       tp_short_us      slow       1.38789   1.38785   309     263
+    peaking       tp_long_us       slow       45.3672   45.3823
+    peaking       tp_short_us      fast       0.86828   0.86827   329     247
+    peaking       tp_long_us       fast       33.7816   33.8531
+    peaking_ends  height_short_mv  tt         5.0161    5.0166    13.7    9.6
+    peaking_ends  height_long_mv   tt         4.5487    4.5607
+    peaking_ends  height_short_mv  slow       4.5234    4.5232    13.9    10.3
+    peaking_ends  height_long_mv   slow       4.3795    4.3801
+    peaking_ends  height_short_mv  fast       5.6400    5.6398    12.1    10.1
+    peaking_ends  height_long_mv   fast       4.6076    4.6194
+    channel       held_ratio       tt         0.97945   0.98008   70      54
+    channel       rest_v           tt         0.28975   0.28975
+    channel       held_ratio       slow       0.89290   0.89329   69      60
+    channel       rest_v           slow       0.33747   0.33746
+    ============  ===============  =========  ========  ========  ======  ======
+
+    The peaking times of peaking_ends are those of codes 63 and 1 in
+    peaking, before and after. peaking found 0 reversals before and after
+    at every corner, and the largest change at any code was +0.21% (code 1
+    at fast).
+
+    The decks before the change were also run from a copy beside those
+    after it, at tt and at the same time, so that both saw the same load.
+    linearity took 320 s before and 274 s after, peaking 291 s and 226 s,
+    and channel 59 s and 42 s, with the same figures as in the table. With
+    these ratios, the 4,861 CPU seconds that linearity, peaking and channel
+    spent in the last whole run would fall by about 1,000. A whole run has
+    not been made since the change.
+
+    The following were tried and not kept:
+
+    - Reading the held step earlier. The held value keeps moving after the
+      crest, by an amount that depends on charge and temperature. With the
+      held step read three nominal peaking times after the charge instead
+      of six, linearity gave an INL of 0.229% FS against 0.262% at slow,
+      because the 1,000-electron step at code 1 still rose by 130 uV while
+      the 100,000-electron step fell by 246 uV. With the held value read at
+      40 us instead of 70 us, channel gave a held ratio 1.2% higher at tt,
+      85 C.
+    - The model bench with code and charge set by ``alter``, in place of
+      ``alterparam`` and a ``reset`` for each run. It took 200 s at tt
+      instead of 265 s, but err_1_1000_pct went from -0.344 to -0.268 and
+      peak_err_pct from 0.643 to 0.619, against 0.015 allowed (0.5% of the
+      3% limit). With the release at 1 us as well, peak_err_pct was 0.610.
+      These figures rest on held steps near 2 mV at 1,000 electrons, where
+      1 uV is 0.05%.
+    - test_charge with a 200 ns step limit. Every figure stayed within
+      0.11% at tt, slow and fast, but return_error_mv, the difference of two
+      rest levels, went from 0.0783 to 0.0799 mV at tt.
+    - dac_dnl as one DC sweep of the code. Its 64 operating points took
+      48,600 iterations against 15,800 for the transient, and gave a DNL of
+      0.00002 LSB against 0.0196 LSB (tt, no mismatch). The transient reads
+      code 1 2% low, 1.9 us after the step from code 0, so the bench's
+      figure holds the settling of the first code as well as the static
+      transfer.
+
 
 7 Behavioural model
 -------------------
