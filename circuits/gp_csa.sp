@@ -7,8 +7,7 @@
 * NMOS input: 3.6x lower 1/f noise, 2.4x less gate capacitance and 180x less
 * gate current than a PMOS of the same area and current (see the design notes).
 XM1   y    in   vss  vss  sg13_lv_nmos w=4000u l=0.5u ng=160 $ 2000 um2 at a low Vgs: half the gate current of 2000/1 um
-XM1C  y2   vcn1 y    vss  sg13_lv_nmos w=400u  l=1u   ng=8   $ cascode, hides the poor lv NMOS gds
-XM1D  x    vcn1b y2  vss  sg13_lv_nmos w=400u  l=1u   ng=8   $ second cascode: x follows vdd
+XM1C  x    vcn1 y    vss  sg13_lv_nmos w=400u  l=1u   ng=8   $ cascode, hides the poor lv NMOS gds at x
 XM2   x    ibf  vdd  vdd  sg13_lv_pmos w=1245u l=11.3u ng=62 $ gm/ID 7, 14000 um2 against gate shot noise
 XM3   out  vcp  x    vdd  sg13_lv_pmos w=400u  l=1u   ng=12  $ weak inversion, Vdsat near 0.1 V
 
@@ -33,8 +32,7 @@ XMPD  ib   ibf  vdd  vdd  sg13_lv_pmos w=34u   l=14u  ng=2   $ 7.6 uA
 XMPH  hd   hd   vdd  vdd  sg13_lv_pmos w=10u   l=14u         $ 2.4 uA helper, sets the loop gain
 XRH   hd   ib   vss  rppd w=0.5u l=97u                        $ 50 kohm
 XRB   ib   ibf  vss  rhigh w=0.5u l=1015u                     $ 3 Mohm, keeps ib above 0.32 V for the sink
-XMPA  vcn1b ibf vdd  vdd  sg13_lv_pmos w=112u  l=8u   ng=5   $ 41 uA
-XRC1  vcn1b vcn1 vss rppd w=2u l=28u                          $ 150 mV over XM1C
+XMPA  vcn1 ibf  vdd  vdd  sg13_lv_pmos w=112u  l=8u   ng=5   $ 41 uA
 XMPB  vn5  ibf  vdd  vdd  sg13_lv_pmos w=22.4u l=16u          $ 4.2 uA
 XMPC  vcn2 ibf  vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.3 uA
 XMPE  vcn3 ibf  vdd  vdd  sg13_lv_pmos w=5.6u  l=8u           $ 2.3 uA

@@ -757,31 +757,53 @@ Layout
     vref moves 16 mV/V through the input gate capacitance of Gm3 and reaches
     sh_out low-passed, which matters only at code 63.
 
-8.2 Second input cascode
-    XM1D now stacks on XM1C, with its gate 150 mV above vcn1 on a rppd in the
-    cascode bias stack, so XM1C keeps 0.15 V and XM1D 0.55 V at tt. y moves
-    4.7 mV/V instead of 24 mV/V. The supply bench's worst figure at tt went
-    from 693 to 766 e- per mV: codes 8 and 63 fell to 226 and 114, while
-    code 1 rose because the path through ibf was now exposed.
-
-8.3 Bias sink with room
+8.2 Bias sink with room (kept)
     The bottom devices of gp_bias are now 16/12 um in weak inversion and vcn
     is 0.3 V lower (XMN0 four times wider), so the ib_csa cascode keeps
     0.15 V at 1.08 V. The CSA current moves 3.4% per volt at tt instead of
-    10%, and ibf 4.4 mV/V below 1 kHz. Supply bench, worst of codes 1, 8 and
-    63 (before the two changes, then after): tt 693 to 201, slow 2,800 to 970,
-    fast 471 to 143, slow_cold 833 to 325 e- per mV. The channel's held step
-    at tt stayed at 0.979 and the start-up rows at tt stayed met.
+    10%, and ibf 4.4 mV/V below 1 kHz instead of 13 mV/V. With 12 um bottom
+    devices the startup bench also finished, but the supply figure was 30%
+    worse. The full 10 uA of the bench reference at zero supply then
+    stopped one startup run (fast, 27 C, 1.08 V) with the timestep too small
+    at iref, so the startup bench now ramps its reference with the supply.
+
+8.3 Second input cascode (not kept)
+    XM1D stacked on XM1C, with its gate on a rppd above vcn1, cut y's ripple
+    from 24 mV/V to 4.7 mV/V. Its source node added a pole, and the CSA's
+    phase margin at slow_cold and 5 pF fell to 51 to 54 degrees, except
+    where XM1C was given more drain voltage, which pushed XMPA, the PMOS that
+    feeds the bias stack, out of saturation at 1.08 V. The table below gives
+    the supply bench's worst figure (e- per mV, worst of codes 1, 8 and 63)
+    and the phase margin at slow_cold and 5 pF for each variant, all with the
+    bias sink of 8.2.
+
+    ======================  =====  =====  =====  =========  =======
+    XM1D and its gate drop  tt     slow   fast   slow_cold  PM deg
+    ======================  =====  =====  =====  =========  =======
+    none (kept)             695    458    466    715        56.9
+    400/1 um, 150 mV        201    970    143    325        52.6
+    200/1 um, 100 mV        151    774    114    256        51.1
+    100/0.5 um, 150 mV      167    704    127    449        54.4
+    100/0.5 um, 240 mV      170    547    125    2,631      58.8
+    ======================  =====  =====  =====  =========  =======
+
+    The cascode helps at tt and fast but not at slow, where the path
+    through vcp (8.1) dominates, so it was removed.
 
 8.4 Weak-inversion vcp sink (not kept)
     XMBCS was replaced by a weak-inversion copy of its own diode, so that it
     stays saturated at 0.15 V. vcp then followed vdd worse at tt (13% against
     4%), because a saturated lv NMOS sink of L = 4 um still changes its
     current by about 65% a volt, and the halo implant raised its current to
-    12 uA. The change was reverted. The row stays open (signoff/pending) at
-    201 e- per mV at tt and 970 at slow, after three attempts. What is left
-    needs a vdd-referred cascode bias with a stiff sink, or more decoupling on
-    ibf than the area allows.
+    12 uA. The change was reverted.
+
+8.5 Where the row stands
+    Before the changes of this section the supply bench gave 693 (tt),
+    2,800 (slow), 471 (fast) and 833 (slow_cold) e- per mV. With the bias
+    sink of 8.2 it gives 695, 458, 466 and 715. The row stays open in
+    signoff/pending after three attempts. What is left needs a fold-node
+    bias that holds x to vdd with a stiff sink, more decoupling of ibf than
+    the area allows, or a second cascode whose pole is compensated.
 
 9 Search logic timing and power
 -------------------------------
