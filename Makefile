@@ -9,13 +9,32 @@ BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends da
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset flow mismatch crossings csi clean
+.PHONY: all netlists gmid system-image layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset flow mismatch crossings csi clean
 
-all: netlists gmid
+all: netlists gmid system-image
 
 # ---- generated sources ----
 netlists:
 	$(PYTHON) scripts/dac_array.py circuits/gp_dac_array.sp
+
+# ---- logic image of the system bench ----
+# benches/system.sp loads gp_logic into ngspice's d_cosim from this Icarus
+# image, so it is built with the generated sources, before any sign-off run.
+# Its 10 MHz clock is a d_source file of 1 ms, rising at 75 ns + k x 100 ns.
+SYSTEM_IMAGE := build/system/system_top
+SYSTEM_CLOCK := build/system/clock.txt
+
+system-image: $(SYSTEM_IMAGE) $(SYSTEM_CLOCK)
+
+$(SYSTEM_IMAGE): benches/system_top.sv rtl/gp_logic.sv
+	mkdir -p build/system
+	iverilog -g2012 -o $@ -s system_top benches/system_top.sv rtl/gp_logic.sv \
+	    2> build/system/iverilog.log || { cat build/system/iverilog.log; exit 1; }
+
+$(SYSTEM_CLOCK):
+	mkdir -p build/system
+	awk 'BEGIN { print "0 1s"; for (k = 0; k < 20000; k++) \
+	    printf "%.9e %s\n", 25e-9 + k * 50e-9, (k % 2 ? "1s" : "0s") }' > $@
 
 # ---- DAC array layout ----
 layout:

@@ -732,3 +732,55 @@ Layout
     of the crest time, the least ENC moved to code 12 and the searches at
     10 pA ended low. The crest time is kept, because it is the held step of an
     event at release.
+
+
+8 System bench
+--------------
+
+8.1 Clock through a bridge
+    The first deck drove the clock from a pulse source with 2 ns edges
+    through an ``adc_bridge``. Its four corners a cycle were breakpoints,
+    each followed by about six short steps, and 60 us took 2 min at tt. A
+    smooth square without breakpoints (a tanh of a sine) with a 20 ns step
+    limit took 59 s, still 17 ms a time point: ngspice's statistics
+    (``rusage``) gave 5 to 8 Newton iterations a time point against 2.4
+    without the clock, because every change of the bridge's output makes
+    the analog solution iterate again. The clock enters only the logic, so
+    it is now a ``d_source`` of exact 10 MHz edges from a file made by
+    ``make all``; the same 60 us take 17 s with 2.4 iterations a point, and
+    the conversions are identical. ``set xtrtol=7`` undoes XSPICE's drop of
+    ``trtol`` to 1 when A devices are present, so the deck steps as the
+    others do.
+
+8.2 Operating point with the logic's outputs at 0
+    ``d_cosim`` gives its first outputs 1 ns after time 0, so the
+    operating point saw code 0 and the detector released (out at 1.17 V).
+    The held rest level then came back over hundreds of microseconds: the
+    first estimate read 110 rising to 112 LSB and code 6 read 113 creeping
+    0.05 LSB a frame, against a flat 114 LSB when the operating point is
+    taken in the logic's reset state. ``pd_rst`` and ``code3`` now take
+    their reset level until 5 ns, when the bridges have carried it for 2 ns.
+    A first switch at 2 ns caught the bridge's edge half-way and pulsed
+    ``pd_rst`` low for 1 ns.
+
+8.3 Baseline step after a code change (open, R23)
+    After the test frame at code 8 the search moves to code 6 and waits 2500
+    code-cycles (41.7 us, about 3.3 peaking times at code 6). At tt the
+    first reading at code 6 is 118 LSB against a settled 114 (+4 LSB; the
+    second reading +1 LSB). Split by block at the release of that frame
+    against the settled releases: csa_out -0.07 mV, sh_out -1.16 mV, and the
+    held output +3.1 mV. The shaper is still coming back from the negative
+    charge returned when ``tp`` fell, so it rises through the frame and the
+    detector holds the rise. The CSA has long settled. The cause is the
+    SETTLE rule, which is being changed on its own branch; the row
+    ``system_baseline_step`` is pending until then.
+
+8.4 Logic ahead of a rejected step
+    ``d_cosim`` cannot take Icarus back when ngspice rejects a time step
+    after the logic has moved. At tt the step onto the clock edge after the
+    test frame was rejected and retried from 1.0 ns earlier; with a 1 ps
+    precision the shim printed "Error: time reversal", which voids a run.
+    The wrapper now runs at 1 ns precision, within which the shim takes the
+    retry as the same time, and the log keeps a warning ("XSPICE time is
+    behind vtime") once a run. A retry of more than 1 ns would still void
+    the run and show in the log.

@@ -87,7 +87,16 @@ Parameter         Default  Meaning
 ``SETTLE_UNITS``  2500     wait after a code change in code-cycles (five)
 ``RESET_CYCLES``  16       detector reset between frames, cycles
 ``START_CODE``    8        code after reset
+``FRAMES``        256      baseline frames an estimate, a power of two 4 to 256
 ================  =======  =================================================
+
+The logic divides by ``FRAMES`` with shifts only: the floor of the mean and
+its remainder (kept in 256ths, so the shift and add of section 4 is
+unchanged), the rounded reference, the test height and the slope of the sum
+of absolute deviations (twice the count below a level less ``FRAMES``). At
+the default of 256 the logic is bit for bit the one with the fixed count;
+the search bench and the reset test give the same figures. Only the system
+bench (6.4) shortens it, to 16.
 
 4 Figure of a code
 ------------------
@@ -217,3 +226,48 @@ without settling. The design review (row R1) put the least-ENC code at
     higher figure, and row ``search_enc_10pa`` must fail. With the patch
     applied, the search bench reads an excess of 105.57% at 10 pA and 61.14%
     at 1 nA (code 63), and 17 of the 40 seeds do not settle.
+
+6.4 System bench
+    ``signoff sim signoff/gourdpulse.toml system --corner CORNER`` runs
+    ``benches/system.sp``: the transistor channel of ``channel.sp`` and
+    ``rig.sp`` (50 pF detector, 10 pA, 1 pF ADC load) run by ``gp_logic``
+    in ngspice's ``d_cosim`` on Icarus, through the wrapper
+    ``benches/system_top.sv`` with one input vector (clock, ``rst_n``,
+    comparator) and one output vector. ``make all`` builds the Icarus image
+    and the 10 MHz clock file under ``build/system``. The logic's ``code``,
+    ``pd_rst`` and ``tp`` drive the channel's inputs through a
+    ``dac_bridge`` with 2 ns edges and 100 ohm, as the rig's sources do.
+    The ADC is the chip's and lies outside the IP, so it is a model: a
+    successive approximation in the wrapper, one bit every 30 ns, whose
+    trial level (0.2 V plus the trial word times 0.8 V / 1024) is made by a
+    ``dac_bridge`` and read against ``out`` by one comparator
+    (``adc_bridge``). It answers ``adc_start`` as the search bench's ADC
+    does, with the word and a one-cycle ``adc_done`` half a cycle before the
+    fourth rising edge.
+
+    The logic is built with ``FRAMES`` = 16 and its product timing
+    otherwise. One transient of 555 us covers reset, the wait of 2500
+    code-cycles at code 8, 16 baseline frames and the test frame, the
+    search's step to code 6, the wait there and twelve baseline frames at
+    code 6. The wrapper records every ADC word that the logic takes, its
+    ``height`` register after the test frame, and any output bit that is X
+    or Z at a falling clock edge after reset; ``gourdpulse/system.py``
+    reads that record and the transient and prints:
+
+    - ``test_lsb`` and ``test_ratio``: the logic's test height in LSB, and
+      over 5 fC x 15.0 mV/fC (96 LSB);
+    - ``baseline_step_lsb``: the first reading at code 6 less the mean of
+      the later six (the settled baseline at the new code), R23 of the
+      design review; ``second_step_lsb`` for the second reading;
+    - ``frames_read`` (29) and ``unknown_outputs``;
+    - ``csa_rest_v``, ``shaper_rest_mv`` (sh_out less vref) at the release
+      of the last baseline frame and ``supply_ua`` over the baseline frames,
+      which move when a block is dead;
+    - ``step_csa_mv``, ``step_shaper_mv`` and ``step_held_mv``: the same
+      step as ``baseline_step_lsb`` split by block, probed at each release
+      and at the held output;
+    - ``adc_errors``: words that are not the conversion of the held level
+      probed at ``out``, a check of the bench itself.
+
+    The rows ``system_*`` in ``signoff/gourdpulse.toml`` judge these at
+    every corner. One run takes about two minutes.

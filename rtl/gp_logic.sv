@@ -5,7 +5,10 @@ module gp_logic #(
     parameter int FRAME_UNITS  = 1000,
     parameter int SETTLE_UNITS = 2500,
     parameter int RESET_CYCLES = 16,
-    parameter int START_CODE   = 8
+    parameter int START_CODE   = 8,
+    // Baseline frames of an estimate: a power of two, 4 to 256. The mean
+    // divides by it with shifts; the system bench shortens it.
+    parameter int FRAMES       = 256
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,7 +23,7 @@ module gp_logic #(
 );
 
     // ---- sizes ----
-    localparam int FRAMES     = 256;
+    localparam int FRAME_BITS = $clog2(FRAMES);
     localparam int HOLDS      = 4;
     localparam int SHRINK     = 6;
     localparam int TIME_WIDTH = $clog2((SETTLE_UNITS > FRAME_UNITS ? SETTLE_UNITS : FRAME_UNITS) + 64);
@@ -78,11 +81,11 @@ module gp_logic #(
         else
             deviation = offset[7:0];
         magnitude   = deviation[7] ? 8'(-deviation) : 8'(deviation);
-        height_full = {offset[10], offset, 8'd0} - {{4{deviation_sum[15]}}, deviation_sum};
+        height_full = ($signed({{9{offset[10]}}, offset}) <<< FRAME_BITS) - {{4{deviation_sum[15]}}, deviation_sum};
     end
 
     // ---- mean inside the window ----
-    // The mean lies deviation_sum / 256 above the reference. The sum of
+    // The mean lies deviation_sum / FRAMES above the reference. The sum of
     // absolute deviations is linear between whole readings, so it is exact
     // from the floor of the mean, walked to from the reference with the
     // counts below each level, plus the remainder times the slope there.
@@ -96,21 +99,21 @@ module gp_logic #(
     logic signed [9:0]       walk_slope;
 
     always_comb begin
-        mean_floor = deviation_sum[15:8];
+        mean_floor = 8'(deviation_sum >>> FRAME_BITS);
         if (mean_floor < -8'sd2) begin
             corner    = -2'sd2;
             remainder = 8'd0;
         end else if (mean_floor > 8'sd1) begin
             corner    = 2'sd1;
-            remainder = 8'd255;
+            remainder = 8'((FRAMES - 1) << (8 - FRAME_BITS));
         end else begin
             corner    = mean_floor[1:0];
-            remainder = deviation_sum[7:0];
+            remainder = 8'(deviation_sum[FRAME_BITS-1:0]) << (8 - FRAME_BITS);
         end
         // below[] is indexed by the level plus two
-        slope      = $signed({below[{!corner[1], corner[0]}], 1'b0}) - 10'sd256;
+        slope      = $signed({below[{!corner[1], corner[0]}], 1'b0}) - 10'(FRAMES);
         walk_index = (walk < corner) ? walk : walk - 2'sd1;
-        walk_slope = $signed({below[{!walk_index[1], walk_index[0]}], 1'b0}) - 10'sd256;
+        walk_slope = $signed({below[{!walk_index[1], walk_index[0]}], 1'b0}) - 10'(FRAMES);
     end
 
     // ---- figure for the comparison ----
@@ -269,7 +272,7 @@ module gp_logic #(
                         mode   <= 1'b0;
                         state  <= RESET;
                         if (!settled && frame == 9'(FRAMES)) begin
-                            height <= height_full[19:6];
+                            height <= 14'(height_full >>> (FRAME_BITS - 2));
                             walk   <= '0;
                             state  <= WALK;
                         end else if (!settled) begin
@@ -319,7 +322,7 @@ module gp_logic #(
                     for (int k = 0; k < 4; k++)
                         below[k] <= '0;
                     frame     <= '0;
-                    reference <= reference + 10'((deviation_sum + 16'sd128) >>> 8);
+                    reference <= reference + 10'((deviation_sum + 16'(FRAMES / 2)) >>> FRAME_BITS);
                     bit_index <= 4'd11;
                     half      <= 1'b0;
                     if (probing)

@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// system_top.sv  gp_logic in ngspice's d_cosim, with the chip's ADC as a model
+// ----------------------------------------------------------------------------
+// One input vector and one output vector (known traps 2.7): the nodes of a
+// vector map in declaration order, so the first node of each bracket in
+// benches/system.sp is the most significant bit here.
+//
+//   in  [2:0]  = {clk, rst_n, cmp}
+//   out [20:0] = {adc_start, pd_rst, tp, code[5:0], mode, settled, trial[9:0]}
+//
+// The ADC is the chip's, outside the IP: a successive approximation whose
+// trial level is made in the deck by dac_bridges and compared with out by one
+// comparator (an adc_bridge). It answers adc_start as the search bench's ADC
+// does (tests/search/search_bench.py, ADC_LATENCY = 4): the word and a
+// one-cycle adc_done are driven half a cycle before the fourth rising edge
+// after adc_start.
+//
+// The time unit and precision are both 1 ns. d_cosim cannot take Icarus
+// back when ngspice rejects a time step after the logic has moved, and the
+// shim reports an error only when the step goes back by more than one tick;
+// at a 1 ps precision a rejected step of 1 ns at tt voided the run.
+//
+// The wrapper writes what the logic took to system_log.txt in the run's
+// folder, for gourdpulse/system.py (times in ns):
+//   conv  TIME_NS CODE MODE WORD   a conversion taken by the logic
+//   height TIME_NS HEIGHT          the logic's test height, quarter LSB
+//   unknown TIME_NS BITS           an output bit X or Z at a sample point
+`timescale 1ns/1ns
+
+module system_top #(
+    parameter int  FRAMES      = 16,
+    parameter int  ADC_LATENCY = 4,
+    parameter real CLOCK_NS    = 100.0,
+    parameter real BIT_NS      = 30.0
+) (
+    input  wire [2:0]  in,
+    output wire [20:0] out
+);
+
+    wire clk   = in[2];
+    wire rst_n = in[1];
+    wire cmp   = in[0];
+
+    logic [9:0] adc_data;
+    logic       adc_done;
+    logic [9:0] trial;
+    wire        adc_start, pd_rst, tp, mode, settled;
+    wire  [5:0] code;
+
+    gp_logic #(.FRAMES(FRAMES)) u_logic (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .adc_data  (adc_data),
+        .adc_done  (adc_done),
+        .adc_start (adc_start),
+        .pd_rst    (pd_rst),
+        .tp        (tp),
+        .code      (code),
+        .mode      (mode),
+        .settled   (settled)
+    );
+
+    assign out = {adc_start, pd_rst, tp, code, mode, settled, trial};
+
+    // ---- ADC: successive approximation on out ----
+    // trial[9:0] sets the level 0.2 V + trial x 0.8 V / 1024; cmp is 1 when
+    // out lies above it, so the word is floor((out - 0.2 V) / LSB), clipped,
+    // as gourdpulse.model.adc.
+    initial begin
+        adc_data = '0;
+        adc_done = 1'b0;
+        trial    = '0;
+    end
+
+    always @(posedge adc_start) begin : convert
+        logic [9:0] word;
+        word = '0;
+        for (int b = 9; b >= 0; b--) begin
+            trial = word | (10'd1 << b);
+            #(BIT_NS);
+            if (cmp === 1'b1)
+                word = trial;
+        end
+        trial = '0;
+        #((ADC_LATENCY - 0.5) * CLOCK_NS - 10 * BIT_NS);
+        adc_data = word;
+        adc_done = 1'b1;
+        #(CLOCK_NS);
+        adc_done = 1'b0;
+    end
+
+    // ---- record of what the logic took ----
+    integer log_file;
+    logic   height_due;
+    initial begin
+        log_file   = $fopen("system_log.txt", "w");
+        height_due = 1'b0;
+    end
+
+    // The logic takes adc_data at the rising edge that sees adc_done; the
+    // height register is written at that edge and read at the falling one.
+    always @(posedge clk) begin
+        if (rst_n === 1'b1 && adc_done === 1'b1) begin
+            $fdisplay(log_file, "conv %0d %0d %0d %0d", $time, u_logic.code, u_logic.mode, adc_data);
+            $fflush(log_file);
+            height_due <= (u_logic.mode === 1'b1);
+        end
+    end
+
+    // Every output is a register, so the falling edge is a sample point
+    // half a cycle from any change.
+    always @(negedge clk) begin
+        if (rst_n === 1'b1) begin
+            if (height_due) begin
+                $fdisplay(log_file, "height %0d %0d", $time, u_logic.height);
+                $fflush(log_file);
+                height_due <= 1'b0;
+            end
+            if (^{adc_start, pd_rst, tp, code, mode, settled} === 1'bx)
+            begin
+                $fdisplay(log_file, "unknown %0d %b", $time, {adc_start, pd_rst, tp, code, mode, settled});
+                $fflush(log_file);
+            end
+        end
+    end
+
+endmodule
