@@ -43,12 +43,18 @@ arstn [rst_n] [rstn_d]  threshold
 
 * ---- logic ----
 * One input and one output vector; the first node is the most significant
-* bit (known traps 2.7): in = {clk, rst_n, cmp}, out = {adc_start, pd_rst,
-* tp, code[5:0], mode, settled, trial[9:0]}.
-alogic [clk_d rstn_d cmp_d]
-+ [start_d pdrst_d tp_d c5_d c4_d c3_d c2_d c1_d c0_d mode_d settled_d
-+  t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] gp_logic_cosim
-.model gp_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/system/system_top"]
+* bit (known traps 2.7): in = {clk, rst_n, data[9:0]}, out = {adc_start,
+* pd_rst, tp, code[5:0], mode, settled}.
+* d_cosim runs Icarus only over accepted time steps and cannot take it back.
+* An output that Icarus makes more than the output delay before the end of
+* a step cuts that step short, and when the shortened step failed as well,
+* ngspice went on from before the logic's time ("time reversal", 6.5 ns at
+* fast, which voids a run). With the output delay equal to the step limit
+* (50 ns) no step is ever cut: every output of the logic reaches the bridges
+* 50 ns after its clock edge, as a clock-to-output delay of half a cycle.
+alogic [clk_d rstn_d d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [start_d pdrst_d tp_d c5_d c4_d c3_d c2_d c1_d c0_d mode_d settled_d] gp_logic_cosim
+.model gp_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/system/system_top"] delay=50n
 
 * ---- logic to channel ----
 * The CMOS inputs of the IP see the logic's outputs as real edges through
@@ -56,14 +62,15 @@ alogic [clk_d rstn_d cmp_d]
 adrive [pdrst_d tp_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + [rst_drive tp_drive drive5 drive4 drive3 drive2 drive1 drive0] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=2n t_fall=2n
-* d_cosim gives its first outputs 1 ns after time 0, so the operating point
-* would see every output at 0: code 0 and the detector released, from which
-* the held rest level was still 3 LSB low and creeping 0.07 LSB a frame
-* 500 us later. The two inputs that reset sets high (pd_rst, and code3 of
-* code 8) therefore take their reset level until 5 ns, by when the bridges
-* have carried the same level for 2 ns, and follow the bridges after.
-Bpdop rst_op 0 v = time < 5n ? {vdd} : v(rst_drive)
-Bc3op drive3_op 0 v = time < 5n ? {vdd} : v(drive3)
+* d_cosim gives its first outputs one output delay after time 0, so the
+* operating point would see every output at 0: code 0 and the detector
+* released, from which the held rest level was still 3 LSB low and creeping
+* 0.07 LSB a frame 500 us later. The two inputs that reset sets high
+* (pd_rst, and code3 of code 8) therefore take their reset level until
+* 60 ns, by when the bridges have carried the same level for 8 ns, and
+* follow the bridges after.
+Bpdop rst_op 0 v = time < 60n ? {vdd} : v(rst_drive)
+Bc3op drive3_op 0 v = time < 60n ? {vdd} : v(drive3)
 Rrst  rst_op pd_rst 100
 Rtp   tp_drive tp 100
 Rb5   drive5 code5 100
@@ -74,15 +81,26 @@ Rb1   drive1 code1 100
 Rb0   drive0 code0 100
 
 * ---- ADC (the chip's, outside the IP) ----
-* The trial word sets 0.2 V + trial x 0.8 V / 1024, and one comparator
-* reads out against it.
-atrial [t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] trial_bit
-.model trial_bit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n
-Btrial vdac 0 v = 0.2 + 0.8 / 1024 * (512 * v(t9) + 256 * v(t8) + 128 * v(t7) + 64 * v(t6)
-+ + 32 * v(t5) + 16 * v(t4) + 8 * v(t3) + 4 * v(t2) + 2 * v(t1) + v(t0))
-acmp  [%vd(out vdac)] [cmp_d] comparator
-.model comparator adc_bridge in_low=0 in_high=0
+* A quantiser of out: bit k of floor((out - 0.2 V) x 1280), clipped to 0 to
+* 1023, as gourdpulse.model.adc, read by the wrapper when the logic asks.
+* A successive approximation through a dac_bridge and a comparator was
+* tried first; its trial reaches the comparator only after the output delay
+* above and the next time point, so it could not decide ten bits in the four
+* cycles that the logic's ADC takes.
+.func adcword() {max(0, min(1023, floor((v(out) - 0.2) * 1280)))}
+.func adcbit(k) {floor(adcword() / 2 ** k) - 2 * floor(adcword() / 2 ** (k + 1))}
+Bq9   q9 0 v = adcbit(9)
+Bq8   q8 0 v = adcbit(8)
+Bq7   q7 0 v = adcbit(7)
+Bq6   q6 0 v = adcbit(6)
+Bq5   q5 0 v = adcbit(5)
+Bq4   q4 0 v = adcbit(4)
+Bq3   q3 0 v = adcbit(3)
+Bq2   q2 0 v = adcbit(2)
+Bq1   q1 0 v = adcbit(1)
+Bq0   q0 0 v = adcbit(0)
+aadc  [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] half
+.model half adc_bridge in_low=0.5 in_high=0.5
 
 .control
 set num_threads=1
@@ -97,7 +115,7 @@ set xtrtol=7
 * ends near 546 us and the thirteenth would near 565 us, so the run stops
 * between them with 29 conversions.
 save v(out) v(csa_out) v(sh_out) v(xch.vref) v(pd_rst) v(tp) i(Vdd)
-tran 10n 555u 0 100n
+tran 10n 555u 0 50n
 
 * ---- transient for gourdpulse/system.py ----
 set wr_singlescale

@@ -5,45 +5,43 @@
 // vector map in declaration order, so the first node of each bracket in
 // benches/system.sp is the most significant bit here.
 //
-//   in  [2:0]  = {clk, rst_n, cmp}
-//   out [20:0] = {adc_start, pd_rst, tp, code[5:0], mode, settled, trial[9:0]}
+//   in  [11:0] = {clk, rst_n, data[9:0]}
+//   out [10:0] = {adc_start, pd_rst, tp, code[5:0], mode, settled}
 //
-// The ADC is the chip's, outside the IP: a successive approximation whose
-// trial level is made in the deck by dac_bridges and compared with out by one
-// comparator (an adc_bridge). It answers adc_start as the search bench's ADC
-// does (tests/search/search_bench.py, ADC_LATENCY = 4): the word and a
-// one-cycle adc_done are driven half a cycle before the fourth rising edge
-// after adc_start.
+// The ADC is the chip's, outside the IP, so it is a model: the deck
+// quantises out to data[9:0], floor((out - 0.2 V) / (0.8 V / 1024)) clipped
+// to 0 to 1023, as gourdpulse.model.adc, and the wrapper answers adc_start
+// as the search bench's ADC does (tests/search/search_bench.py,
+// ADC_LATENCY = 4): it takes data[9:0] and drives it with a one-cycle
+// adc_done half a cycle before the fourth rising edge after adc_start. The
+// detector holds out from release to the next pd_rst, so the word is that
+// of the held level.
 //
-// The time unit and precision are both 1 ns. d_cosim cannot take Icarus
-// back when ngspice rejects a time step after the logic has moved, and the
-// shim reports an error only when the step goes back by more than one tick;
-// at a 1 ps precision a rejected step of 1 ns at tt voided the run.
+// The time unit and precision are both 1 ns, and every delay here is a
+// whole number of them.
 //
 // The wrapper writes what the logic took to system_log.txt in the run's
 // folder, for gourdpulse/system.py (times in ns):
-//   conv  TIME_NS CODE MODE WORD   a conversion taken by the logic
-//   height TIME_NS HEIGHT          the logic's test height, quarter LSB
-//   unknown TIME_NS BITS           an output bit X or Z at a sample point
+//   conv  TIME CODE MODE WORD   a conversion taken by the logic
+//   height TIME HEIGHT          the logic's test height, quarter LSB
+//   unknown TIME BITS           an output bit X or Z at a sample point
 `timescale 1ns/1ns
 
 module system_top #(
     parameter int  FRAMES      = 16,
     parameter int  ADC_LATENCY = 4,
-    parameter real CLOCK_NS    = 100.0,
-    parameter real BIT_NS      = 30.0
+    parameter real CLOCK_NS    = 100.0
 ) (
-    input  wire [2:0]  in,
-    output wire [20:0] out
+    input  wire [11:0] in,
+    output wire [10:0] out
 );
 
-    wire clk   = in[2];
-    wire rst_n = in[1];
-    wire cmp   = in[0];
+    wire       clk   = in[11];
+    wire       rst_n = in[10];
+    wire [9:0] data  = in[9:0];
 
     logic [9:0] adc_data;
     logic       adc_done;
-    logic [9:0] trial;
     wire        adc_start, pd_rst, tp, mode, settled;
     wire  [5:0] code;
 
@@ -60,30 +58,17 @@ module system_top #(
         .settled   (settled)
     );
 
-    assign out = {adc_start, pd_rst, tp, code, mode, settled, trial};
+    assign out = {adc_start, pd_rst, tp, code, mode, settled};
 
-    // ---- ADC: successive approximation on out ----
-    // trial[9:0] sets the level 0.2 V + trial x 0.8 V / 1024; cmp is 1 when
-    // out lies above it, so the word is floor((out - 0.2 V) / LSB), clipped,
-    // as gourdpulse.model.adc.
+    // ---- ADC ----
     initial begin
         adc_data = '0;
         adc_done = 1'b0;
-        trial    = '0;
     end
 
-    always @(posedge adc_start) begin : convert
-        logic [9:0] word;
-        word = '0;
-        for (int b = 9; b >= 0; b--) begin
-            trial = word | (10'd1 << b);
-            #(BIT_NS);
-            if (cmp === 1'b1)
-                word = trial;
-        end
-        trial = '0;
-        #((ADC_LATENCY - 0.5) * CLOCK_NS - 10 * BIT_NS);
-        adc_data = word;
+    always @(posedge adc_start) begin
+        #((ADC_LATENCY - 0.5) * CLOCK_NS);
+        adc_data = data;
         adc_done = 1'b1;
         #(CLOCK_NS);
         adc_done = 1'b0;

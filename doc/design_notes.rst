@@ -753,15 +753,16 @@ Layout
     others do.
 
 8.2 Operating point with the logic's outputs at 0
-    ``d_cosim`` gives its first outputs 1 ns after time 0, so the
-    operating point saw code 0 and the detector released (out at 1.17 V).
+    ``d_cosim`` gives its first outputs one output delay after time 0, so
+    the operating point saw code 0 and the detector released (out at
+    1.17 V).
     The held rest level then came back over hundreds of microseconds: the
     first estimate read 110 rising to 112 LSB and code 6 read 113 creeping
     0.05 LSB a frame, against a flat 114 LSB when the operating point is
     taken in the logic's reset state. ``pd_rst`` and ``code3`` now take
-    their reset level until 5 ns, when the bridges have carried it for 2 ns.
-    A first switch at 2 ns caught the bridge's edge half-way and pulsed
-    ``pd_rst`` low for 1 ns.
+    their reset level until 60 ns, when the bridges have carried it for
+    8 ns. A first switch at 2 ns, with an output delay of 1 ns, caught the
+    bridge's edge half-way and pulsed ``pd_rst`` low for 1 ns.
 
 8.3 Baseline step after a code change (open, R23)
     After the test frame at code 8 the search moves to code 6 and waits 2500
@@ -776,11 +777,31 @@ Layout
     ``system_baseline_step`` is pending until then.
 
 8.4 Logic ahead of a rejected step
-    ``d_cosim`` cannot take Icarus back when ngspice rejects a time step
-    after the logic has moved. At tt the step onto the clock edge after the
-    test frame was rejected and retried from 1.0 ns earlier; with a 1 ps
-    precision the shim printed "Error: time reversal", which voids a run.
-    The wrapper now runs at 1 ns precision, within which the shim takes the
-    retry as the same time, and the log keeps a warning ("XSPICE time is
-    behind vtime") once a run. A retry of more than 1 ns would still void
-    the run and show in the log.
+    ``d_cosim`` runs Icarus only over accepted time steps and cannot take
+    it back. When Icarus makes an output more than the output delay (1 ns
+    by default) before the end of a step, ``d_cosim`` cuts the step short to
+    just after it; when that shorter step failed as well, ngspice went on
+    from before the logic's time. Icarus was then ahead by 1.0 ns at tt and
+    by 6.5 ns at fast, both at the clock edge where ``tp`` falls after the
+    test frame, and beyond one Icarus tick the shim prints "Error: time
+    reversal", which voids the run. A precision of 1 ns in the wrapper
+    silenced tt only. The output delay is now equal to the step limit of
+    the transient (50 ns), so no output ever falls more than the delay
+    before the end of a step and no step is cut; every output reaches the
+    bridges half a cycle after its clock edge, as a clock-to-output delay,
+    and the order of the outputs is kept. The bench counts ``d_cosim``'s
+    report of an accepted step before the logic's time
+    (``cosim_reversals``, row ``system_cosim``, at most 0).
+
+8.5 ADC by successive approximation
+    The first ADC model was a successive approximation in the wrapper, one
+    bit every 30 ns through a ``dac_bridge`` trial level and one comparator
+    (``adc_bridge``) on ``out``, to answer within the four cycles of the
+    search bench's ADC. With the output delay of 8.4 a trial reaches the
+    comparator only one delay later, and the comparator answers at the
+    first time point after that, which can be a whole step later: at 30 ns
+    of delay and 34 ns a bit every word read 512 at fast. The deck now
+    quantises ``out`` with behavioural sources (bit k of the clipped floor
+    of (out - 0.2 V) x 1280) into an ``adc_bridge``, and the wrapper takes
+    the word when the logic asks. The bench checks every word against the
+    held level probed at ``out`` (``adc_errors``, row ``system_adc``).

@@ -232,18 +232,18 @@ without settling. The design review (row R1) put the least-ENC code at
     ``benches/system.sp``: the transistor channel of ``channel.sp`` and
     ``rig.sp`` (50 pF detector, 10 pA, 1 pF ADC load) run by ``gp_logic``
     in ngspice's ``d_cosim`` on Icarus, through the wrapper
-    ``benches/system_top.sv`` with one input vector (clock, ``rst_n``,
-    comparator) and one output vector. ``make all`` builds the Icarus image
-    and the 10 MHz clock file under ``build/system``. The logic's ``code``,
+    ``benches/system_top.sv`` with one input vector (clock, ``rst_n``, ADC
+    data) and one output vector. ``make all`` builds the Icarus image and
+    the 10 MHz clock file under ``build/system``. The logic's ``code``,
     ``pd_rst`` and ``tp`` drive the channel's inputs through a
-    ``dac_bridge`` with 2 ns edges and 100 ohm, as the rig's sources do.
-    The ADC is the chip's and lies outside the IP, so it is a model: a
-    successive approximation in the wrapper, one bit every 30 ns, whose
-    trial level (0.2 V plus the trial word times 0.8 V / 1024) is made by a
-    ``dac_bridge`` and read against ``out`` by one comparator
-    (``adc_bridge``). It answers ``adc_start`` as the search bench's ADC
-    does, with the word and a one-cycle ``adc_done`` half a cycle before the
-    fourth rising edge.
+    ``dac_bridge`` with 2 ns edges and 100 ohm, as the rig's sources do,
+    50 ns after the logic's clock edge (the output delay of ``d_cosim``,
+    equal to the step limit, see Design notes 8.4). The ADC is the chip's
+    and lies outside the IP, so it is a model: the deck quantises ``out``
+    to floor((out - 0.2 V) / (0.8 V / 1024)), clipped to 0 to 1023, and
+    the wrapper takes that word when the logic asks, answering
+    ``adc_start`` as the search bench's ADC does, with the word and a
+    one-cycle ``adc_done`` half a cycle before the fourth rising edge.
 
     The logic is built with ``FRAMES`` = 16 and its product timing
     otherwise. One transient of 555 us covers reset, the wait of 2500

@@ -188,6 +188,14 @@ def adc_errors(record, held):
     return errors
 
 
+REVERSAL = "XSPICE time is behind vtime"
+
+
+def cosim_reversals(text):
+    """d_cosim's reports of an accepted step before the logic's time, in ngspice's log."""
+    return text.count(REVERSAL)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the system bench")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -199,6 +207,7 @@ def main(argv=None):
         logic = logic_figures(record)
         levels, held = level_figures(read_waves(folder / "system_waves.txt"), logic, args.vdd)
         errors = adc_errors(record, held)
+        reversals = cosim_reversals((folder / "run.log").read_text())
     except (OSError, ValueError) as error:
         print(f"system: {error}", file=sys.stderr)
         return 1
@@ -212,6 +221,7 @@ def main(argv=None):
     for name, value in levels.items():
         print(f"{name} = {value:.5g}")
     print(f"adc_errors = {errors}")
+    print(f"cosim_reversals = {reversals}")
     return 0
 
 

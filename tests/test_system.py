@@ -186,6 +186,7 @@ def test_main_prints_the_figures(tmp_path, capsys):
     with open(tmp_path / "system_waves.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack(columns))
+    (tmp_path / "run.log").write_text("No. of Data Rows : 10233\n")
     assert system.main([str(tmp_path), "--vdd", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["test_ratio"]) == pytest.approx(1.0)
@@ -193,6 +194,14 @@ def test_main_prints_the_figures(tmp_path, capsys):
     assert int(printed["frames_read"]) == 23
     assert int(printed["unknown_outputs"]) == 0
     assert int(printed["adc_errors"]) == 0
+    assert int(printed["cosim_reversals"]) == 0
+
+
+def test_cosim_reversals_are_counted():
+    log = ("Instance: alogic   Message: XSPICE time is behind vtime:\nXSPICE 0.000278874\nCosim  0.000278875\n"
+           "No. of Data Rows : 10301\n")
+    assert system.cosim_reversals(log) == 1
+    assert system.cosim_reversals("No. of Data Rows : 10301\n") == 0
 
 
 def test_main_fails_without_a_record(tmp_path, capsys):
