@@ -766,14 +766,30 @@ Layout
 
 8.3 Baseline step after a code change (open, R23)
     After the test frame at code 8 the search moves to code 6 and waits 2500
-    code-cycles (41.7 us, about 3.3 peaking times at code 6). At tt the
-    first reading at code 6 is 118 LSB against a settled 114 (+4 LSB; the
-    second reading +1 LSB). Split by block at the release of that frame
-    against the settled releases: csa_out -0.07 mV, sh_out -1.16 mV, and the
-    held output +3.1 mV. The shaper is still coming back from the negative
-    charge returned when ``tp`` fell, so it rises through the frame and the
-    detector holds the rise. The CSA has long settled. The cause is the
-    SETTLE rule, which is being changed on its own branch; the row
+    code-cycles (417 cycles, 41.7 us, five nominal peaking times at code 6).
+    ``tp`` falls one cycle after ``pd_rst`` rises at the end of the test
+    frame, so the shaper is answering the returned charge through the code
+    change and the wait. The table below gives the first reading at code 6
+    less the settled baseline (mean of the last six of twelve readings), the
+    second reading's step, and the first frame's step split by block at its
+    release and at the held output (``signoff sim`` of the system bench at
+    each corner).
+
+    ==========  =========  =========  =========  ==========  =========
+    Corner      First      Second     csa_out    sh_out      out
+                (LSB)      (LSB)      (mV)       (mV)        (mV)
+    ==========  =========  =========  =========  ==========  =========
+    tt          +4         +1         -0.07      -1.16       +3.14
+    slow        +7         +1         -0.01      -2.21       +5.19
+    fast        +2         0          -0.32      -0.38       +1.16
+    slow_cold   +4.8       +0.8       -0.04      -1.42       +3.91
+    ==========  =========  =========  =========  ==========  =========
+
+    The CSA has settled; sh_out is still below its rest level at release
+    and rises through the frame, and the detector holds the rise, so the
+    first reading is high. The step is largest at slow, where the peaking
+    time is longest against the fixed count of cycles. The cause is the
+    SETTLE rule (R23), which is being changed on its own branch; the row
     ``system_baseline_step`` is pending until then.
 
 8.4 Logic ahead of a rejected step
