@@ -19,7 +19,8 @@ gourdpulse system: gp_channel on transistors run by gp_logic in d_cosim
 
 .param ileak = 10p
 
-* ---- supply, reference, detector, channel and ADC load (as rig.sp) ----
+* ---- supply, reference, detector, channel and ADC load ----
+* rig.sp's lines without its fixed code sources, which the logic replaces.
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
 Rref  vdd iref 10meg
