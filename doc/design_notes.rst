@@ -835,3 +835,93 @@ Layout
     draws 16.70 uW and 23.87 uW, with a hold slack of 0.177 ns at fast. A
     scratch run that starts the search at code 63, where the frames are
     shortest, gives 27.37 uW and 40.09 uW.
+
+
+
+10 System bench
+---------------
+
+10.1 Clock through a bridge
+    The first deck drove the clock from a pulse source with 2 ns edges
+    through an ``adc_bridge``. Its four corners a cycle were breakpoints,
+    each followed by about six short steps, and 60 us took 2 min at tt. A
+    smooth square without breakpoints (a tanh of a sine) with a 20 ns step
+    limit took 59 s, still 17 ms a time point: ngspice's statistics
+    (``rusage``) gave 5 to 8 Newton iterations a time point against 2.4
+    without the clock, because every change of the bridge's output makes
+    the analog solution iterate again. The clock enters only the logic, so
+    it is now a ``d_source`` of exact 10 MHz edges from a file made by
+    ``make all``; the same 60 us take 17 s with 2.4 iterations a point, and
+    the conversions are identical. ``set xtrtol=7`` undoes XSPICE's drop of
+    ``trtol`` to 1 when A devices are present, so the deck steps as the
+    others do.
+
+10.2 Operating point with the logic's outputs at 0
+    ``d_cosim`` gives its first outputs one output delay after time 0, so
+    the operating point saw code 0 and the detector released (out at
+    1.17 V).
+    The held rest level then came back over hundreds of microseconds: the
+    first estimate read 110 rising to 112 LSB and code 6 read 113 creeping
+    0.05 LSB a frame, against a flat 114 LSB when the operating point is
+    taken in the logic's reset state. ``pd_rst`` and ``code3`` now take
+    their reset level until 60 ns, when the bridges have carried it for
+    8 ns. A first switch at 2 ns, with an output delay of 1 ns, caught the
+    bridge's edge half-way and pulsed ``pd_rst`` low for 1 ns.
+
+10.3 Baseline step after a code change (open, R23)
+    After the test frame at code 8 the search moves to code 6 and waits 2500
+    code-cycles (417 cycles, 41.7 us, five nominal peaking times at code 6).
+    ``tp`` falls one cycle after ``pd_rst`` rises at the end of the test
+    frame, so the shaper is answering the returned charge through the code
+    change and the wait. The table below gives the first reading at code 6
+    less the settled baseline (mean of the last six of twelve readings), the
+    second reading's step, and the first frame's step split by block at its
+    release and at the held output (``signoff sim`` of the system bench at
+    each corner).
+
+    ==========  =========  =========  =========  ==========  =========
+    Corner      First      Second     csa_out    sh_out      out
+                (LSB)      (LSB)      (mV)       (mV)        (mV)
+    ==========  =========  =========  =========  ==========  =========
+    tt          +4         +1         -0.07      -1.16       +3.14
+    slow        +7         +1         -0.01      -2.21       +5.19
+    fast        +2         0          -0.32      -0.38       +1.16
+    slow_cold   +4.8       +0.8       -0.04      -1.42       +3.91
+    ==========  =========  =========  =========  ==========  =========
+
+    The CSA has settled; sh_out is still below its rest level at release
+    and rises through the frame, and the detector holds the rise, so the
+    first reading is high. The step is largest at slow, where the peaking
+    time is longest against the fixed count of cycles. The cause is the
+    SETTLE rule (R23), which is being changed on its own branch; the row
+    ``system_baseline_step`` is pending until then.
+
+10.4 Logic ahead of a rejected step
+    ``d_cosim`` runs Icarus only over accepted time steps and cannot take
+    it back. When Icarus makes an output more than the output delay (1 ns
+    by default) before the end of a step, ``d_cosim`` cuts the step short to
+    just after it; when that shorter step failed as well, ngspice went on
+    from before the logic's time. Icarus was then ahead by 1.0 ns at tt and
+    by 6.5 ns at fast, both at the clock edge where ``tp`` falls after the
+    test frame, and beyond one Icarus tick the shim prints "Error: time
+    reversal", which voids the run. A precision of 1 ns in the wrapper
+    silenced tt only. The output delay is now equal to the step limit of
+    the transient (50 ns), so no output ever falls more than the delay
+    before the end of a step and no step is cut; every output reaches the
+    bridges half a cycle after its clock edge, as a clock-to-output delay,
+    and the order of the outputs is kept. The bench counts ``d_cosim``'s
+    report of an accepted step before the logic's time
+    (``cosim_reversals``, row ``system_cosim``, at most 0).
+
+10.5 ADC by successive approximation
+    The first ADC model was a successive approximation in the wrapper, one
+    bit every 30 ns through a ``dac_bridge`` trial level and one comparator
+    (``adc_bridge``) on ``out``, to answer within the four cycles of the
+    search bench's ADC. With the output delay of 8.4 a trial reaches the
+    comparator only one delay later, and the comparator answers at the
+    first time point after that, which can be a whole step later: at 30 ns
+    of delay and 34 ns a bit every word read 512 at fast. The deck now
+    quantises ``out`` with behavioural sources (bit k of the clipped floor
+    of (out - 0.2 V) x 1280) into an ``adc_bridge``, and the wrapper takes
+    the word when the logic asks. The bench checks every word against the
+    held level probed at ``out`` (``adc_errors``, row ``system_adc``).

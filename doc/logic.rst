@@ -107,7 +107,16 @@ Parameter         Default  Meaning
 ``SETTLE_UNITS``  4000     wait after a code change in code-cycles
 ``RESET_CYCLES``  16       detector reset between frames, cycles
 ``START_CODE``    8        code after reset
+``FRAMES``        256      baseline frames an estimate, a power of two 4 to 256
 ================  =======  =================================================
+
+The logic divides by ``FRAMES`` with shifts only: the floor of the mean and
+its remainder (kept in 256ths, so the shift and add of section 5 is
+unchanged), the rounded reference, the test height and the slope of the sum
+of absolute deviations (twice the count below a level less ``FRAMES``). At
+the default of 256 the logic is bit for bit the one with the fixed count;
+the search bench and the reset test give the same figures. Only the system
+bench (7.4) shortens it, to 16.
 
 4 Clocking
 ----------
@@ -273,3 +282,65 @@ without settling. The design review (row R1) put the least-ENC code at
     applied to the present logic, a run of the search bench read an excess of
     105.00% at 10 pA and 59.90% at 1 nA, and 16 of the 40 seeds did not
     settle.
+
+7.4 System bench
+    ``signoff sim signoff/gourdpulse.toml system --corner CORNER`` runs
+    ``benches/system.sp``: the transistor channel of ``channel.sp`` and
+    ``rig.sp`` (50 pF detector, 10 pA, 1 pF ADC load) run by ``gp_logic``
+    in ngspice's ``d_cosim`` on Icarus, through the wrapper
+    ``benches/system_top.sv`` with one input vector (clock, ``rst_n``, ADC
+    data) and one output vector. ``make all`` builds the Icarus image and
+    the 10 MHz clock file under ``build/system``. The logic's ``code``,
+    ``pd_rst`` and ``tp`` drive the channel's inputs through a
+    ``dac_bridge`` with 2 ns edges and 100 ohm, as the rig's sources do,
+    50 ns after the logic's clock edge (the output delay of ``d_cosim``,
+    equal to the step limit, see Design notes 10.4). The ADC is the chip's
+    and lies outside the IP, so it is a model: the deck quantises ``out``
+    to floor((out - 0.2 V) / (0.8 V / 1024)), clipped to 0 to 1023, and
+    the wrapper takes that word when the logic asks, answering
+    ``adc_start`` as the search bench's ADC does, with the word and a
+    one-cycle ``adc_done`` half a cycle before the fourth rising edge.
+
+    The logic is built with ``FRAMES`` = 16 and its product timing
+    otherwise. One transient of 555 us covers reset, the wait of 2500
+    code-cycles at code 8, 16 baseline frames and the test frame, the
+    search's step to code 6, the wait there and twelve baseline frames at
+    code 6. The wrapper records every ADC word that the logic takes, its
+    ``height`` register after the test frame, and any output bit that is X
+    or Z at a falling clock edge after reset; ``gourdpulse/system.py``
+    reads that record and the transient and prints:
+
+    - ``test_lsb`` and ``test_ratio``: the logic's test height in LSB, and
+      over 5 fC x 15.0 mV/fC (96 LSB);
+    - ``baseline_step_lsb``: the first reading at code 6 less the mean of
+      the later six (the settled baseline at the new code), R23 of the
+      design review; ``second_step_lsb`` for the second reading;
+    - ``frames_read`` (29) and ``unknown_outputs``;
+    - ``csa_rest_v``, ``shaper_rest_mv`` (sh_out less vref) at the release
+      of the last baseline frame and ``supply_ua`` over the baseline frames,
+      which move when a block is dead;
+    - ``step_csa_mv``, ``step_shaper_mv`` and ``step_held_mv``: the same
+      step as ``baseline_step_lsb`` split by block, probed at each release
+      and at the held output;
+    - ``adc_errors``: words that are not the conversion of the held level
+      probed at ``out``, a check of the bench itself.
+
+    The rows ``system_*`` in ``signoff/gourdpulse.toml`` judge these at
+    every corner, with the bench's own checks ``adc_errors`` and
+    ``cosim_reversals`` (``d_cosim``'s reports of a step accepted before
+    the logic's time). One run takes 2.5 to 2.8 minutes. The figures of the
+    run of this revision are given in the table below.
+
+    ==========  ==========  ==========  ========  ==========  ==========  =========
+    Corner      test_lsb    test_ratio  baseline  frames      csa_rest    supply
+                                        step      read        (V)         (uA)
+    ==========  ==========  ==========  ========  ==========  ==========  =========
+    tt          95          0.990       +4        29          0.417       492
+    slow        104         1.083       +7        29          0.432       504
+    fast        85          0.885       +2        29          0.385       475
+    slow_cold   102         1.063       +4.8      29          0.485       511
+    ==========  ==========  ==========  ========  ==========  ==========  =========
+
+    No output was unknown at any corner. The baseline step misses its row
+    (-1 to +1 LSB) at every corner: the wait after a code change is short
+    (R23, Design notes 10.3).
