@@ -110,13 +110,13 @@ set num_threads=1
 set xtrtol=7
 
 * ---- one estimate at code 8, then twelve frames at the probe's code ----
-* After reset: 313 cycles of wait, 16 baseline frames and the test frame of
-* 145 cycles each (16 + 125 + 4), the search's arithmetic, 417 cycles of
+* After reset: 500 cycles of wait, 16 baseline frames and the test frame of
+* 145 cycles each (16 + 125 + 4), the search's arithmetic, 667 cycles of
 * wait at code 6 and frames of 187 cycles. The twelfth conversion at code 6
-* ends near 546 us and the thirteenth would near 565 us, so the run stops
+* ends near 590 us and the thirteenth would near 609 us, so the run stops
 * between them with 29 conversions.
 save v(out) v(csa_out) v(sh_out) v(xch.vref) v(pd_rst) v(tp) i(Vdd)
-tran 10n 555u 0 50n
+tran 10n 600u 0 50n
 
 * ---- transient for gourdpulse/system.py ----
 set wr_singlescale

@@ -239,3 +239,90 @@ The model's ENC is that of the held step for an event at release, while the
 search figure holds the largest excursion over a frame, and the two differ
 at 1 nA (design notes, section 7.7). Both stand as open questions for the
 next review.
+
+5 Review of the built channel
+-----------------------------
+
+The channel with its model, search logic, flow and drawn DAC array was
+reviewed again after it landed, from a clean clone's CI, a reading of the
+netlists, logic, model and benches, operating points at a failing crossing,
+``.ac`` runs from the supply, and the search bench with detector events added
+to the model's frames. The table below lists each fault, what was done and
+the row or run that covers it. R20, R21, R22 and R26 belong to the event
+mode, which is not built yet, and stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Code 63 silent at ss transistors with bcs passives, 1.08 V, -20 C:
+       csa_out, the common mode of Gm1 and Gm2, rested at 0.389 V on a
+       current times an rppd, and the Gm1/Gm2 tail was in triode.
+     - serious
+     - CROSSING_FIX
+     - The crossing configuration (ss with bcs and ff with wcs passives at
+       both temperature ends): channel, peaking at codes 1 and 63, CSA phase
+       margin.
+   * - R19
+     - Supply ripple: 693 e- per mV at tt and 2,800 at slow, against 100.
+     - serious
+     - Split by node (design notes, section 8): the fold node follows vdd
+       through vcp, and the gate of XM2 through the bias sink of ib_csa. The
+       sink now has room (2,800 to 458 at slow). A second input cascode
+       helped at tt and cost phase margin, so it was removed. Still open.
+     - supply_rejection on the supply bench at codes 1, 8 and 63, every
+       corner; listed in ``signoff/pending``.
+   * - R20
+     - Events at random times are read truncated or split.
+     - serious
+     - Open, with the event mode.
+     - ``signoff/pending`` (event_mode).
+   * - R21
+     - The search fails with radiation present.
+     - serious
+     - Open, with the event mode.
+     - ``signoff/pending`` (event_mode).
+   * - R22
+     - The model's ENC is not the transistors'.
+     - serious
+     - Open, with the event mode.
+     - ``signoff/pending`` (event_mode).
+   * - R23
+     - The wait after a code change was 3.2 to 4.2 peaking times.
+     - moderate
+     - The wait is 4000 code-cycles, at least 5.54 peaking times at every
+       code and corner. The search bench checks each release against five
+       of the longest peaking times of its code.
+     - system_baseline_step on the system bench (first baseline reading after
+       the change against the settled ones), and the search bench.
+   * - R24
+     - The logic drew 0.47 to 0.72 mW with default activity.
+     - serious
+     - Every register but the timer takes a gated clock. From the activity
+       of a gate-level run at the product's counts the logic draws 16.7 uW
+       (slow) and 23.9 uW (fast).
+     - logic_power and ip_power on the flow bench.
+   * - R25
+     - The logic had never run the transistors.
+     - serious
+     - The system bench runs gp_logic in ``d_cosim`` on the transistor
+       channel through one estimate and a code change.
+     - system_test_height, system_baseline_step, system_frames,
+       system_unknown_outputs and the bench's level rows, every corner.
+   * - R26
+     - Gain stays off after an overload.
+     - moderate
+     - Open, with the event mode.
+     - ``signoff/pending`` (event_mode).
+   * - R27
+     - CI took 40 minutes on a clean clone.
+     - moderate
+     - Exact repeats removed, the enc sweep thinned (CI_FIX).
+     - The README's table of CPU seconds per bench; ci_time in
+       ``signoff/pending`` while over 25 minutes.
