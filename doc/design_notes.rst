@@ -868,7 +868,7 @@ Layout
     8 ns. A first switch at 2 ns, with an output delay of 1 ns, caught the
     bridge's edge half-way and pulsed ``pd_rst`` low for 1 ns.
 
-10.3 Baseline step after a code change (open, R23)
+10.3 Baseline step after a code change (R23)
     After the test frame at code 8 the search moves to code 6 and waits 2500
     code-cycles (417 cycles, 41.7 us, five nominal peaking times at code 6).
     ``tp`` falls one cycle after ``pd_rst`` rises at the end of the test
@@ -892,9 +892,10 @@ Layout
     The CSA has settled; sh_out is still below its rest level at release
     and rises through the frame, and the detector holds the rise, so the
     first reading is high. The step is largest at slow, where the peaking
-    time is longest against the fixed count of cycles. The cause is the
-    SETTLE rule (R23), which is being changed on its own branch; the row
-    ``system_baseline_step`` is pending until then.
+    time is longest against the fixed count of cycles. With the wait of 4000
+    code-cycles (section 9.1) the first reading is 0 to +1 LSB from the
+    settled ones at every corner, and the row is met. The transient was
+    lengthened from 555 to 600 us so that the same 29 conversions fit.
 
 10.4 Logic ahead of a rejected step
     ``d_cosim`` runs Icarus only over accepted time steps and cannot take

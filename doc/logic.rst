@@ -328,19 +328,20 @@ without settling. The design review (row R1) put the least-ENC code at
     The rows ``system_*`` in ``signoff/gourdpulse.toml`` judge these at
     every corner, with the bench's own checks ``adc_errors`` and
     ``cosim_reversals`` (``d_cosim``'s reports of a step accepted before
-    the logic's time). One run takes 2.5 to 2.8 minutes. The figures of the
-    run of this revision are given in the table below.
+    the logic's time). One run takes 2.3 to 2.8 minutes. The figures below come from
+    ``signoff sim`` of the bench at each corner on the schematic, with the
+    wait of 4000 code-cycles after a code change.
 
     ==========  ==========  ==========  ========  ==========  ==========  =========
     Corner      test_lsb    test_ratio  baseline  frames      csa_rest    supply
                                         step      read        (V)         (uA)
     ==========  ==========  ==========  ========  ==========  ==========  =========
-    tt          95          0.990       +4        29          0.417       492
-    slow        104         1.083       +7        29          0.432       504
-    fast        85          0.885       +2        29          0.385       475
-    slow_cold   102         1.063       +4.8      29          0.485       511
+    tt          95          0.990       +1        29          0.421       496
+    slow        105         1.094       0         29          0.448       518
+    fast        85          0.885       0         29          0.387       477
+    slow_cold   101         1.052       +1        29          0.492       511
     ==========  ==========  ==========  ========  ==========  ==========  =========
 
-    No output was unknown at any corner. The baseline step misses its row
-    (-1 to +1 LSB) at every corner: the wait after a code change is short
-    (R23, Design notes 10.3).
+    No output was unknown at any corner. With the earlier wait of 2500
+    code-cycles the first baseline reading after the change was 2 to 7 LSB
+    high (R23, Design notes 10.3).
