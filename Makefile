@@ -5,7 +5,7 @@ CONFIG     := signoff/gourdpulse.toml
 CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends dac_dnl power pd_loop shaper_loop startup
+BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends dac_dnl power pd_loop shaper_loop startup supply system
 
 export PYTHONPATH := $(CURDIR)
 
