@@ -69,11 +69,23 @@ XMBC  vcp  vcp  vdd  vdd  sg13_lv_pmos w=21u   l=18u  ng=3
 XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quiet vcp
 
 * ---- feedback transistor gate ----
-* XMRP is 100 copies of XRF carrying about 60 nA, so csa_out rests below va
-* at low leakage and near it at 1 nA. The rppd sets va from the 2.5 uA copy
-* of ib, low enough that the PMOS cascode keeps its room at 1 nA.
+* XMRP and XMRQ are each 100 copies of XRF and share the 60 nA of XMRS, so
+* vgf follows the higher of va and vr, and csa_out rests below that level at
+* low leakage and near it at 1 nA.
+* va is the 2.5 uA copy of ib on an rppd, low enough that the PMOS cascode
+* keeps its room at 1 nA when hot.
+* vr is a replica of one side of the Gm1/Gm2 core (XM1 and XD1 of
+* gp_ota_split) at 49 and 25 times their density at code 63. The extra drop
+* stands for the tail's saturation voltage and the Rf gate offset. vr takes
+* over only with slow devices when cold, where a current times a resistor
+* left the core's tail in triode at code 63 with bcs passives.
 XRA   va   vss  vss  rppd w=0.5u l=395u                       $ about 205 kohm
 XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
+XMPR  vr   ibf  vdd  vdd  sg13_lv_pmos w=8.5u  l=14u          $ as XMPF
+XMPS  vr   hd   vdd  vdd  sg13_lv_pmos w=2.5u  l=14u          $ as XMPG
+XMRA  vr   vr   nr   vss  sg13_lv_nmos w=10u   l=1u           $ one finger of the pair device
+XMRD  nr   nr   vss  vss  sg13_lv_nmos w=10u   l=1u           $ one finger of the diode
+XMRQ  vgf  vgf  vr   vr   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRS  vgf  vn5  vss  vss  sg13_lv_nmos w=0.15u l=8u
 
 * ---- test charge ----

@@ -92,15 +92,22 @@ XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
 * within about 0.4% under mismatch.
 XMT  tail itail vss  vss sg13_lv_nmos w=66u  l=12u ng=11
 
-* ---- bleed, eleven fingers a side ----
-* Half of each side current on paper, 0.54 to 0.64 with the XMQ excess.
-* The core input swings by at most 32 mV, which leaves XP2 at least 0.07
-* of the side current at -20 C. The bleed costs about 2.5% of the core's
-* Gm, because M1's drain conductance now works against a smaller diode gm.
-XMQ  pb   itail vss  vss sg13_lv_nmos w=6u   l=12u
+* ---- bleed, thirteen fingers a side ----
+* 0.59 of each side current. The core input swings by at most 32 mV, which
+* leaves XP2 at least 0.07 of the side current at -20 C. The bleed costs
+* about 2.5% of the core's Gm, because M1's drain conductance now works
+* against a smaller diode gm.
+* XQC1 and XQC2 copy the diodes at the density of one tail unit and hold
+* XMQ's drain at the tail voltage, so the bleed stays a fixed share of the
+* tail current when the tail leaves saturation. With XMQ's drain at pb the
+* bleed kept its current while the tail fell, took all of the side current
+* and cut XP1 off.
+XMQ  qt   itail vss  vss sg13_lv_nmos w=6u   l=12u
+XQC1 pb   s1    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
+XQC2 pb   s2    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
-XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=22u  l=8u  ng=11
-XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=22u  l=8u  ng=11
+XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=26u  l=8u  ng=13
+XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=26u  l=8u  ng=13
 
 * ---- PMOS mirrors, sixteen fingers ----
 * Gm2 / Gm1 = 12 / 3 = 4. Gm3 has the same core and output, so Gm2 / Gm3
