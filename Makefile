@@ -77,8 +77,9 @@ flow:
 mismatch:
 	$(PYTHON) scripts/mismatch.py --samples 30 --out doc/mismatch.rst
 
+# JOBS=2 limits the cores that signoff takes
 crossings:
-	$(PYTHON) scripts/crossings.py --out doc/crossings.rst
+	$(PYTHON) scripts/crossings.py --out doc/crossings.rst $(if $(JOBS),--jobs $(JOBS))
 
 csi:
 	$(PYTHON) scripts/csi_pulse.py --codes 8 63 --out doc/csi_pulse.rst

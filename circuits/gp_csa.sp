@@ -75,16 +75,19 @@ XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quie
 * va is the 2.5 uA copy of ib on an rppd, low enough that the PMOS cascode
 * keeps its room at 1 nA when hot.
 * vr is a replica of one side of the Gm1/Gm2 core (XM1 and XD1 of
-* gp_ota_split) at 49 and 25 times their density at code 63. The extra drop
-* stands for the tail's saturation voltage and the Rf gate offset. vr takes
-* over only with slow devices when cold, where a current times a resistor
-* left the core's tail in triode at code 63 with bcs passives.
+* gp_ota_split) at 25 and 12 times their density at code 63. The extra drop
+* stands for most of the tail's saturation voltage and the Rf gate offset.
+* vr takes over only with slow devices when cold, where a current times a
+* resistor left the core's tail in triode at code 63 with bcs passives. It
+* is not set higher, because the shaper's gain rises by 0.24% for every
+* 10 mV of csa_out, and ss with bcs passives is already at the top of the
+* channel's gain window.
 XRA   va   vss  vss  rppd w=0.5u l=395u                       $ about 205 kohm
-XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
-XMPR  vr   ibf  vdd  vdd  sg13_lv_pmos w=8.5u  l=14u          $ as XMPF
-XMPS  vr   hd   vdd  vdd  sg13_lv_pmos w=2.5u  l=14u          $ as XMPG
+XMPR  vr   ibf  vdd  vdd  sg13_lv_pmos w=4.25u l=14u          $ half of XMPF
+XMPS  vr   hd   vdd  vdd  sg13_lv_pmos w=1.25u l=14u          $ half of XMPG
 XMRA  vr   vr   nr   vss  sg13_lv_nmos w=10u   l=1u           $ one finger of the pair device
 XMRD  nr   nr   vss  vss  sg13_lv_nmos w=10u   l=1u           $ one finger of the diode
+XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRQ  vgf  vgf  vr   vr   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRS  vgf  vn5  vss  vss  sg13_lv_nmos w=0.15u l=8u
 

@@ -553,13 +553,12 @@ Layout
     instead of 10 us lets it finish at every corner, supply and
     temperature end.
 
-6.5 Shaper silent at code 63 at one crossing (open)
+6.5 Shaper silent at code 63 at one crossing
     The crossings run (``make crossings``) found no peak at code 63 with ss
     transistors and bcs passives at 1.08 V and -20 C, while code 1 works and
     slow_cold (the same with wcs passives) reads 1.40 us. The DAC output
-    node sat at 0.31 V, well under the diode voltage that 31.5 uA needs.
-    The cause is not yet found, and the case is listed in
-    ``signoff/pending``.
+    node sat at 0.31 V, which is its normal level. The cause and the fix
+    are in 8.1.
 
 
 6.6 Search wandering at 1 nA
@@ -732,3 +731,164 @@ Layout
     of the crest time, the least ENC moved to code 12 and the searches at
     10 pA ended low. The crest time is kept, because it is the held step of an
     event at release.
+
+
+8 Headroom at the passive crossings
+-----------------------------------
+
+The figures in this section are from the schematic with the DAC array
+extracted (capacitance only). Operating points and sweeps come from scratch
+decks that include the project's netlists at the named corner. Bench figures
+come from ``signoff sim signoff/gourdpulse.toml BENCH --corner C`` or the
+same with ``signoff/gourdpulse_crossings.toml``, each run once.
+
+8.1 Shaper silent at code 63 with slow devices and bcs passives
+    At ss, bcs passives, 1.08 V and -20 C, csa_out, which is the input
+    common mode of the Gm1/Gm2 core, rested at 0.389 V, because it followed
+    a quarter of ib times XRA, an rppd that is 20% low at bcs. The core's
+    pair and diode need 0.43 V there at code 63, so the tail XMT kept 31 mV
+    and carried 4.4 of its 8.4 uA. The bleed XMQ, a tail unit with its
+    drain at pb, kept its current, the bleed took the whole side current and
+    XP1 was cut off, so Gm1 and Gm2 were zero. Code 32 kept 42 mV of tail.
+
+    vgf now follows the higher of two levels. XMRP and XMRQ are each a
+    copy of the 100 XRF fingers and share the current of XMRS, one from va
+    (the resistor level, as before) and one from vr, a replica of one side
+    of the core: one finger of the pair device and one of the diode on
+    1.25 uA, at 25 and 12 times their density at code 63. The replica's
+    extra drop stands for most of the tail's saturation voltage and the Rf
+    gate offset. vr is 0.57 V with slow devices when cold and 0.21 to
+    0.40 V elsewhere, 60 to 310 mV under va, so it takes over only at ss
+    and -20 C, and elsewhere it moves csa_out by 7 mV at most.
+    The bleed now tracks the tail. XQC1 and XQC2, copies of the diodes at
+    the density of one tail unit with their gates on s1 and s2, hold XMQ's
+    drain near the tail voltage (within 20 mV at code 63 and 70 mV at
+    code 1), so the bleed is 0.59 of the side current whatever the tail's
+    drain voltage. XQ1 and XQ2 have 13 fingers in place of 11, because the
+    old bleed of 0.54 to 0.64 included XMQ's excess at its higher drain
+    voltage.
+
+    The table below gives the operating points at ss, bcs passives,
+    1.08 V and -20 C with 10 pA of leakage (0 and 1 nA in parentheses).
+
+    ====================  ==============  ==========================  ==============  ==============
+    Quantity              Code 63 before  Code 63 after               Code 32 before  Code 32 after
+    ====================  ==============  ==========================  ==============  ==============
+    csa_out (V)           0.389           0.501 (0.483, 0.603)        0.389           0.501
+    tail (mV)             31              88 (76, 165)                42              115
+    XMT current (uA)      4.40            7.74 (7.39, 8.41)           3.03            4.17
+    bleed XQ1 (uA)        2.13            2.32                        1.26            1.24
+    XP1 (uA)              0.00002         1.55                        0.26            0.86
+    ====================  ==============  ==========================  ==============  ==============
+
+    Code 63 now peaks at 0.96 us there and code 1 at 42.8 us
+    (peaking_ends). The tail still sits in its knee at code 63, 8% under
+    its saturated current at 10 pA. It is not given more room because of
+    8.2.
+
+8.2 Shaper gain against the rest level
+    A first replica on 2.5 uA (49 and 25 times the core's density) put
+    csa_out at 0.544 V at ss, bcs, -20 C, and the channel read 1.125 there
+    against 1.12, with the shaper's peak gain up from 1.481 to 1.535. The
+    shaper's gain rises by about 0.24% for every 10 mV of csa_out (scratch
+    channel runs at fast with va forced: 1.477, 1.497 and 1.514 at 0.385,
+    0.450 and 0.510 V). The core's tails sit at a drain voltage that
+    follows csa_out, while Gm3's tail follows vref, and the lv NMOS has an
+    Early voltage of about 2 V, so Gm1 and Gm2 grow against Gm3. slow_cold
+    and ss with bcs passives now share one rest level, and their held
+    ratios differ by the factor of 1.26 that the MIM corners set. The
+    replica on 1.25 uA puts slow_cold at 0.889 and ss with bcs at 1.116,
+    inside 0.88 to 1.12 at both ends. A level about 30 mV lower or higher
+    would fail one of them.
+
+8.3 Hot ceiling of the CSA (open)
+    A scratch sweep of the CSA with va forced by a source (XRA replaced)
+    and 50 pF at the input gives the open-loop gain against csa_out, on
+    the csa_loop bench's two-port method. At 85 C and 1.08 V the gain
+    reaches 90 dB at no rest level: at most 87.9 dB at slow, 86.0 dB at ss
+    with bcs, 84.1 dB at ff with wcs and 83.1 dB at ff with bcs. At slow,
+    csa_out moves by 0.15 V from 10 pA to 1 nA (0.18 V from no leakage),
+    while the levels that keep 85 dB span only 0.41 to 0.54 V. The table
+    below gives the sweep at slow.
+
+    ======================  ===========  ===========  ===========  ===========  ===========
+    csa_out, about (V)      0.38         0.43         0.48         0.53         0.58
+    ======================  ===========  ===========  ===========  ===========  ===========
+    gain at 10 pA (dB)      83.0         87.6         87.8         85.8         80.9
+    gain at 1 nA (dB)       n/a          87.9         87.7         85.5         80.3
+    ======================  ===========  ===========  ===========  ===========  ===========
+
+    The replica is not active when hot, so slow keeps 87.6 dB at 10 pA
+    and 80.3 dB at 1 nA. At ss with bcs passives and 85 C the resistor
+    level puts csa_out at 0.344 V with 10 pA, low against the sink, for
+    79.1 dB (85.3 dB at 1 nA). A level centred for both leakages would give
+    about 84 dB at each, and the held ratio at slow would fall from 0.891
+    to about 0.885 (0.2% from the loop gain and 0.5% from the shaper, 8.2),
+    so the level stays where it was. The ceiling needs more
+    gain in the CSA core when hot, or a servo on the Rf gate that holds
+    csa_out against leakage (2.14). Neither was built, and csa_gain stays
+    open.
+
+8.4 Channel at ff with wcs passives (open)
+    The channel reads 0.873 at ff, wcs, 1.08 V, -20 C and 0.872 at 85 C
+    (0.882 at 1.32 V and -20 C), against 0.88, with or without this change
+    (0.873 and 0.875 before). Against tt, the CSA step loses 9.3% (the
+    wcs MIM), the shaper 1.5% when cold, while when hot the shaper gains
+    6.7% and the detector loses 7.9%. The rest level is the resistor
+    level there. A higher level would raise the shaper's gain (8.2), but
+    va also sets the hot ceiling at slow, where the same wcs resistor
+    applies. The fix to try is the charge-gain budget of R13: a shaper
+    peak gain that holds over the MIM corners, and the detector's gain
+    when hot.
+
+8.5 Peaking time at code 1 with fast devices when hot (open)
+    Code 1 peaks at 22.6 us at ff, wcs, 1.08 V and 85 C (22.3 us before
+    this change), against at least 30 us. The earlier crossings run gave
+    no value for either peaking row, because code 63 failed at another
+    corner, so this miss was not seen. The DAC output is 0.506 uA, as it
+    should be, but the DAC diode XMB carries 13 nA a unit and its
+    gate-source voltage at ff and 85 C is 25 mV, under one UT. The diode
+    is then out of saturation while the tails, at 0.48 V, are in it, so
+    the core's tail carries 0.32 uA against 0.14 uA by the unit ratio
+    (operating point at code 1). At tt the diode has 66 mV and the tail
+    carries 1.3 times its share. The fix to try is a diode whose drain
+    sits above its gate, for example a follower from the diode's drain
+    to the tail gates, so that diode and tails see similar drain voltages.
+
+8.6 Crossing configuration
+    ``signoff/gourdpulse_crossings.toml`` runs in CI with its own four
+    corners: ss with bcs passives and ff with wcs passives, each at -20
+    and 85 C. Every one runs at 1.08 V, the worse supply end for each
+    (scratch runs at both ends: at ss, bcs, 85 C code 63 peaks at
+    1.234 us at 1.08 V and 1.179 us at 1.32 V; at ff, wcs, -20 C the
+    channel reads 0.873 at 1.08 V and 0.882 at 1.32 V). ``signoff
+    validate`` accepts the configuration without a tt corner, so none is
+    listed. Its rows are the channel (0.88 to 1.12), peaking at codes 63
+    and 1, and the CSA phase margin at 5 and 50 pF. The other blocks'
+    benches, the CSA's open-loop gain and the channel at 0 and 1 nA run
+    at the same corners in ``make crossings`` only, and
+    ``doc/crossings.rst`` keeps their record.
+
+8.7 Held ratio split by block
+    The table below gives the held ratio before and after 8.1 with the
+    change of each block's term (csa_step_mv, shaper_gain and
+    detector_gain of the channel bench, at 10 pA). Before is the previous
+    revision's netlists in the same scratch deck.
+
+    ============  ===========  ==========  ===========  =========  ==========  ==========  ============
+    Corner        csa_out (V)  csa_out     Held ratio   Held       CSA step    Shaper      Detector
+                  before       after       before       after      change      change      change
+    ============  ===========  ==========  ===========  =========  ==========  ==========  ============
+    tt            0.417        0.419       0.9788       0.9788     +0.01%      -0.01%      -0.01%
+    slow          0.432        0.432       0.8919       0.8907     0.00%       -0.11%      -0.02%
+    fast          0.385        0.389       1.0804       1.0809     +0.01%      +0.04%      0.00%
+    slow_cold     0.485        0.513       0.8835       0.8890     -0.03%      +0.65%      0.00%
+    ss_bcs_cold   0.389        0.501       1.0873       1.1160     -0.10%      +2.73%      +0.02%
+    ss_bcs_hot    0.337        0.344       1.0571       1.0586     +0.20%      -0.06%      0.00%
+    ff_wcs_cold   0.473        0.473       0.8730       0.8728     +0.01%      -0.04%      +0.01%
+    ff_wcs_hot    0.383        0.380       0.8746       0.8723     -0.02%      -0.23%      -0.01%
+    ============  ===========  ==========  ===========  =========  ==========  ==========  ============
+
+    The shaper term follows csa_out as in 8.2. The small losses at slow
+    and ff with wcs when hot come from the bleed, now 0.59 of the side
+    current where the old one reached 0.64 when hot.
