@@ -108,6 +108,9 @@ XQC2 pb   s2    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
 XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=26u  l=8u  ng=13
 XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=26u  l=8u  ng=13
+* Wire load of qt. Without it the supply-ramp transient stopped with the
+* time step too small at ff, 1.08 V and -20 C.
+CWQ  qt   vss   5f
 
 * ---- PMOS mirrors, sixteen fingers ----
 * Gm2 / Gm1 = 12 / 3 = 4. Gm3 has the same core and output, so Gm2 / Gm3

@@ -892,3 +892,36 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     The shaper term follows csa_out as in 8.2. The small losses at slow
     and ff with wcs when hot come from the bleed, now 0.59 of the side
     current where the old one reached 0.64 when hot.
+
+8.8 Gain at code 1 (open)
+    The lowest charge gain over the codes is that of code 1 at slow_cold,
+    12.49 mV/fC after 8.1 (12.42 before) against 13.2, with code 8 at
+    13.58. Two more attempts were made after that of 2.16, each with the
+    linearity deck cut to codes 1 and 8 in a scratch run at slow_cold.
+
+    =====================================================  ===========  ===========
+    Attempt                                                Code 1       Code 8
+                                                           (mV/fC)      (mV/fC)
+    =====================================================  ===========  ===========
+    present design                                         12.49        13.58
+    2: XM1 at half area (2000/0.5 um), its bias copy too   12.53        13.59
+    3: no input gate current (9.9 pA put back at ``in``)   12.97        13.62
+    =====================================================  ===========  ===========
+
+    Attempt 3 is not a design. A scratch source returns the gate current
+    of XM1 to the input, so Rf carries the 10 pA of leakage alone, which
+    bounds every fix that lowers the gate current. Even then code 1 stays
+    4.8% under code 8, from the Rf pole and the shaper's rise with the code
+    (3.10).
+
+    A gain set so that code 1 stays in band fails on the ratios. The band
+    allows 16.58 / 13.2 = 1.256 between the highest gain at code 8
+    (gain_tracking, fast) and the lowest at code 1 (slow_cold). Code 8 at
+    fast over code 8 at slow_cold is 1.214 (16.49 / 13.58), most of it the
+    MIM corners, so code 1 may lie at most 3.4% under code 8 at slow_cold,
+    while it lies 8.0% under today and 4.8% under with no gate current at
+    all. A uniform shift of the gain moves both ends together and cannot
+    help. The row is therefore out of reach without cancelling the Rf
+    pole in the CR stage, which needs a transconductance from csa_out to
+    the shaper output of 4 C1 / Cf times that of Rf and tracking it with
+    the leakage. That was not built.

@@ -14,8 +14,10 @@ import argparse
 import csv
 import json
 import re
+import resource
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -109,7 +111,11 @@ def main():
 
     config = tomllib.loads(CONFIG.read_text())
     try:
+        start, cpu = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
         verdict, rows_body, failed = sign_off_rows(config, jobs)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"crossings: signoff run took {time.monotonic() - start:.0f} s, "
+              f"{used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime:.0f} CPU s")
         record_body = []
         for bench, arguments, figures in RECORD:
             record_body += record_bench(bench, arguments, figures, jobs)
