@@ -798,8 +798,8 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     and ss with bcs passives now share one rest level, and their held
     ratios differ by the factor of 1.26 that the MIM corners set. The
     replica on 1.25 uA puts slow_cold at 0.889 and ss with bcs at 1.116,
-    inside 0.88 to 1.12 at both ends. A level about 30 mV lower or higher
-    would fail one of them.
+    inside 0.88 to 1.12 at both ends. A level 15 mV higher would fail at
+    ss with bcs, and one 40 mV lower at slow_cold.
 
 8.3 Hot ceiling of the CSA (open)
     A scratch sweep of the CSA with va forced by a source (XRA replaced)
@@ -821,10 +821,10 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     The replica is not active when hot, so slow keeps 87.6 dB at 10 pA
     and 80.3 dB at 1 nA. At ss with bcs passives and 85 C the resistor
     level puts csa_out at 0.344 V with 10 pA, low against the sink, for
-    79.1 dB (85.3 dB at 1 nA). A level centred for both leakages would give
-    about 84 dB at each, and the held ratio at slow would fall from 0.891
-    to about 0.885 (0.2% from the loop gain and 0.5% from the shaper, 8.2),
-    so the level stays where it was. The ceiling needs more
+    79.1 dB (85.3 dB at 1 nA). A level centred for both leakages would
+    give about 84 dB at each, and the held ratio at slow would fall from
+    0.891 to about 0.885 (0.2% from the loop gain and 0.5% from the
+    shaper, 8.2), so the level stays where it was. The ceiling needs more
     gain in the CSA core when hot, or a servo on the Rf gate that holds
     csa_out against leakage (2.14). Neither was built, and csa_gain stays
     open.
@@ -917,11 +917,55 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     A gain set so that code 1 stays in band fails on the ratios. The band
     allows 16.58 / 13.2 = 1.256 between the highest gain at code 8
     (gain_tracking, fast) and the lowest at code 1 (slow_cold). Code 8 at
-    fast over code 8 at slow_cold is 1.214 (16.49 / 13.58), most of it the
-    MIM corners, so code 1 may lie at most 3.4% under code 8 at slow_cold,
-    while it lies 8.0% under today and 4.8% under with no gate current at
-    all. A uniform shift of the gain moves both ends together and cannot
+    fast over code 8 at slow_cold is 1.210 (16.43 / 13.58, linearity bench),
+    most of it the MIM corners, so code 1 may lie at most 3.7% under code 8
+    at slow_cold, while it lies 8.0% under today and 4.8% under with no
+    gate current at all. A uniform shift of the gain moves both ends together and cannot
     help. The row is therefore out of reach without cancelling the Rf
     pole in the CR stage, which needs a transconductance from csa_out to
     the shaper output of 4 C1 / Cf times that of Rf and tracking it with
     the leakage. That was not built.
+
+8.9 Supply-ramp transient stopped at ff and -20 C
+    With the bleed of 8.1, the startup bench stopped at fast, 1.08 V and
+    -20 C with the time step too small at ``iref``, 36 us into the ramp,
+    so three start-up rows gave no value there. Scratch copies of the run
+    showed that the replica did not matter and the bleed did: qt, the node
+    between XMQ and XQC1/XQC2, carried only the devices' own capacitance
+    while both were off. A wire load of 5 fF on qt lets the ramp finish,
+    and the startup bench passes at fast at all nine supply and
+    temperature points (1.66 ms, csa_out 0.317 to 0.389 V).
+
+8.10 Other rows after the change
+    The table below gives the sign-off rows that the change can move, at
+    the four sign-off corners. Before is the last whole run of the
+    previous revision, or section 6.7 where marked.
+
+    ==========================  =============  ======================  ==========================
+    Row (figure)                Corner         Before                  After
+    ==========================  =============  ======================  ==========================
+    channel (held_ratio)        tt             0.979                   0.979
+    channel                     slow           0.892 (8.7)             0.891
+    channel                     fast           1.080                   1.081
+    channel                     slow_cold      0.884                   0.889
+    channel_1na                 slow_cold      0.694                   0.698
+    peaking_short (us)          slow           1.402 (6.7)             1.412
+    peaking_short               slow_cold                              1.088
+    peaking_long (us)           tt             42.38 (6.7)             43.07
+    peaking_long                fast                                   33.98
+    csa_phase_margin (deg)      slow_cold      57.0                    57.0
+    csa_gain (dB), 10 pA, 1 nA  slow           87.6, 80.4              87.6, 80.3
+    csa_gain, 10 pA, 1 nA       slow_cold      not listed, 89.8        92.7, 88.3
+    charge_gain (mV/fC)         slow_cold      13.51                   13.58
+    gain_tracking (mV/fC)       fast           16.44                   16.43
+    gain_codes_low (mV/fC)      slow_cold      12.42                   12.49
+    gain_codes_high (mV/fC)     fast           18.05                   18.03
+    linearity (% FS)            fast           1.64                    1.66
+    startup (ms)                slow_cold      3.52                    3.52
+    ==========================  =============  ======================  ==========================
+
+    The peaking times grew by 0.7 to 1.6% with the bleed's fixed share.
+    The channel, peaking_ends and csa_loop figures were run before the
+    5 fF of 8.9 was added. The linearity bench at fast and the startup
+    bench ran with it. The enc, peaking (all codes), dac_dnl, power and
+    model benches were not rerun.
