@@ -968,7 +968,8 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     ==========================  =============  ======================  ==========================
 
     The peaking times grew by 0.7 to 1.6% with the bleed's fixed share.
-    The channel, peaking_ends and csa_loop figures were run before the
-    5 fF of 8.9 was added. The linearity bench at fast and the startup
-    bench ran with it. The enc, peaking (all codes), dac_dnl, power and
-    model benches were not rerun.
+    The channel, peaking_ends, csa_loop and startup benches were run again
+    with the 5 fF of 8.9 at the four corners and gave the same figures to
+    four digits. The linearity bench at slow_cold ran without it. The enc,
+    peaking (all codes), dac_dnl, power, test_charge and model benches and
+    the mismatch rows were not rerun.

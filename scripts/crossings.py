@@ -28,7 +28,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # bench, extra arguments, figures as (name, unit, low limit, high limit)
 RECORD = [
-    ("csa_loop", ["--at", "ileak=10p,1n"], [("dc_gain_db", "dB", 90.0, None)]),
+    ("csa_loop", ["--at", "ileak=10p,1n", "--at", "cdet=50p"], [("dc_gain_db", "dB", 90.0, None)]),
     ("channel", ["--at", "ileak=0,1n"], [("held_ratio", "", 0.65, None), ("csa_rest_v", "V", None, None)]),
     ("shaper_loop", [], [("pm_deg", "deg", 60.0, None)]),
     ("pd_loop", [], [("pm_deg", "deg", 45.0, None)]),
