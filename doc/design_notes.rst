@@ -868,9 +868,11 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     benches, the CSA's open-loop gain and the channel at 0 and 1 nA run
     at the same corners in ``make crossings`` only, and
     ``doc/crossings.rst`` keeps their record. The configuration's own
-    ``signoff run`` took 159 CPU seconds in 16 runs (159 s on one core in
-    ``make crossings JOBS=1``), so it adds well under a minute of wall time
-    on 8 cores, where no single run took more than 35 s.
+    ``signoff run`` took 149 CPU seconds in 16 runs (76 s of wall time on
+    two cores in ``make crossings JOBS=2``, 159 s on one), so it adds well
+    under a minute of wall time on 8 cores, where no single run took more
+    than 35 s. The whole ``make crossings`` took 6 min 23 s and 730 CPU
+    seconds on two cores.
 
 8.7 Held ratio split by block
     The table below gives the held ratio before and after 8.1 with the
