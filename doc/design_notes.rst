@@ -967,11 +967,16 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     gain_codes_high (mV/fC)     fast           18.05                   18.03
     linearity (% FS)            fast           1.64                    1.66
     startup (ms)                slow_cold      3.52                    3.52
+    peaking_mismatch_short      slow           1.42                    1.430
+    peaking_mismatch_long       fast           33.5                    33.24
+    channel_mismatch            tt             0.964 to 0.997          0.967 to 1.006
+    rest_level (V)              slow_cold      0.258                   0.255
     ==========================  =============  ======================  ==========================
 
     The peaking times grew by 0.7 to 1.6% with the bleed's fixed share.
     The channel, peaking_ends, csa_loop and startup benches were run again
     with the 5 fF of 8.9 at the four corners and gave the same figures to
-    four digits. The linearity bench at slow_cold ran without it. The enc,
-    peaking (all codes), dac_dnl, power, test_charge and model benches and
-    the mismatch rows were not rerun.
+    four digits. The linearity bench at slow_cold ran without it. The
+    mismatch rows ran with 30 samples at their corners (channel at tt and
+    slow_cold, peaking_ends at slow and fast). The enc, peaking (all
+    codes), dac_dnl, power, test_charge and model benches were not rerun.
