@@ -971,6 +971,8 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     peaking_mismatch_long       fast           33.5                    33.24
     channel_mismatch            tt             0.964 to 0.997          0.967 to 1.006
     rest_level (V)              slow_cold      0.258                   0.255
+    enc (e-)                    tt             644.4 (6.7)             646.5
+    enc                         slow_cold      531.6                   536.4
     ==========================  =============  ======================  ==========================
 
     The peaking times grew by 0.7 to 1.6% with the bleed's fixed share.
@@ -978,5 +980,7 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     with the 5 fF of 8.9 at the four corners and gave the same figures to
     four digits. The linearity bench at slow_cold ran without it. The
     mismatch rows ran with 30 samples at their corners (channel at tt and
-    slow_cold, peaking_ends at slow and fast). The enc, peaking (all
-    codes), dac_dnl, power, test_charge and model benches were not rerun.
+    slow_cold, peaking_ends at slow and fast). The enc bench ran at tt and
+    slow_cold, where the replica sets vgf (before: the previous revision in
+    a copy of the tree). The peaking (all codes), dac_dnl, power,
+    test_charge and model benches were not rerun.
