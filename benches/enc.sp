@@ -69,6 +69,10 @@ Cadc_zero    out_zero 0 1p
 Esample      sample 0 poly(2) xpd_zero.fb 0 out_zero 0 0 1 -0.2
 .endif
 
+* Direct Newton fails at every corner before gmin stepping finds the
+* operating point, so it is skipped.
+.option noopiter
+
 .control
 set num_threads=1
 set width=400

@@ -25,6 +25,7 @@ NOMINAL_GAIN = 15.0e12              # V/C, 15.0 mV/fC
 TEST_LSB = TEST_CHARGE * NOMINAL_GAIN / LSB_V    # 96 LSB
 PD_THRESHOLD = 0.5                  # of vdd, for the pd_rst edges
 CONVERSION_LEAD = 0.2e-6            # s, out is read this long before pd_rst rises
+SAMPLE_WINDOW = 0.1e-6              # s, before the edge that takes a word
 
 
 @dataclass
@@ -176,14 +177,22 @@ def level_figures(waves, logic, vdd):
     return figures, held[:logic["frames_read"]]
 
 
-def adc_errors(record, held):
-    """Conversions whose word is not floor((out - 0.2 V) / LSB), clipped, of the probed held level."""
+def adc_errors(record, time, out):
+    """Conversions whose word is not the conversion of out in the window before the logic took it.
+
+    The wrapper latches the quantiser half a cycle before the edge that
+    takes the word, and d_cosim sees the quantiser at the last accepted
+    time step, up to one step limit earlier, so any level of out in the
+    SAMPLE_WINDOW before that edge is a right answer.
+    """
     errors = 0
-    for conversion, volts in zip(record.conversions, held):
-        expected = int(min(max(np.floor((volts - ADC_LOW) / LSB_V), 0), 2 ** ADC_BITS - 1))
-        # A level within a thousandth of an LSB of a threshold may go either way.
-        near = abs((volts - ADC_LOW) / LSB_V - round((volts - ADC_LOW) / LSB_V)) < 1e-3
-        if conversion.word != expected and not (near and abs(conversion.word - expected) == 1):
+    for conversion in record.conversions:
+        stop = conversion.time_ns * 1e-9
+        start = stop - SAMPLE_WINDOW
+        inside = (time > start) & (time < stop)
+        levels = np.interp(np.concatenate(([start], time[inside], [stop])), time, out)
+        words = np.clip(np.floor((levels - ADC_LOW) / LSB_V), 0, 2 ** ADC_BITS - 1)
+        if not words.min() <= conversion.word <= words.max():
             errors += 1
     return errors
 
@@ -205,8 +214,9 @@ def main(argv=None):
     try:
         record = parse_log((folder / "system_log.txt").read_text())
         logic = logic_figures(record)
-        levels, held = level_figures(read_waves(folder / "system_waves.txt"), logic, args.vdd)
-        errors = adc_errors(record, held)
+        waves = read_waves(folder / "system_waves.txt")
+        levels, _ = level_figures(waves, logic, args.vdd)
+        errors = adc_errors(record, waves["time"], waves["v(out)"])
         reversals = cosim_reversals((folder / "run.log").read_text())
     except (OSError, ValueError) as error:
         print(f"system: {error}", file=sys.stderr)

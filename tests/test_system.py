@@ -9,19 +9,19 @@ from gourdpulse import system
 LSB = system.LSB_V
 
 
-def log_text(baseline, test, after, height=None, start=8, new=6, unknown=0):
+def log_text(baseline, test, after, height=None, start=8, new=6, unknown=0, first=1000, step=100):
     """A wrapper record: baseline words, one test word, then words at the new code."""
     lines = []
-    time = 1000
+    time = first
     for word in baseline:
         lines.append(f"conv {time} {start} 0 {word}")
-        time += 100
+        time += step
     lines.append(f"conv {time} {start} 1 {test}")
     mean = sum(baseline) / len(baseline)
     quarter = height if height is not None else int(np.floor(4 * (test - mean)))
     lines.append(f"height {time + 50} {quarter}")
     for word in after:
-        time += 100
+        time += step
         lines.append(f"conv {time} {new} 0 {word}")
     for index in range(unknown):
         lines.append(f"unknown {time + index} 1x0000000000")
@@ -164,19 +164,25 @@ def test_level_figures_need_a_release_for_every_conversion():
         system.level_figures(waves, {"baseline_frames": 1, "frames_read": 5}, 1.2)
 
 
-def test_adc_errors_compare_words_with_the_probed_level():
-    record = system.parse_log("conv 1 8 0 110\nconv 2 8 0 112\nconv 3 8 0 0\nconv 4 8 0 1023\n")
-    held = [0.2 + 110.5 * LSB, 0.2 + 110.5 * LSB, 0.1, 1.3]
-    assert system.adc_errors(record, held) == 1
-    # a level on a threshold may convert either way
-    record = system.parse_log("conv 1 8 0 109\n")
-    assert system.adc_errors(record, [0.2 + 110 * LSB]) == 0
+def test_adc_errors_compare_words_with_out_before_the_edge():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    out = np.array([0.2 + 110.5 * LSB, 0.2 + 110.5 * LSB, 0.2 + 112.5 * LSB, 0.1, 1.3, 1.3])
+    record = system.parse_log("conv 1000 8 0 110\nconv 2000 8 0 110\nconv 3000 8 0 0\nconv 4000 8 0 1023\n")
+    assert system.adc_errors(record, time, out) == 1
+    # out crossing a threshold inside the window may convert either way
+    rising = np.array([0.0, 1e-6, 1.05e-6, 2e-6])
+    levels = np.array([0.2 + 109.9 * LSB, 0.2 + 109.9 * LSB, 0.2 + 110.2 * LSB, 0.2 + 110.2 * LSB])
+    for word in (109, 110):
+        assert system.adc_errors(system.parse_log(f"conv 1060 8 0 {word}\n"), rising, levels) == 0
+    assert system.adc_errors(system.parse_log("conv 1060 8 0 111\n"), rising, levels) == 1
+    assert system.adc_errors(system.parse_log("conv 1500 8 0 109\n"), rising, levels) == 1
 
 
 def test_main_prints_the_figures(tmp_path, capsys):
     baseline = [110] * 16
     after = [116, 113, 113, 113, 113, 113]
-    (tmp_path / "system_log.txt").write_text(log_text(baseline, 206, after))
+    # each word taken 30 ns before the end of its 10 us frame
+    (tmp_path / "system_log.txt").write_text(log_text(baseline, 206, after, first=9970, step=10000))
     words = baseline + [206] + after
     held = [0.2 + (word + 0.5) * LSB for word in words]
     waves = synthetic_waves(len(words), held, [0.417] * len(words), [-1.5e-3] * len(words))
