@@ -784,6 +784,17 @@ Layout
       transfer.
 
 
+6.9 Operating point of the enc bench at slow
+    With the wider bias sink (8.2) and the rest-level replica (11.1) in the
+    same netlist, the first operating point of the enc bench at slow, with
+    the two detector copies and their own gp_bias, failed direct Newton,
+    dynamic and true gmin stepping and source stepping, and ngspice's
+    transient fallback left sh_out at 0.073 V. The copies were then placed
+    at that level and the ENC read 1,491 e- at every code. Either change
+    alone converged. The bench now skips the direct Newton attempt, as the
+    channel bench does (6.8), and dynamic gmin stepping finds sh_out at
+    0.658 V. The ENC at tt moved from 646.8 to 646.7 e-.
+
 7 Behavioural model
 -------------------
 
@@ -1015,8 +1026,13 @@ Layout
     first reading is high. The step is largest at slow, where the peaking
     time is longest against the fixed count of cycles. With the wait of 4000
     code-cycles (section 9.1) the first reading is 0 to +1 LSB from the
-    settled ones at every corner, and the row is met. The transient was
-    lengthened from 555 to 600 us so that the same 29 conversions fit.
+    settled ones at every corner. The transient was lengthened from 555 to
+    600 us so that the same 29 conversions fit. With the rest level of
+    section 11 in the channel, a whole sign-off run gave 1.17 LSB at slow:
+    the first word at code 6 was 177 with out within 0.01 LSB of that
+    threshold and still rising, and the later words drifted from 176 to 175
+    over the twelve frames, so part of the step is slower than the shaper.
+    The row stays open (signoff/pending).
 
 10.4 Logic ahead of a rejected step
     ``d_cosim`` runs Icarus only over accepted time steps and cannot take
@@ -1047,6 +1063,16 @@ Layout
     of (out - 0.2 V) x 1280) into an ``adc_bridge``, and the wrapper takes
     the word when the logic asks. The bench checks every word against the
     held level probed at ``out`` (``adc_errors``, row ``system_adc``).
+
+
+10.6 ADC check on a moving level
+    The bench's own ADC check compared each word with out probed 0.2 us
+    before pd_rst rose, and allowed the neighbouring word only within a
+    thousandth of an LSB of a threshold. At slow the first frame at code 6
+    held a level that was still rising through 177 LSB, so one word was
+    counted as an error. The check now accepts any word that out took in the
+    0.1 us before the edge at which the logic takes it, which covers the half
+    cycle from the quantiser's latch and one step limit of d_cosim.
 
 
 11 Headroom at the passive crossings
