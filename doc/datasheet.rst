@@ -80,29 +80,33 @@ of every block, with the DAC unit array simulated from its extracted layout
 =================================  ==================================  ========  ========  ========  ======
 Parameter                          Conditions                          Min       Typ       Max       Unit
 =================================  ==================================  ========  ========  ========  ======
-ENC at the best code               50 pF, 10 pA, detector noise in     532       644       704       e- rms
+ENC at the best code               50 pF, 10 pA, detector noise in     536       647       706       e- rms
 Best code for ENC                  50 pF, 10 pA                                  9
-Charge gain at code 8              20,000 e-, 50 ns pulse              13.51     14.96     16.44     mV/fC
-Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.42               18.05     mV/fC
-Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.884     0.979     1.080
-Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.694               0.859
-Held test charge height            code 8, over 75 mV                  0.883     0.987     1.085
-Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.28      0.43      1.64      % FS
+Charge gain at code 8              20,000 e-, 50 ns pulse              13.61     14.97     16.43     mV/fC
+Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.50               18.04     mV/fC
+Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.889     0.980     1.082
+Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.696     0.783     0.862
+Held test charge height            code 8, over 75 mV                  0.886     0.988     1.090
+Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.27      0.44      1.66      % FS
 Peaking time, code 63                                                  0.87      1.10      1.40      us
-Peaking time, code 1                                                   34.3      43.1      50.1      us
-CSA phase margin                   5 to 50 pF                          57.0                84.2      deg
-CSA open-loop gain                 50 pF, 10 pA and 1 nA               80.4                96.0      dB
-Peak detector phase margin                                             58.3      66.2      72.4      deg
-Rest level of ``out``              after release, 30 samples           0.258               0.305     V
-Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.472               0.543     V
+Peaking time, code 1                                                   33.9      43.1      50.1      us
+CSA phase margin                   5 to 50 pF                          56.9                84.1      deg
+CSA open-loop gain                 50 pF, 10 pA and 1 nA               76.8                96.0      dB
+Peak detector phase margin                                             58.2      66.1      72.4      deg
+Rest level of ``out``              after release, 30 samples           0.250               0.305     V
+Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.463               0.540     V
 DAC DNL                            extracted array, 30 samples                             0.095     LSB
-Power                              code 63                                       0.620               mW
+Power                              code 63                                       0.625               mW
+Power with the logic               code 63, logic at its fast corner             0.649               mW
+Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     461       692       714       e-/mV
 Start-up time                      supply ramp                         1.66      2.28      3.52      ms
 =================================  ==================================  ========  ========  ========  ======
 
 The figures under mismatch (30 samples, fixed seeds) are given below as the
 mean and the mean less and plus three sigma, from the mismatch record
-(``doc/mismatch.rst``).
+(``doc/mismatch.rst``). That record was made before the bias sink and the
+rest level of the CSA were changed and has not been run again; the
+30-sample rows of the table above come from this revision.
 
 ===========================  =========  ======  ==============  ==============
 Figure                       Corner     Mean    Mean - 3 sigma  Mean + 3 sigma
@@ -115,10 +119,14 @@ Peaking time, code 1 (us)    fast       34.32   33.06           35.57
 
 Three rows of the specification are missed on the schematic and are listed
 with their best figures in ``signoff/pending``: the CSA open-loop gain at
-slow (87.6 dB at 10 pA, 80.4 dB at 1 nA, against 90 dB) and the charge gain
-at the end codes (12.42 mV/fC at code 1 at slow_cold and 18.05 mV/fC at
+slow (87.9 dB at 10 pA, 76.8 dB at 1 nA, against 90 dB) and the charge gain
+at the end codes (12.50 mV/fC at code 1 at slow_cold and 18.04 mV/fC at
 code 63 at fast, against 13.2 to 16.8 mV/fC). The gain at code 8, which the
-charge-gain row judges, is inside its band at every corner.
+charge-gain row judges, is inside its band at every corner. The supply
+ripple row of the project (at most 100 e- per mV) is missed by a factor of
+five to seven, and the first baseline reading after a code change in the
+system bench lies 1.17 LSB from the settled ones at slow, against 1 LSB.
+Both are listed as well.
 
 5 Charge gain, noise and pulse shape
 ------------------------------------

@@ -265,7 +265,12 @@ mode, which is not built yet, and stay open in ``signoff/pending``.
        csa_out, the common mode of Gm1 and Gm2, rested at 0.389 V on a
        current times an rppd, and the Gm1/Gm2 tail was in triode.
      - serious
-     - CROSSING_FIX
+     - csa_out's rest follows the higher of the resistor level and a
+       replica of one side of the Gm1/Gm2 input stack, and the core's bleed
+       is held at a fixed share of the tail current (design notes, section
+       11.1). Code 63 now peaks at 0.96 us there. The channel at ff with wcs
+       passives (0.869) and code 1 at ff with wcs passives when hot
+       (22.4 us) miss and are listed.
      - The crossing configuration (ss with bcs and ff with wcs passives at
        both temperature ends): channel, peaking at codes 1 and 63, CSA phase
        margin.
@@ -323,6 +328,10 @@ mode, which is not built yet, and stay open in ``signoff/pending``.
    * - R27
      - CI took 40 minutes on a clean clone.
      - moderate
-     - Exact repeats removed, the enc sweep thinned (CI_FIX).
+     - Exact repeats removed (the slow_cold runs of rows that set
+       temperature and supply), the enc sweep thinned (every code to 24,
+       then every fourth; ten noise points a decade from 10 Hz), shorter
+       windows and step limits in linearity, peaking and channel (design
+       notes, sections 6.8 and 6.9).
      - The README's table of CPU seconds per bench; ci_time in
        ``signoff/pending`` while over 25 minutes.

@@ -23,7 +23,8 @@ ENC_LINE = re.compile(r"^\* code\s+(\d+):\s+([0-9.]+) e-$")
 def enc_by_code(path):
     rows = [ENC_LINE.match(line) for line in Path(path).read_text().splitlines()]
     table = {int(match.group(1)): float(match.group(2)) for match in rows if match}
-    if sorted(table) != list(range(1, 64)):
+    # The enc bench runs every code to 24 and every fourth code above it.
+    if not table or 1 not in table or 63 not in table or any(code not in table for code in range(1, 25)):
         raise ValueError(f"{path}: ENC is missing at some codes")
     return table
 

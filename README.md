@@ -10,7 +10,8 @@ and Stanacevic ("An Adaptive Front-end Readout System for Radiation Detection", 
 An auto-zeroed peak detector holds the pulse height for the chip's ADC. The search logic `gp_logic`
 compares the noise of the held output at two codes, read through the ADC, and steps toward the code of
 least noise. A behavioural model in Python, fitted to block runs at each corner, stands in for the
-channel where a transistor run would be too long, and drives the logic's testbench. The datasheet is
+channel where a transistor run would be too long, and drives the logic's testbench. The logic also runs
+the transistor channel itself, inside ngspice, in the system testbench. The datasheet is
 `doc/datasheet.rst`.
 
 ```
@@ -41,54 +42,92 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on both configurations (29 min 05 s wall time on 8 cores on the last run, 32 min 15 s on an
-earlier one with the same benches, so the 30 minutes that CI aims at are not held reliably; this is
-listed in `signoff/pending`). They are from the schematic of every block, with the DAC
-unit array simulated from its extracted layout (capacitance only), except the rows marked model, which
-come from the behavioural model, and the logic's rows, which come from its RTL. Typ is the tt corner,
-and Worst is the worst over the four sign-off corners (tt, slow, fast and slow_cold) and over the
-conditions the row names. The run ends in `SIGNOFF OPEN`, and every unmet row is listed in
-`signoff/pending`.
+runs `signoff run` on the three configurations (27 min 38 s wall time and 200 CPU minutes on 8 cores, over
+the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`). They are from the schematic of every
+block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
+marked model, which come from the behavioural model, and the logic's rows, which come from its RTL or,
+for power, from its routed gate-level netlist. Typ is the tt corner, and Worst is the worst over the four
+sign-off corners (tt, slow, fast and slow_cold) and over the conditions the row names. The run ends in
+`SIGNOFF OPEN`, and every unmet row is listed in `signoff/pending`.
 
 | Row | Limit | Typ | Worst | Where | Status |
 |---|---|---|---|---|---|
-| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.979 | 0.979 | tt | met |
-| channel: the same at every corner | 0.88 to 1.12 | 0.979 | 0.884 (up to 1.080) | slow_cold | met |
-| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.884 (up to 1.080) | slow, 1.08 V, -20 C | met |
-| channel_dark: no leakage | 0.88 to 1.12 | | 0.883 (up to 1.083) | slow_cold | met |
-| channel_1na: 1 nA of leakage | at least 0.65 | | 0.694 | slow_cold | met |
-| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.964 to 0.997 | tt | met |
-| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.987 | 0.883 (up to 1.085) | fast | met |
-| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 644 e- | 704 e- (down to 532) | slow | met |
-| enc_stretch (stretch) | at most 800 e- at tt | 644 e- | 644 e- | tt | met |
-| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.43% FS | 1.64% FS | fast | met |
-| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 14.96 | 13.51 (up to 16.44) | slow_cold | met |
-| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 14.96 | 16.44 | fast | met |
-| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.87 | 12.42 | slow_cold, code 1 | missed |
-| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.84 | 18.05 | fast, code 63 | missed |
-| csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | | 80.4 dB (up to 96.0) | slow, 1 nA | missed |
-| csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | | 57.0 deg | slow_cold, 5 pF | met |
+| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.980 | 0.980 | tt | met |
+| channel: the same at every corner | 0.88 to 1.12 | 0.980 | 0.889 (up to 1.082) | slow_cold | met |
+| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.889 (up to 1.082) | slow, 1.08 V, -20 C | met |
+| channel_dark: no leakage | 0.88 to 1.12 | | 0.889 (up to 1.085) | slow_cold | met |
+| channel_1na: 1 nA of leakage | at least 0.65 | 0.783 | 0.696 | slow_cold | met |
+| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.968 to 1.006 | tt | met |
+| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.988 | 0.886 (up to 1.090) | fast | met |
+| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 647 e- (code 9) | 706 e- (down to 536) | slow | met |
+| enc_stretch (stretch) | at most 800 e- at tt | 647 e- | 647 e- | tt | met |
+| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.44% FS | 1.66% FS | fast | met |
+| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 14.97 | 13.61 (up to 16.43) | slow_cold | met |
+| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 14.97 | 16.43 | fast | met |
+| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.86 | 12.50 | slow_cold, code 1 | missed |
+| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.85 | 18.04 | fast, code 63 | missed |
+| csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | 93.8 dB | 76.8 dB (up to 96.0) | slow, 1 nA | missed |
+| csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 60.6 deg | 56.9 deg | slow_cold, 5 pF | met |
 | peaking_short | at most 1.5 us | 1.10 us | 1.40 us | slow | met |
-| peaking_long | at least 30 us | 43.1 us | 34.3 us | fast | met |
+| peaking_long | at least 30 us | 43.1 us | 33.9 us | fast | met |
 | peaking_monotonic | 0 reversals | 0 | 0 | every corner | met |
-| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.42 us | slow | met |
-| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 33.5 us | fast | met |
+| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.41 us | slow | met |
+| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 33.1 us | fast | met |
 | dac_dnl: 30 samples, extracted array | at most 0.6 LSB | | 0.095 LSB | tt | met |
-| rest_level: released rest at out, 30 samples | at least 0.2 V | | 0.258 V | slow_cold | met |
-| rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.543 V | tt | met |
-| power: code 63 | at most 0.8 mW | 0.620 mW | 0.620 mW | tt | met |
-| pd_phase_margin | at least 45 deg | 66.2 deg | 58.3 deg | fast | met |
-| shaper_phase_margin | at least 60 deg | 93.1 deg | 91.0 deg | slow_cold | met |
+| rest_level: released rest at out, 30 samples | at least 0.2 V | | 0.250 V | slow_cold | met |
+| rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.540 V | tt | met |
+| power: code 63 | at most 0.8 mW | 0.625 mW | 0.625 mW | tt | met |
+| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 692 | 714 (down to 461) | slow_cold | missed |
+| pd_phase_margin | at least 45 deg | 66.1 deg | 58.2 deg | fast | met |
+| shaper_phase_margin | at least 60 deg | 93.0 deg | 92.9 deg | fast | met |
 | startup | at most 10 ms | 2.28 ms | 3.52 ms | slow_cold | met |
 | startup_csa_level, startup_shaper_level, startup_supply | windows about the operating point | | met at every corner, supply and temperature end | | met |
-| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.75% | 1.97% | slow | met |
-| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | 1.026 | 1.095 (down to 0.993) | slow | met |
+| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.094) | fast | met |
+| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 1.0 | 1.17 | slow | missed |
+| system_frames, system_unknown_outputs | 29 frames, 0 | 29, 0 | 29, 0 | every corner | met |
+| system_adc, system_cosim, system levels and supply current | bench checks and windows | | met at every corner | | met |
+| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.68% | 2.12% | slow | met |
+| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | | 1.097 (down to 0.980) | slow | met |
 | search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 31 and 74 | | met |
 | search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model) | at most 5% | | 3.20% and 3.27% | | met |
 | search_bench: failed checks of the cocotb bench | 0 | | 0 | | met |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | | 0 | | met |
 | flow_violations: routing and DRC markers of the stock OpenROAD flow | 0 | | 0 | | met |
-| flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | | 0.172 ns (hold, fast) | | met |
+| flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | | 0.166 ns | | met |
+| logic_power: gp_logic from a gate-level run's switching, slow and fast | at most 50 uW | | 23.95 uW | fast | met |
+| ip_power: channel at code 63 plus logic | at most 0.8 mW at tt | 0.649 mW | | tt | met |
+
+The crossing configuration `signoff/gourdpulse_crossings.toml` gave the figures below on the same run.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.869 (up to 1.117) | ff_wcs_hot | missed |
+| peaking_short: code 63 | at most 1.5 us | 1.27 us | ff_wcs_hot | met |
+| peaking_long: code 1 | at least 30 us | 22.4 us | ff_wcs_hot | missed |
+| csa_phase_margin: 5 and 50 pF | at least 55 deg | 58.6 deg | ff_wcs_cold, 5 pF | met |
+
+The table below gives the run time of each bench on that run, summed over its runs (the wall time of each
+single-threaded run, from its files), in seconds. The enc sweep runs every code to 24 and every fourth above
+it, with ten noise points a decade from 10 Hz, and rows that set temperature and supply themselves skip
+slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9).
+
+| Configuration | Bench | Runs | Seconds |
+|---|---|---|---|
+| gourdpulse | linearity | 4 | 1,590 |
+| gourdpulse | dac_dnl | 30 | 1,425 |
+| gourdpulse | enc | 4 | 1,335 |
+| gourdpulse | startup | 31 | 1,246 |
+| gourdpulse | peaking | 4 | 1,057 |
+| gourdpulse | model | 8 | 1,020 |
+| gourdpulse | channel | 84 | 696 |
+| gourdpulse | system | 4 | 573 |
+| gourdpulse | peaking_ends | 60 | 447 |
+| gourdpulse | flow | 1 | 254 |
+| gourdpulse | csa_loop | 20 | 173 |
+| gourdpulse | supply | 4 | 112 |
+| gourdpulse | test_charge, shaper_loop, search, pd_loop, power, logic_reset | 15 | 227 |
+| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 107 |
+| gp_dac_array | dac_dnl | 30 | 1,189 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
 same run its layout has no DRC error, matches its schematic in LVS, and gives 0.095 LSB of DNL over 30
@@ -100,10 +139,24 @@ bench weights the shaper's output noise spectrum by 4 sin^2(pi f D), with D equa
 and adds the detector's own noise in peak mode and the noise it samples at release. The channel must be
 reset at least every ten peaking times for the figure to hold.
 
-The shortest bench of each block was also run at process and passive corners that the sign-off corners
-do not combine (`make crossings`, outside CI); the record, failures included, is `doc/crossings.rst`. The
-mismatch record with the mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`,
-outside CI).
+The system bench (`benches/system.sp`) runs the transistor channel with `gp_logic` in ngspice's
+`d_cosim` on Icarus, through the wrapper `benches/system_top.sv`, with the chip's 10-bit ADC as a
+quantiser of `out`. Its counts are shortened (16 baseline frames an estimate) so that one 600 us transient
+at each corner holds a reset, the first estimate with its test frame, a code change with its wait and twelve
+frames at the new code. It prints what the logic read: the test height it formed, the first baseline
+reading after the code change against the settled ones, the frames it took and any unknown output, with
+the levels of csa_out, sh_out and out and the supply current.
+
+The supply bench (`benches/supply.sp`) drives 1 V of AC on vdd from 1 kHz to 10 MHz and divides the
+largest ripple at sh_out by the channel's own peak height per electron at sh_out at the same code and
+corner, at codes 1, 8 and 63. The split of the ripple by node is in the design notes, section 8.
+
+A third configuration, `signoff/gourdpulse_crossings.toml`, runs the channel, peaking and CSA loop
+benches at the passive crossings that the sign-off corners do not combine: ss transistors with bcs
+passives and ff transistors with wcs passives, each at -20 and 85 C, all at 1.08 V, the worse supply end
+for each. The longer benches at those corners (CSA gain, detector and shaper loops, DAC DNL, start-up)
+run outside CI with `make crossings`, which writes `doc/crossings.rst`. The mismatch record with the
+mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`, outside CI).
 
 The behavioural model (`gourdpulse/model.py`) is fitted at each corner by the model bench from block
 runs of the channel, and its parameter files (`gourdpulse/params_CORNER.toml`, made by
@@ -118,7 +171,7 @@ the sign-off bench `flow`); its settings and figures are in `doc/flow.rst`. The 
 50 ns pulse. The datasheet's plots are made by `make datasheet`.
 
 The four planted faults (a Cf drawn too large, C2 of the shaper drawn at half its area, an inverted
-gradient sign in the search, an output left unknown after reset) are caught by `signoff run`, and the
+gradient sign in the search, an output left unknown after reset) are caught by `signoff run` on the same run, and the
 DAC array's configuration catches a cut bit wire in its layout.
 
 ## Use
@@ -146,9 +199,10 @@ make test
 `signoff run` on every configuration in `signoff/`, and prints the open items. One bench runs at one
 corner with `make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the search logic's benches
 with `make search` and `make logic-reset`, the model's parameter files and records with
-`make model-params` and `make model-records`, the datasheet's plots with `make datasheet`, the gm/ID tables with
+`make model-params` and `make model-records`, the datasheet's plots with `make datasheet` (which also needs matplotlib), the gm/ID tables with
 `make gmid`, the mismatch record with `make mismatch`, the crossings record with `make crossings`, the
-CsI(Tl) record with `make csi` and the logic flow with `make flow`.
+CsI(Tl) record with `make csi`, the logic flow with its power from a gate-level run with `make flow`,
+and the table of peaking times that the search bench checks its waits against with `make peaking-table`.
 
 ## Layout of the repository
 
@@ -157,13 +211,12 @@ The table below lists where each part lives.
 | Path | Contents |
 |---|---|
 | `rtl/` | the search logic `gp_logic` in SystemVerilog |
-| `flow/` | the OpenROAD flow script of the logic, its ORFS settings, SDC and per-corner slack script |
+| `flow/` | the OpenROAD flow script of the logic, its ORFS settings, SDC, per-corner slack and power scripts and the gate-level testbench whose switching the power is read from |
 | `circuits/` | one SPICE subcircuit per block (`gp_csa`, `gp_ota`, `gp_shaper`, `gp_dac_array`, `gp_dac`, `gp_pd`, `gp_bias`, `gp_channel`) |
-| `benches/` | ngspice decks, one per sign-off bench |
+| `benches/` | ngspice decks, one per sign-off bench, and the system bench's logic wrapper `system_top.sv` |
 | `gourdpulse/` | measurement code that the benches call (loop gain, ENC, linearity, DAC linearity, search, flow), the behavioural model, its bench and its parameter files |
 | `layout/` | the DAC unit array: kit PCells (`devices.py`), the gdstk placement and wiring, the layout picture |
-| `scripts/` | gm/ID tables (`make gmid`), the DAC array netlist generator, the mismatch, crossings and CsI(Tl) records |
-| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `crossings/` | the configuration of the crossings run, outside CI |
+| `scripts/` | gm/ID tables (`make gmid`), the DAC array netlist generator, the peaking-time table, the mismatch, crossings and CsI(Tl) records |
+| `signoff/` | the three sign-off configurations (channel, passive crossings, DAC unit array), the locked limits and the list of open items |
 | `doc/` | datasheet and its plots, design review, design notes, model, mismatch, crossings and CsI(Tl) records, logic and flow, layout picture |
 | `tests/` | pytest tests of the measurement code and the generated netlists; the search bench (`tests/search/`) and reset test (`tests/logic_reset/`) of the logic; planted faults in `tests/faults/` |
