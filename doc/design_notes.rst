@@ -703,7 +703,7 @@ Layout
     sim`` of the bench alone at the named corner with ``-j 1 --samples 0``
     (schematic, DAC array extracted), so the mismatch rows of channel and
     peaking_ends were not run. CPU is the user time of the command in
-    seconds. The machine was shared with three other workers, whose load
+    seconds. The machine was shared with other simulations, whose load
     moves these times by up to 20%. The channel figures are those of the
     corner itself. The bench also ran its crossings, dark and 1 nA points,
     all within 0.5%, and was run at slow_cold as well (held_ratio 0.88633
