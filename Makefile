@@ -63,7 +63,7 @@ $(BENCHES):
 # ---- behavioural model ----
 # Parameter files from the block runs of the model bench at each corner; the
 # typical one feeds the search bench.
-MODEL_CORNERS := tt slow fast slow_cold
+MODEL_CORNERS := tt slow fast slow_cold fast_hot
 
 model-params:
 	for corner in $(MODEL_CORNERS); do \

@@ -37,6 +37,12 @@ Rtp   0 tp 100
 Xch   in out iref code5 code4 code3 code2 code1 code0 tp pd_rst vdd 0 csa_out sh_out gp_channel
 Cadc  out 0 1p
 
+* A tighter truncation-error limit and up to 200 Newton iterations a time
+* point let the ramp pass the CSA's slow start-up. With ngspice's defaults
+* the run stopped with the timestep too small 30 to 60 us into the ramp,
+* at one corner or another, while the fold node x rose to the supply.
+.option trtol=1 itl4=200
+
 .control
 set num_threads=1
 

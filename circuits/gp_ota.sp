@@ -7,7 +7,8 @@
 *
 * Gm3 is a copy of the Gm1/Gm2 core with only the three-finger output, so
 * Gm1 / Gm3 and Gm2 / Gm3 are ratios of matched devices and the shaper's
-* peak gain no longer rests on two differently built transconductors.
+* peak gain no longer rests on two differently built transconductors. Only
+* its degeneration diodes are wider, for the higher input common mode.
 *
 * The lv NMOS has an Early voltage near 1.5 V in weak inversion at any length,
 * so a plain mirror load left a gain of 20. Both pair drains therefore go to
@@ -28,19 +29,27 @@
 * ============================================================================
 .subckt gp_ota inp inn out itail vdd vss
 
-* ---- input pair and degeneration, as in gp_ota_split ----
+* ---- input pair, as in gp_ota_split ----
 XM1  d1   inp   s1   vss sg13_lv_nmos w=880u l=1u  ng=88
 XM2  d2   inn   s2   vss sg13_lv_nmos w=880u l=1u  ng=88
-XD1  s1   s1    tail vss sg13_lv_nmos w=440u l=1u  ng=44
-XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
+
+* ---- diode degeneration ----
+* At ff and 85 C every degeneration diode sits under one UT and works
+* partly as a resistor. Gm3's input is at vref, about 0.2 V above the
+* core's, so with the core's diodes its own stayed further out of triode,
+* and Gm2 / Gm3 rose by 10% from -20 to 85 C at ff. Twice the core's width
+* matches the core's share of triode. 2.5 times also takes out the 1.4%
+* that the crest at code 8 gains there from the mirror delay.
+XD1  s1   s1    tail vss sg13_lv_nmos w=1100u l=1u ng=110
+XD2  s2   s2    tail vss sg13_lv_nmos w=1100u l=1u ng=110
 
 * ---- tail, eleven DAC units ----
-XMT  tail itail vss  vss sg13_lv_nmos w=66u  l=12u ng=11
+XMT  tail itail vss  vss sg13_lv_nmos w=22u  l=36u ng=11
 
 * ---- bleed, six fingers a side ----
 * About 0.33 of the side current, not the core's 0.6: out swings by up to
 * 50 mV against vref, and a bleed of 0.6 starves XP1 or XP2 at full scale.
-XMQ  pb   itail vss  vss sg13_lv_nmos w=6u   l=12u
+XMQ  pb   itail vss  vss sg13_lv_nmos w=2u   l=36u
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
 XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=12u  l=8u  ng=6
 XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=12u  l=8u  ng=6
@@ -88,9 +97,9 @@ XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
 
 * ---- tail, eleven DAC units ----
 * The core's own noise falls with its current. With two units it was half
-* of the shaper's noise. Units of 6/12 um (72 um2) hold the tail ratios
+* of the shaper's noise. Units of 2/36 um (72 um2) hold the tail ratios
 * within about 0.4% under mismatch.
-XMT  tail itail vss  vss sg13_lv_nmos w=66u  l=12u ng=11
+XMT  tail itail vss  vss sg13_lv_nmos w=22u  l=36u ng=11
 
 * ---- bleed, thirteen fingers a side ----
 * 0.59 of each side current. The core input swings by at most 32 mV, which
@@ -102,7 +111,7 @@ XMT  tail itail vss  vss sg13_lv_nmos w=66u  l=12u ng=11
 * tail current when the tail leaves saturation. With XMQ's drain at pb the
 * bleed kept its current while the tail fell, took all of the side current
 * and cut XP1 off.
-XMQ  qt   itail vss  vss sg13_lv_nmos w=6u   l=12u
+XMQ  qt   itail vss  vss sg13_lv_nmos w=2u   l=36u
 XQC1 pb   s1    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
 XQC2 pb   s2    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4

@@ -67,8 +67,17 @@ XST8  stand8  bias_n  vss     vss  sg13_lv_nmos w=0.15u l=10u
 * puts the rest level near 0.3 V. The currents keep the 3:1 ratio of XMC to
 * XMD, so both nodes reset to about the same level.
 XM11  out     late    pull1   vss  sg13_lv_nmos w=1u    l=0.13u
-XM12  pull1   late    pull    vss  sg13_lv_nmos w=1u    l=0.13u $ stacked short devices: a few pA in hold at 85 C
+XM12  pull1   late    pull    vss  sg13_lv_nmos w=0.15u l=0.13u $ narrow, so the keeper outruns its leakage
 XM13  pull    ramp    vss     vss  sg13_lv_nmos w=2.7u  l=2u   $ 3 uA: returns a full-scale hold in 0.3 us
+
+* ---- Keeper ----
+* In hold the keeper lifts pull1 to the supply, so XM11 is off with its gate
+* below both ends. With pull1 near ground XM11 leaked 0.3 nA from out at ff
+* and 85 C, and charges under 10,000 e- at code 1 were lost in the droop.
+* It is kept under 1 nA because its current also reaches out through XM11
+* while late falls, which adds to the pedestal.
+XMK   pull1   ib      vdd     vdd  sg13_lv_pmos w=0.15u l=150u $ under 1 nA
+
 XM15  replica late    pull_r1 vss  sg13_lv_nmos w=0.5u  l=0.13u
 XM18  pull_r1 late    pull_r  vss  sg13_lv_nmos w=0.5u  l=0.13u
 XM16  pull_r  ramp    vss     vss  sg13_lv_nmos w=0.9u  l=2u   $ 0.9 uA
@@ -121,5 +130,7 @@ CW1   out     vss     5f   $ wire-load estimate
 CW2   fb      vss     2f   $ wire-load estimate
 CW3   gate    vss     2f   $ wire-load estimate
 CW4   replica vss     2f   $ wire-load estimate
+CW5   pull1   vss     5f   $ wire-load estimate
+CW6   ib      vss     10f  $ wire-load estimate, with the keeper gate
 
 .ends gp_pd

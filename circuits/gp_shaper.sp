@@ -7,10 +7,13 @@
 .subckt gp_shaper in out idac vref vdd vss
 
 * ---- DAC diode ----
-* 39 units feed 22 tail units and two bias units, all 6/12 um. The count
+* 37 units feed 22 tail units and two bleed units, all 2/36 um. The count
 * centres the peaking time between 1.5 us at code 63 (slow) and 30 us at
-* code 1 (fast).
-XMB   idac idac vss  vss sg13_lv_nmos w=234u l=12u ng=39
+* code 1 (ff, 85 C).
+* Units of 6/12 um had the same area at a ninth of the density. At ff and
+* 85 C their diode then sat under one UT of drain voltage at code 1, and
+* the tails carried twice their share.
+XMB   idac idac vss  vss sg13_lv_nmos w=74u l=36u ng=37
 
 * ---- CR stage ----
 * Gm1 (out1) follows in on C1, and Gm2 (out4) drives (in - v1) * Gm2 into
@@ -21,11 +24,11 @@ XGM12 in   v1   v1   out  idac vdd vss gp_ota_split
 XC1   v1   vss  cap_cmim w=87u l=87u
 
 * ---- RC stage ----
-* Gm3 equals Gm1 and both carry a core's input gate. C2 is 2% below C1
-* in area, which sets the peak gain at code 8 against the specification's
-* nominal charge gain.
+* Gm3 equals Gm1 and both carry a core's input gate. C2 is 6% below C1
+* in area, which sets the peak gain at code 8 between the channel row at
+* slow and the gain at fast_hot.
 XGM3  vref out  out  idac vdd vss gp_ota
-XC2   out  vss  cap_cmim w=84.3u l=84.3u
+XC2   out  vss  cap_cmim w=84.2u l=84.2u
 
 * ---- wire-load estimates ----
 CW1   in   vss  5f

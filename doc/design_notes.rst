@@ -1032,7 +1032,10 @@ Layout
     the first word at code 6 was 177 with out within 0.01 LSB of that
     threshold and still rising, and the later words drifted from 176 to 175
     over the twelve frames, so part of the step is slower than the shaper.
-    The row stays open (signoff/pending).
+    On the netlists of section 12 the system bench gives +1 LSB at slow and
+    slow_cold and 0 at tt, fast and fast_hot (``signoff sim`` at each
+    corner), inside the row. The first word at slow still lies within one
+    LSB of a threshold, so the margin is that of one word.
 
 10.4 Logic ahead of a rejected step
     ``d_cosim`` runs Icarus only over accepted time steps and cannot take
@@ -1172,18 +1175,18 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     open.
 
 11.4 Channel at ff with wcs passives (open)
-    The channel reads 0.873 at ff, wcs, 1.08 V, -20 C and 0.872 at 85 C
-    (0.882 at 1.32 V and -20 C), against 0.88, with or without this change
-    (0.873 and 0.875 before). Against tt, the CSA step loses 9.3% (the
-    wcs MIM), the shaper 1.5% when cold, while when hot the shaper gains
-    6.7% and the detector loses 7.9%. The rest level is the resistor
+    The channel reads 0.880 (0.8796) at ff, wcs, 1.08 V, -20 C and 0.878
+    at 85 C, against 0.88 (crossing configuration, on the netlists of
+    section 12). Against tt, the CSA step loses 9.3% (the wcs MIM), and
+    the shaper and the detector lose another 0.6 to 0.9% each. Before
+    section 12 the figures were 0.873 and 0.872, with the shaper 6.7% up
+    and the detector 7.9% down when hot. The rest level is the resistor
     level there. A higher level would raise the shaper's gain (11.2), but
     va also sets the hot ceiling at slow, where the same wcs resistor
     applies. The fix to try is the charge-gain budget of R13: a shaper
-    peak gain that holds over the MIM corners, and the detector's gain
-    when hot.
+    peak gain that holds over the MIM corners.
 
-11.5 Peaking time at code 1 with fast devices when hot (open)
+11.5 Peaking time at code 1 with fast devices when hot
     Code 1 peaks at 22.6 us at ff, wcs, 1.08 V and 85 C (22.3 us before
     this change), against at least 30 us. The earlier crossings run gave
     no value for either peaking row, because code 63 failed at another
@@ -1193,9 +1196,8 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     is then out of saturation while the tails, at 0.48 V, are in it, so
     the core's tail carries 0.32 uA against 0.14 uA by the unit ratio
     (operating point at code 1). At tt the diode has 66 mV and the tail
-    carries 1.3 times its share. The fix to try is a diode whose drain
-    sits above its gate, for example a follower from the diode's drain
-    to the tail gates, so that diode and tails see similar drain voltages.
+    carries 1.3 times its share. Denser diode and tail units (section
+    12.2) put code 1 at 37.6 us there.
 
 11.6 Crossing configuration
     ``signoff/gourdpulse_crossings.toml`` runs in CI with its own four
@@ -1326,3 +1328,178 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     slow_cold, where the replica sets vgf (before: the previous revision in
     a copy of the tree). The peaking (all codes), dac_dnl, power,
     test_charge and model benches were not rerun.
+
+12 Fast transistors at 85 C
+---------------------------
+
+The sign-off corners did not combine ff transistors with 85 C until the
+fast_hot corner (ff, 1.32 V, 85 C, bcs passives) was added. There the
+peaking time at code 1, the charge gain at code 8 and the linearity missed
+by wide margins, with the channel itself inside its band. The figures in
+this section are from the schematic with the DAC array extracted
+(capacitance only), from ``signoff sim signoff/gourdpulse.toml BENCH
+--corner C`` or from scratch decks that include the project's netlists at
+the named corner.
+
+12.1 Split at fast_hot
+    The table below gives the rows that missed at fast_hot on the previous
+    netlists (one bench run each) and the split of the channel bench's
+    held step against tt.
+
+    ==================================  =================  ====================
+    Figure                              fast_hot           Limit or tt
+    ==================================  =================  ====================
+    peaking at code 1 (peaking)         18.3 us            at least 30 us
+    charge gain at code 8 (linearity)   17.50 mV/fC        at most 16.58 mV/fC
+    linearity, code 1                   4.64% FS           at most 2% FS
+    CSA step, 20,000 e- (channel)       7.01 mV            6.38 mV at tt
+    shaper crest over CSA step          1.596              1.491 at tt
+    detector held over crest            4.480              4.950 at tt
+    ==================================  =================  ====================
+
+    The three misses have three causes, which 12.2 to 12.4 take in turn.
+    The CSA step is the bcs MIM (+11%) and is the same at fast.
+
+12.2 DAC diode and tails
+    At ff and 85 C the lv NMOS conducts at almost no gate voltage. The DAC
+    diode, 39 units of 6/12 um at 13 nA a unit at code 1, sat at 26 mV,
+    under one UT, so it was in triode, while the tails at 0.44 V were
+    saturated and also gained from their lower Early voltage. The core's
+    tail carried 2.2 times its share of the DAC current. The degeneration
+    diodes of the cores sit at 5 mV there (gm/gds 0.16 at code 1), so Gm
+    per ampere is also up by about half. Together they put code 1 at
+    18.3 us.
+
+    A diode can only sit above its gate with a level shift of its own.
+    Each shift worked through needed a sink near ground at ff and 85 C or
+    a loop around the tens of pF of the tail gates, so the units were made
+    denser at the same area instead. The table below gives the share of the
+    core's tail (its current over 11/39 of the DAC current, operating
+    point) and the peaking times of the end codes (peaking_ends bench)
+    for the unit sizes tried, with 39 diode units.
+
+    ============================  ===========  ===========  ===========
+    Figure                        6/12 um      3/24 um      2/36 um
+    ============================  ===========  ===========  ===========
+    share, fast_hot, code 1       2.21         1.34         1.18
+    share, tt, code 1             1.20         1.12         1.09
+    share, slow_cold, code 63     0.90         0.82         0.71
+    code 1 at fast_hot (us)       18.3         30.1         34.5
+    code 63 at slow (us)          1.41         1.44         1.49
+    ============================  ===========  ===========  ===========
+
+    What is left at 2/36 um is the Early voltage of the tails, which
+    lowers the share at the high codes. 2/36 um units with 37 diode units
+    in place of 39 give 31.6 us at code 1 at fast_hot (31.4 us at 1.08 V)
+    and 1.41 us at code 63 at slow. The two bleed units of each core are
+    the same 2/36 um device.
+
+12.3 Gm3 degeneration
+    The shaper's peak gain at code 8 rose with temperature, most at ff:
+    1.506 at 27 C and 1.591 at 85 C with ff devices and typical capacitors,
+    against 1.491 at tt (channel bench at code 8, scratch corners). The low-frequency
+    ratio of sh_out over csa_out less v1, which is Gm2 / Gm3, gave the
+    cause. The degeneration diodes of Gm3 sit 0.2 V higher than the
+    core's, because Gm3's input is at vref, so their threshold is higher
+    and they stay further out of triode when hot. The table below gives
+    that ratio at code 8 (.ac at 200 Hz) with the diodes of Gm3 widened.
+    The last row is the final netlist, with the 2/36 um tails.
+
+    ==========================  ======  ======  ========  ======  =========
+    Gm3 diodes                  tt      fast    fast_hot  slow    slow_cold
+    ==========================  ======  ======  ========  ======  =========
+    as the core's (440 um)      3.739   3.713   4.106     3.802   3.731
+    1.5 times                   3.698   3.689   3.828     3.723   3.712
+    2 times                     3.663   3.669   3.637     3.654   3.698
+    2.5 times (final)           3.769   3.784   3.595     3.730   3.814
+    ==========================  ======  ======  ========  ======  =========
+
+    Twice the width holds the ratio, but the crest at code 8 at fast_hot
+    still stood 1.4% above tt, because code 8 is faster there and the
+    mirror delay of 3.10 adds to the crest. 2.5 times the width takes that
+    out as well: the shaper's crest gain at code 8 is 1.495 at tt and
+    1.494 at fast_hot (channel bench). 2.27 times left 0.6%.
+
+12.4 Detector droop and keeper
+    At fast_hot the reset pull-down XM11 leaked 0.31 nA from ``out`` in
+    hold (3.8 pA at tt), because the stack's middle node pull1 sat at
+    35 mV and left XM11 at -32 mV of gate voltage. After the crest ``out``
+    fell back to the baseline within about 100 us, so at code 1 every
+    charge under 10,000 e- read 0 or less and the slope over the charges
+    rose. The attempts are below, each on a 5,000 e- charge at code 1,
+    150 us after release (scratch copy of the linearity bench's timing).
+
+    =================================================  ====================  ==========================
+    Attempt                                            Leak from out, fh     Result
+    =================================================  ====================  ==========================
+    previous netlist                                   305 pA                -0.92 mV held at fh
+    XM11 and XM12 at L = 1 um                          2.5 nA                -0.97 mV held at fh
+    keeper of one 0.15/30 um PMOS from ib              0.3 pA                9.24 mV, fast -2.6% (below)
+    keeper under 1 nA, XM12 at 0.15 um (kept)          0.3 pA                9.15 mV, fast -0.5%
+    =================================================  ====================  ==========================
+
+    The 0.13 um device has the highest threshold of the lv NMOS lengths
+    (halo), so a longer switch leaks more: at ff, 85 C and 0.3 V of drain
+    with no gate drive, 0.74 nA per um at 0.13 um against 6.8 nA at 1 um.
+    A keeper on pull1 holds XM11 off with its gate below both ends. The
+    first keeper, about 5 nA, reached ``out`` through XM11 while late was
+    falling and raised the pedestal by 0.4 mV, past the balance of the
+    loop, so the next event first had to make up that offset. The
+    detector's held over crest at code 8 fell from 4.976 to 4.844 at fast.
+    A keeper of under 1 nA (five such devices in series, now one device
+    of 150 um, section 12.7) with XM12 at 0.15 um, which leaks less than
+    that at ff and 85 C, keeps pull1 near the supply. The detector's held
+    over crest at fast is then 4.949, 0.5% under the previous netlist, and
+    the rest of ``out`` after release is 0.35 mV higher at tt and 0.46 mV
+    at fast. A keeper on the replica's stack and a half-sized standing
+    current changed the held step by under 0.1% and were not kept.
+
+    What is left at fast_hot is the acquisition of 4.9: the held step at
+    code 8 over 5 times the crest is 0.959 at fast_hot, against 0.990 at
+    tt and 0.982 at slow.
+
+12.5 Gain window
+    The charge gain now spans the MIM corners and little else, so the
+    rows that bound it meet at one trim. The channel row at slow (held
+    ratio at least 0.88) sets the bottom and gain_tracking at fast_hot
+    (slope at most 16.58 mV/fC) the top, with the crossing channel row at
+    ss with bcs passives (at most 1.12) close behind. The table below
+    gives them for the steps taken (channel, linearity and crossing
+    channel benches).
+
+    ====================================================  ==========  ===============  ===========
+    Netlist                                               slow        fast_hot slope   ss_bcs_cold
+    ====================================================  ==========  ===============  ===========
+    2/36 um, 39 diode units, Gm3 at 2 times, C2 84.3 um   0.887       16.72            not run
+    the same with 37 units and C2 85.2 um                 0.881       not run          1.100
+    37 units, Gm3 at 2.5 times, C2 84.2 um (final)        0.883       16.46            1.110
+    ====================================================  ==========  ===============  ===========
+
+    The margins left are 0.3% at slow and 0.7% at fast_hot.
+
+12.6 Detector on slow pulses at fast_hot (open)
+    The model bench compares the model with the transistor channel at
+    codes 1, 8 and 63. At fast_hot the model reads 12.2% high at code 1 and
+    20,000 e-, and within 2.2% elsewhere (2.4% or less at the other
+    corners). The shaper's crest there is within 1% of the model, and the
+    transistor detector holds 4.35 times the crest against 4.90 at tt: on
+    a pulse of 31 us peaking time ``out`` tracks 1.5 mV (at sh_out) behind
+    the crest and stops short of it. A keeper on the replica's stack and a
+    switch that stops the feed's leakage in hold each moved the held step
+    by under 0.1%. The cause is not found, and model_agreement is listed
+    in ``signoff/pending``.
+
+12.7 Time steps after the change
+    Two benches stopped with the time step too small after the keeper and
+    the denser units were added, each at one corner or another. A chain of
+    five keeper devices with its four inner nodes stopped the system bench
+    in a reset at tt and fast. A single 150 um device, with 5 fF on pull1
+    and 10 fF on ``ib`` for its wiring and gate, lets it run at every
+    corner. The startup bench stopped 40 to 60 us into the ramp while x,
+    the CSA's fold node, rose to the supply, and which corner stopped
+    changed with every small change of the netlists, and with a step
+    limit of 2 us, a shunt of 1 Tohm on every node or more Newton
+    iterations alone. A truncation-error limit of 1 (``.option trtol=1``,
+    against ngspice's 7) with up to 200 Newton iterations a time point
+    lets every corner, crossing and supply and temperature end finish, in
+    about 55 s a run against 40 s.

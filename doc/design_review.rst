@@ -335,3 +335,10 @@ mode, which is not built yet, and stay open in ``signoff/pending``.
        notes, sections 6.8 and 6.9).
      - The README's table of CPU seconds per bench; ci_time in
        ``signoff/pending`` while over 25 minutes.
+   * - R28
+     - At ff, 1.32 V, 85 C code 1 peaked at 18.3 us, code 8 gave
+       17.5 mV/fC, small charges drooped away.
+     - serious
+     - Denser DAC units, wider Gm3 diodes, detector keeper (design notes,
+       section 12).
+     - Every row at fast_hot.

@@ -22,7 +22,7 @@ COMPRESSION = 10
 BENCH_COUNTS = {name: -(-value // COMPRESSION) for name, value in PRODUCT_COUNTS.items()}
 SETTLE_PEAKING_TIMES = 5
 PEAKING_TABLE = Path(__file__).resolve().parent / "peaking.toml"
-CORNERS = ("tt", "slow", "fast", "slow_cold")
+CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot")
 PEAKING_LINE = re.compile(r"^\* code (\d+) peaking (\S+)\s*$", re.MULTILINE)
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from gourdpulse import model  # noqa: E402
 from gourdpulse.spicefiles import read_rows  # noqa: E402
 
-CORNERS = ("tt", "slow", "fast", "slow_cold")
+CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot")
 ENC_LINE = re.compile(r"^\* code\s+(\d+):\s+([0-9.]+) e-$")
 
 
