@@ -14,7 +14,7 @@ devices only. A folded-cascode charge-sensitive amplifier (CSA) integrates
 the photodiode charge on a 0.5 pF MIM capacitor and returns it through a
 subthreshold PMOS. A Gm-C CR-RC shaper of three degenerated subthreshold OTAs
 forms a pulse whose peaking time follows the OTA bias current, which a 6-bit
-binary current-steering DAC sets from about 1.1 us (code 63) to 43 us
+binary current-steering DAC sets from about 1.1 us (code 63) to 44 us
 (code 1). An auto-zeroed peak detector holds the pulse height for the chip's
 10-bit ADC. The search logic ``gp_logic`` measures the noise of the held
 output at the present code and at a perturbed code, and steps toward the code
@@ -52,7 +52,11 @@ Port           Direction  Range                             Function
 3 Operating conditions
 ----------------------
 
-Every figure in section 4 holds over the conditions below, without trim.
+Every figure in section 4 holds over the conditions below, without trim,
+except the rows that section 4 names as missed. Of those, four miss at
+ff, 1.32 V and 85 C among other corners: the CSA open-loop gain, the charge
+gain at code 63, the supply ripple and the model's agreement with the
+transistors (section 8).
 
 =====================  =====================================================
 Condition              Range
@@ -73,40 +77,43 @@ Reset interval         at most ten peaking times from release to reading
 The figures below come from ``bash .ci/run`` on a clean clone of this
 revision, which runs ``signoff run signoff/gourdpulse.toml``. They are from the schematic
 of every block, with the DAC unit array simulated from its extracted layout
-(capacitance only). Min and Max are over the four sign-off corners (tt; ss,
+(capacitance only). Min and Max are over the five sign-off corners (tt; ss,
 1.08 V, 85 C, wcs passives; ff, 1.32 V, -20 C, bcs passives; ss, 1.08 V,
--20 C, wcs passives) and the conditions that the row names, and Typ is tt.
+-20 C, wcs passives; ff, 1.32 V, 85 C, bcs passives) and the conditions that
+the row names, and Typ is tt.
 
 =================================  ==================================  ========  ========  ========  ======
 Parameter                          Conditions                          Min       Typ       Max       Unit
 =================================  ==================================  ========  ========  ========  ======
-ENC at the best code               50 pF, 10 pA, detector noise in     536       647       706       e- rms
+ENC at the best code               50 pF, 10 pA, detector noise in     536       647       793       e- rms
 Best code for ENC                  50 pF, 10 pA                                  9
-Charge gain at code 8              20,000 e-, 50 ns pulse              13.61     14.97     16.43     mV/fC
-Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.50               18.04     mV/fC
-Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.889     0.980     1.082
-Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.696     0.783     0.862
-Held test charge height            code 8, over 75 mV                  0.886     0.988     1.090
-Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.27      0.44      1.66      % FS
-Peaking time, code 63                                                  0.87      1.10      1.40      us
-Peaking time, code 1                                                   33.9      43.1      50.1      us
-CSA phase margin                   5 to 50 pF                          56.9                84.1      deg
+Charge gain at code 8              20,000 e-, 50 ns pulse              13.52     14.99     16.52     mV/fC
+Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.53               17.61     mV/fC
+Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.882     0.982     1.084
+Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.682     0.772     0.853
+Held test charge height            code 8, over 75 mV                  0.887     0.990     1.079
+Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.38      0.60      1.68      % FS
+Peaking time, code 63                                                  0.88      1.11      1.41      us
+Peaking time, code 1                                                   31.6      43.5      50.3      us
+CSA phase margin                   5 to 50 pF                          56.9                86.5      deg
 CSA open-loop gain                 50 pF, 10 pA and 1 nA               76.8                96.0      dB
-Peak detector phase margin                                             58.2      66.1      72.4      deg
-Rest level of ``out``              after release, 30 samples           0.250               0.305     V
-Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.463               0.540     V
+Peak detector phase margin                                             58.2      66.1      72.2      deg
+Rest level of ``out``              after release, 30 samples           0.254               0.304     V
+Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.471               0.540     V
 DAC DNL                            extracted array, 30 samples                             0.095     LSB
 Power                              code 63                                       0.625               mW
 Power with the logic               code 63, logic at its fast corner             0.649               mW
-Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     461       692       714       e-/mV
-Start-up time                      supply ramp                         1.66      2.28      3.52      ms
+Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     460       689       830       e-/mV
+Start-up time                      supply ramp                         1.64      2.28      3.51      ms
 =================================  ==================================  ========  ========  ========  ======
 
 The figures under mismatch (30 samples, fixed seeds) are given below as the
 mean and the mean less and plus three sigma, from the mismatch record
 (``doc/mismatch.rst``). That record was made before the bias sink and the
-rest level of the CSA were changed and has not been run again; the
-30-sample rows of the table above come from this revision.
+rest level of the CSA were changed, and before the DAC units, Gm3's
+degeneration and the detector's keeper were changed for ff at 85 C. It has
+not been run again; the 30-sample rows of the table above come from this
+revision.
 
 ===========================  =========  ======  ==============  ==============
 Figure                       Corner     Mean    Mean - 3 sigma  Mean + 3 sigma
@@ -118,15 +125,15 @@ Peaking time, code 1 (us)    fast       34.32   33.06           35.57
 ===========================  =========  ======  ==============  ==============
 
 Three rows of the specification are missed on the schematic and are listed
-with their best figures in ``signoff/pending``: the CSA open-loop gain at
-slow (87.9 dB at 10 pA, 76.8 dB at 1 nA, against 90 dB) and the charge gain
-at the end codes (12.50 mV/fC at code 1 at slow_cold and 18.04 mV/fC at
-code 63 at fast, against 13.2 to 16.8 mV/fC). The gain at code 8, which the
+with their best figures in ``signoff/pending``: the CSA open-loop gain
+(87.9 dB at 10 pA and 76.8 dB at 1 nA at slow, 79.2 dB at 10 pA at ff and
+85 C, against 90 dB), the charge gain at the end codes (12.53 mV/fC at
+code 1 at slow_cold and 17.61 mV/fC at code 63 at fast, 17.50 mV/fC at ff
+and 85 C, against 13.2 to 16.8 mV/fC), and the model's agreement with the
+transistors at ff and 85 C (section 8). The gain at code 8, which the
 charge-gain row judges, is inside its band at every corner. The supply
 ripple row of the project (at most 100 e- per mV) is missed by a factor of
-five to seven, and the first baseline reading after a code change in the
-system bench lies 1.17 LSB from the settled ones at slow, against 1 LSB.
-Both are listed as well.
+five to eight and is listed as well.
 
 5 Charge gain, noise and pulse shape
 ------------------------------------
@@ -229,11 +236,17 @@ points at 20,000 and 100,000 electrons are the test of the model.
 =========  ====================  ==================  ================  ============
 Corner     Worst difference (%)  Rf exponent (mV)    Gate current (pA)  tau2 / tau1
 =========  ====================  ==================  ================  ============
-tt         0.75                  30.9                21.2              1.026
-slow       1.97                  37.2                7.4               1.095
-fast       0.76                  26.0                52.1              0.993
-slow_cold  0.93                  25.7                9.9               1.004
+tt         0.61                  30.9                21.3              1.039
+slow       2.46                  37.2                7.6               1.089
+fast       0.87                  26.0                52.3              1.009
+slow_cold  0.82                  25.7                10.0              1.029
+fast_hot   12.17                 37.7                16.9              0.973
 =========  ====================  ==================  ================  ============
+
+At fast_hot the worst difference is at code 1 and 20,000 electrons, where
+the transistor detector holds a slow crest 11% short and the model's one
+detector gain does not follow it (design notes, section 12.6). The other
+points at fast_hot agree within 2.2%.
 
 The long records (ENC against code at 10 pA and 1 nA, linearity at every
 code and the light-pulse gain) are in ``doc/model_records.rst``. The model's

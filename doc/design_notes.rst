@@ -1472,10 +1472,13 @@ the named corner.
     ====================================================  ==========  ===============  ===========
     2/36 um, 39 diode units, Gm3 at 2 times, C2 84.3 um   0.887       16.72            not run
     the same with 37 units and C2 85.2 um                 0.881       not run          1.100
-    37 units, Gm3 at 2.5 times, C2 84.2 um (final)        0.883       16.46            1.110
+    37 units, Gm3 at 2.5 times, C2 84.2 um (final)        0.882       16.46            1.110
     ====================================================  ==========  ===============  ===========
 
-    The margins left are 0.3% at slow and 0.7% at fast_hot.
+    The margins left, on the clean-clone CI run of the final netlists, are
+    0.3% at slow (0.882), 0.7% at fast_hot (16.46 mV/fC), 0.4% at fast,
+    whose slope is now the highest (16.52 mV/fC), and 0.9% at ss with bcs
+    passives (1.110).
 
 12.6 Detector on slow pulses at fast_hot (open)
     The model bench compares the model with the transistor channel at

@@ -42,55 +42,54 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (27 min 38 s wall time and 200 CPU minutes on 8 cores; a
-second clean-clone run of the same benches took 31 min 05 s and 222 CPU minutes; both are over the 25
-minutes aimed at, so `ci_time` stays in `signoff/pending`). They are from the schematic of every
+runs `signoff run` on the three configurations (35 min 37 s wall time and 254 CPU minutes on 8 cores,
+over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
 marked model, which come from the behavioural model, and the logic's rows, which come from its RTL or,
-for power, from its routed gate-level netlist. Typ is the tt corner, and Worst is the worst over the four
-sign-off corners (tt, slow, fast and slow_cold) and over the conditions the row names. The run ends in
+for power, from its routed gate-level netlist. Typ is the tt corner, and Worst is the worst over the five
+sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the conditions the row names. The run ends in
 `SIGNOFF OPEN`, and every unmet row is listed in `signoff/pending`.
 
 | Row | Limit | Typ | Worst | Where | Status |
 |---|---|---|---|---|---|
-| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.980 | 0.980 | tt | met |
-| channel: the same at every corner | 0.88 to 1.12 | 0.980 | 0.889 (up to 1.082) | slow_cold | met |
-| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.889 (up to 1.082) | slow, 1.08 V, -20 C | met |
-| channel_dark: no leakage | 0.88 to 1.12 | | 0.889 (up to 1.085) | slow_cold | met |
-| channel_1na: 1 nA of leakage | at least 0.65 | 0.783 | 0.696 | slow_cold | met |
-| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.968 to 1.006 | tt | met |
-| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.988 | 0.886 (up to 1.090) | fast | met |
-| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 647 e- (code 9) | 706 e- (down to 536) | slow | met |
+| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.982 | 0.982 | tt | met |
+| channel: the same at every corner | 0.88 to 1.12 | 0.982 | 0.882 (up to 1.084) | slow | met |
+| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.882 (up to 1.084) | slow, 1.08 V, 85 C | met |
+| channel_dark: no leakage | 0.88 to 1.12 | | 0.886 (up to 1.088) | slow | met |
+| channel_1na: 1 nA of leakage | at least 0.65 | 0.772 | 0.682 | slow | met |
+| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.969 to 1.006 | tt | met |
+| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.990 | 0.887 (up to 1.079) | fast_hot | met |
+| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 647 e- (code 9) | 793 e- (down to 536) | fast_hot | met |
 | enc_stretch (stretch) | at most 800 e- at tt | 647 e- | 647 e- | tt | met |
-| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.44% FS | 1.66% FS | fast | met |
-| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 14.97 | 13.61 (up to 16.43) | slow_cold | met |
-| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 14.97 | 16.43 | fast | met |
-| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.86 | 12.50 | slow_cold, code 1 | missed |
-| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.85 | 18.04 | fast, code 63 | missed |
+| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.60% FS | 1.68% FS | fast | met |
+| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 14.99 | 13.52 (up to 16.52) | slow | met |
+| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 14.99 | 16.52 (16.46 at fast_hot) | fast | met |
+| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.37 | 12.53 | slow_cold, code 1 | missed |
+| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.61 | 17.61 | fast, code 63 | missed |
 | csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | 93.8 dB | 76.8 dB (up to 96.0) | slow, 1 nA | missed |
 | csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 60.6 deg | 56.9 deg | slow_cold, 5 pF | met |
-| peaking_short | at most 1.5 us | 1.10 us | 1.40 us | slow | met |
-| peaking_long | at least 30 us | 43.1 us | 33.9 us | fast | met |
+| peaking_short | at most 1.5 us | 1.11 us | 1.41 us | slow | met |
+| peaking_long | at least 30 us | 43.5 us | 31.6 us | fast_hot | met |
 | peaking_monotonic | 0 reversals | 0 | 0 | every corner | met |
-| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.41 us | slow | met |
+| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.43 us | slow | met |
 | peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 33.1 us | fast | met |
 | dac_dnl: 30 samples, extracted array | at most 0.6 LSB | | 0.095 LSB | tt | met |
-| rest_level: released rest at out, 30 samples | at least 0.2 V | | 0.250 V | slow_cold | met |
+| rest_level: released rest at out, 30 samples | at least 0.2 V | | 0.254 V | slow_cold | met |
 | rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.540 V | tt | met |
 | power: code 63 | at most 0.8 mW | 0.625 mW | 0.625 mW | tt | met |
-| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 692 | 714 (down to 461) | slow_cold | missed |
+| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 689 | 830 (down to 460) | fast_hot | missed |
 | pd_phase_margin | at least 45 deg | 66.1 deg | 58.2 deg | fast | met |
-| shaper_phase_margin | at least 60 deg | 93.0 deg | 92.9 deg | fast | met |
-| startup | at most 10 ms | 2.28 ms | 3.52 ms | slow_cold | met |
+| shaper_phase_margin | at least 60 deg | 93.1 deg | 92.9 deg | fast | met |
+| startup | at most 10 ms | 2.28 ms | 3.51 ms | slow_cold | met |
 | startup_csa_level, startup_shaper_level, startup_supply | windows about the operating point | | met at every corner, supply and temperature end | | met |
-| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.094) | fast | met |
-| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 1.0 | 1.17 | slow | missed |
+| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.083) | fast_hot | met |
+| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 0 | 1 | slow | met |
 | system_frames, system_unknown_outputs | 29 frames, 0 | 29, 0 | 29, 0 | every corner | met |
 | system_adc, system_cosim, system levels and supply current | bench checks and windows | | met at every corner | | met |
-| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.68% | 2.12% | slow | met |
-| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | | 1.097 (down to 0.980) | slow | met |
-| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 31 and 74 | | met |
-| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model) | at most 5% | | 3.20% and 3.27% | | met |
+| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.61% | 12.2% (2.5% at slow) | fast_hot, code 1 | missed |
+| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | | 1.089 (down to 0.973) | slow | met |
+| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 72 and 113 | | met |
+| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model) | at most 5% | | 2.92% and 3.82% | | met |
 | search_bench: failed checks of the cocotb bench | 0 | | 0 | | met |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | | 0 | | met |
 | flow_violations: routing and DRC markers of the stock OpenROAD flow | 0 | | 0 | | met |
@@ -102,9 +101,9 @@ The crossing configuration `signoff/gourdpulse_crossings.toml` gave the figures 
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.869 (up to 1.117) | ff_wcs_hot | missed |
-| peaking_short: code 63 | at most 1.5 us | 1.27 us | ff_wcs_hot | met |
-| peaking_long: code 1 | at least 30 us | 22.4 us | ff_wcs_hot | missed |
+| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.878 (up to 1.110) | ff_wcs_hot | missed |
+| peaking_short: code 63 | at most 1.5 us | 1.31 us | ss_bcs_hot | met |
+| peaking_long: code 1 | at least 30 us | 37.7 us | ff_wcs_hot | met |
 | csa_phase_margin: 5 and 50 pF | at least 55 deg | 58.6 deg | ff_wcs_cold, 5 pF | met |
 
 The table below gives the run time of each bench on that run, summed over its runs (the wall time of each
@@ -114,21 +113,21 @@ slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9).
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| gourdpulse | linearity | 4 | 1,590 |
-| gourdpulse | dac_dnl | 30 | 1,425 |
-| gourdpulse | enc | 4 | 1,335 |
-| gourdpulse | startup | 31 | 1,246 |
-| gourdpulse | peaking | 4 | 1,057 |
-| gourdpulse | model | 8 | 1,020 |
-| gourdpulse | channel | 84 | 696 |
-| gourdpulse | system | 4 | 573 |
-| gourdpulse | peaking_ends | 60 | 447 |
-| gourdpulse | flow | 1 | 254 |
-| gourdpulse | csa_loop | 20 | 173 |
-| gourdpulse | supply | 4 | 112 |
-| gourdpulse | test_charge, shaper_loop, search, pd_loop, power, logic_reset | 15 | 227 |
-| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 107 |
-| gp_dac_array | dac_dnl | 30 | 1,189 |
+| gourdpulse | linearity | 5 | 1,814 |
+| gourdpulse | startup | 32 | 1,709 |
+| gourdpulse | enc | 5 | 1,538 |
+| gourdpulse | model | 10 | 1,516 |
+| gourdpulse | dac_dnl | 30 | 1,436 |
+| gourdpulse | peaking | 5 | 1,244 |
+| gourdpulse | system | 5 | 991 |
+| gourdpulse | channel | 87 | 834 |
+| gourdpulse | peaking_ends | 60 | 582 |
+| gourdpulse | flow | 1 | 298 |
+| gourdpulse | csa_loop | 25 | 214 |
+| gourdpulse | supply | 5 | 158 |
+| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 271 |
+| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 169 |
+| gp_dac_array | dac_dnl | 30 | 1,486 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
 same run its layout has no DRC error, matches its schematic in LVS, and gives 0.095 LSB of DNL over 30
