@@ -82,21 +82,21 @@ frame.
 
 The wait must last at least five peaking times at every code and corner.
 The peaking time times the code is not constant, as the frame's count
-assumes. It grows from 43 us at code 1 to 69 us at code 63 at tt, and to
-88 us at code 63 at slow, so a wait of a fixed number of code-cycles is
+assumes. It grows from 44 us at code 1 to 70 us at code 63 at tt, and to
+89 us at code 63 at slow, so a wait of a fixed number of code-cycles is
 shortest, in peaking times, at the high codes and the slow corner. The table
 below gives the wait in peaking times of the peaking bench at each sign-off
 corner (schematic, ``make peaking-table``). The least over all codes and
-corners is 5.54, at code 32 at slow. The earlier count of 2500 gave 3.65
+corners is 5.57, at code 25 at slow. The earlier count of 2500 gave 3.65
 at code 20 at slow.
 
-=========  ======  ======  ======  =========  ===========
-Code       tt      slow    fast    slow_cold  Wait (us)
-=========  ======  ======  ======  =========  ===========
-1          9.31    8.81    11.71   8.01       401.6
-8          7.29    5.94    9.16    7.00       51.6
-63         7.28    5.70    9.16    7.12       8.0
-=========  ======  ======  ======  =========  ===========
+=========  ======  ======  ======  =========  ========  ===========
+Code       tt      slow    fast    slow_cold  fast_hot  Wait (us)
+=========  ======  ======  ======  =========  ========  ===========
+1          9.23    8.04    11.83   7.98       12.72     401.6
+8          7.21    5.82    9.26    7.21       9.85      51.6
+63         7.17    5.65    9.06    6.80       7.71      8.0
+=========  ======  ======  ======  =========  ========  ===========
 
 The timing parameters and their product values are given in the table below.
 
@@ -208,12 +208,13 @@ neither changes the order of the frames (``make search``).
 =========  ===========  ============  =============
 Leakage    Worst steps  Worst excess  Settled codes
 =========  ===========  ============  =============
-10 pA      31           3.20%         3 to 7
-1 nA       74           3.27%         4 to 11
+10 pA      72           2.92%         3 to 7
+1 nA       113          3.82%         3 to 10
 =========  ===========  ============  =============
 
 On 120 seeds of the same rotation of start codes and rest shifts, run with a
-Python copy of the rule on the model, 3 seeds at 10 pA settled outside the 5%
+Python copy of the rule on the model's earlier typical parameter file and not
+run again since, 3 seeds at 10 pA settled outside the 5%
 band (code 2 once, code 9 twice) and none at 1 nA. The rule cannot settle
 above code 11, so a channel whose least-noise code is higher will run
 without settling. The design review (row R1) put the least-ENC code at
