@@ -10,7 +10,7 @@ The crossings configuration pairs slow transistors with bcs passives and fast tr
 1 Rows judged in CI
 --------------------
 
-CI runs the configuration's own rows. On this run it ended in ``SIGNOFF OPEN gourdpulse_crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults``. The table below lists every value, failures included.
+CI runs the configuration's own rows. On this run it ended in ``SIGNOFF OPEN gourdpulse_crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults``. The channel row is judged against the nominal gain, at code 8 only, so codes 1 and 63 and the band of 12% about the typical value are not checked at the crossings. The table below lists every value, failures included.
 
 ================  ====================  ======  ===============  ======
 Row               Where                 Value   Limit            Status

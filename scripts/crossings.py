@@ -132,6 +132,8 @@ def main():
             "schematic, with the DAC array extracted (capacitance only), from one run of `make crossings`.", "",
             "1 Rows judged in CI", "--------------------", "",
             f"CI runs the configuration's own rows. On this run it ended in ``{verdict}``. "
+            "The channel row is judged against the nominal gain, at code 8 only, so codes 1 and 63 and the "
+            "band of 12% about the typical value are not checked at the crossings. "
             "The table below lists every value, failures included.", ""]
     text += rst_table(("Row", "Where", "Value", "Limit", "Status"), rows_body) + [""]
     if failed:

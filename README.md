@@ -98,6 +98,8 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 | ip_power: channel at code 63 plus logic | at most 0.8 mW at tt | 0.649 mW | | tt | met |
 
 The crossing configuration `signoff/gourdpulse_crossings.toml` gave the figures below on the same run.
+Its channel row is judged against the nominal gain, at code 8 only, so codes 1 and 63 and the band of 12%
+about the typical value are not checked at the crossings.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
