@@ -13,6 +13,6 @@ The table below gives the held steps and the ballistic deficit at each code.
 ====  ================  ==================  ======  ===========
 Code  Short pulse (mV)  CsI(Tl) pulse (mV)  Ratio   Deficit (%)
 ====  ================  ==================  ======  ===========
-8     47.05             46.36               0.9855  1.5
-63    50.22             35.45               0.7060  29.4
+8     47.18             46.52               0.9859  1.4
+63    48.43             34.35               0.7093  29.1
 ====  ================  ==================  ======  ===========

@@ -158,12 +158,12 @@ recorded in ``doc/csi_pulse.rst``) and from the model.
 ====  ===================  ================
 Code  Schematic, loss (%)  Model, loss (%)
 ====  ===================  ================
-8     1.5                  1.1
-63    29.4                 22.0
+8     1.4                  1.1
+63    29.1                 21.6
 ====  ===================  ================
 
 The model's shaper is two first-order stages fitted to the response to a
-short charge, and it misses 7.4 points of the loss at code 63, so its
+short charge, and it misses 7.5 points of the loss at code 63, so its
 light-pulse curve below holds at the long peaking times only. At the short
 peaking times the schematic figures stand.
 
