@@ -285,7 +285,8 @@ in the named bench, at tt unless a corner is given.
     and 15 um2 mirror bottoms, and the peak gain goes as
     Gm2 / sqrt(Gm1 Gm3). Gm3 is now a copy of the Gm1/Gm2 core with only the
     three-finger output and gate dummies in place of out4, and every tail
-    unit, bias unit and DAC diode unit is 6/12 um (72 um2) instead of 2/4 um.
+    unit, bias unit and DAC diode unit is 72 um2 instead of 8 um2 (now
+    2/36 um, section 12.2).
     The same run (``signoff sim signoff/gourdpulse.toml channel --corner tt
     --samples 30``, schematic) now gives 0.962 to 0.992 (sigma 0.88%)
     around a nominal 0.976.
@@ -353,10 +354,12 @@ in the named bench, at tt unless a corner is given.
     ``signoff sim signoff/gourdpulse.toml peaking_ends --corner C --samples
     30``). With 38 diode units the long end kept only 3.9% over 30 us at
     fast (31.16 to 32.69 us, sigma 1.3%) and the short end 7.2% under
-    1.5 us at slow (1.364 to 1.392 us, sigma 0.5%), so the diode now has 39
-    units to centre both ends. The worst samples now keep 5.0% at the short
-    end and 5.9% at the long end. The full peaking bench, which judges
-    monotonicity over all codes, was not rerun on this netlist.
+    1.5 us at slow (1.364 to 1.392 us, sigma 0.5%), so the diode had 39
+    units to centre both ends, and the worst samples kept 5.0% at the short
+    end and 5.9% at the long end. With the 2/36 um units of section 12.2 the
+    diode has 37 units, and the clean-clone CI run gives 1.395 to 1.429 us
+    at code 63 at slow and 33.14 to 34.68 us at code 1 at fast over the
+    same 30 samples.
 
     ==========  ============================  ============================
     Corner      Code 63 (us)                  Code 1 (us)
