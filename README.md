@@ -42,8 +42,9 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (35 min 37 s wall time and 254 CPU minutes on 8 cores,
-over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`). They are from the schematic of every
+runs `signoff run` on the three configurations (35 min 37 s wall time and 254 CPU minutes on 8 cores; a
+second clean-clone run of the final commit, whose changes after it are documents, took 36 min 57 s and 265
+CPU minutes; both are over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
 marked model, which come from the behavioural model, and the logic's rows, which come from its RTL or,
 for power, from its routed gate-level netlist. Typ is the tt corner, and Worst is the worst over the five
