@@ -1486,7 +1486,7 @@ the named corner.
 12.6 Detector on slow pulses at fast_hot (open)
     The model bench compares the model with the transistor channel at
     codes 1, 8 and 63. At fast_hot the model reads 12.2% high at code 1 and
-    20,000 e-, and within 2.2% elsewhere (2.4% or less at the other
+    20,000 e-, and within 2.2% elsewhere (2.5% or less at the other
     corners). The shaper's crest there is within 1% of the model, and the
     transistor detector holds 4.35 times the crest against 4.90 at tt: on
     a pulse of 31 us peaking time ``out`` tracks 1.5 mV (at sh_out) behind
