@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gourdpulse import model  # noqa: E402
+from gourdpulse.search import CORNERS  # noqa: E402
 from gourdpulse.spicefiles import read_rows  # noqa: E402
 
-CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot")
 ENC_LINE = re.compile(r"^\* code\s+(\d+):\s+([0-9.]+) e-$")
 
 

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gourdpulse import model  # noqa: E402
+from gourdpulse.search import CORNERS  # noqa: E402
 
-CORNERS = ("tt", "slow", "fast", "slow_cold", "fast_hot")
 LEAKAGES = ((10e-12, "10 pA"), (1e-9, "1 nA"))
 ELECTRONS = np.array([1000, 2000, 5000, 10000, 20000, 50000, 100000])
 FULL_SCALE = 0.240
