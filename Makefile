@@ -5,11 +5,11 @@ CONFIG     := signoff/gourdpulse.toml
 CORNER     ?= tt
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-BENCHES    := channel test_charge enc linearity csa_loop peaking peaking_ends dac_dnl power pd_loop shaper_loop startup supply system
+BENCHES    := channel test_charge enc enc_search linearity csa_loop peaking peaking_ends dac_dnl power pd_loop shaper_loop startup supply system
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists gmid system-image layout layout-png test signoff $(BENCHES) model-params model-records datasheet search logic-reset peaking-table flow mismatch crossings csi clean
+.PHONY: all netlists gmid system-image layout layout-png test signoff $(BENCHES) model-params enc-table model-records datasheet search logic-reset peaking-table flow mismatch crossings csi clean
 
 all: netlists gmid system-image
 
@@ -61,15 +61,22 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---- behavioural model ----
-# Parameter files from the block runs of the model bench at each corner; the
-# typical one feeds the search bench.
+# Parameter files from the block runs of the model bench at each corner, one
+# at each leakage of the search; the typical ones feed the search bench.
 MODEL_CORNERS := tt slow fast slow_cold fast_hot
 
 model-params:
 	for corner in $(MODEL_CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner --at compare=0 && \
-	    cp build/signoff/gourdpulse.sim.model/spec/model/$${corner}_compare_0.0/params_$$corner.toml gourdpulse/ || exit 1; \
+	    cp build/signoff/gourdpulse.sim.model/spec/model/$${corner}_compare_0.0/params_$${corner}_10pa.toml \
+	       build/signoff/gourdpulse.sim.model/spec/model/$${corner}_compare_0.0/params_$${corner}_1na.toml gourdpulse/ || exit 1; \
 	done
+
+# The schematic's ENC of an event at release at every code and both leakages
+# of the search, at tt, which the search bench prints its settled codes on
+enc-table:
+	signoff sim $(CONFIG) enc_search --corner tt
+	cp build/signoff/gourdpulse.sim.enc_search/spec/enc_search/tt/enc_schematic.toml gourdpulse/
 
 # ENC against code, linearity at every code and the light-pulse gain
 model-records:

@@ -158,12 +158,12 @@ recorded in ``doc/csi_pulse.rst``) and from the model.
 ====  ===================  ================
 Code  Schematic, loss (%)  Model, loss (%)
 ====  ===================  ================
-8     1.4                  1.1
-63    29.1                 21.6
+8     1.4                  1.2
+63    29.1                 25.5
 ====  ===================  ================
 
 The model's shaper is two first-order stages fitted to the response to a
-short charge, and it misses 7.5 points of the loss at code 63, so its
+short charge, and it misses 3.6 points of the loss at code 63, so its
 light-pulse curve below holds at the long peaking times only. At the short
 peaking times the schematic figures stand.
 
@@ -198,11 +198,13 @@ least. Three parts of the original were changed for a 1.2 V process.
 7 Search
 --------
 
-The search compares the present code c with c + d, d = max(1, c/4), and
-steps toward the lower figure, with codes clamped to 1 to 63. Its sequencer,
-registers and rule are described in ``doc/logic.rst``. The self-checking
-cocotb bench runs the RTL in Icarus around the model's typical parameters
-with 20 seeds at each leakage. The figures of the last search bench run are
+The search compares the present code c with c + d or c - d, d = c/4 (at
+least 2 until it is first halved, and halved at most twice), and steps
+toward the lower figure, with codes clamped to 1 to 63. It settles at codes
+1 to 19. Its sequencer, registers and rule are described in
+``doc/logic.rst``. The self-checking cocotb bench runs the RTL in Icarus
+around the model's typical parameters, fitted at each leakage, with 20
+seeds at each leakage. The figures of the last search bench run are
 given in the README's results, and the codes over the steps of every seed
 are plotted below (model).
 
@@ -218,16 +220,21 @@ exponential I-V around the standing current of the leakage and the input
 device's gate current, and csa_out follows with the CSA's rise time. The CR
 stage is a follower-integrator (tau1) and the RC stage gives the gain, with
 a small expansion at full scale, through tau2. The detector adds its gain
-less a release offset at each code. The noise is shot, series 1/f and series
-white at the input, and the shaper's own 1/f at sh_out. Seeded records of
-that noise, read through a 10-bit ADC of 0.2 to 1.0 V, feed the search
-bench.
+less a release offset at each code. The noise is shot, Rf's 1/f (which grows
+with the square of its current), series 1/f and series white at the input,
+the shaper's own 1/f, which falls with the code's current, and 1/f at
+sh_out. Seeded records of that noise, read through a 10-bit ADC of 0.2 to
+1.0 V, feed the search bench.
 
 Its parameters come from block runs at each corner through the model bench
-(``python3 -m gourdpulse.model_bench``): CSA operating points at 10 and
-100 pA, .noise of sh_out, the channel's response to 1,000 electrons at
-codes 1, 8 and 63 probed at csa_out, v1, sh_out and out, the crest at
-50,000 electrons, and the detector alone. The model's held step is compared
+(``python3 -m gourdpulse.model_bench``), made at 10 pA and again at 1 nA,
+with one parameter set fitted at each leakage: the CSA operating point with
+Rf's current and transconductance, .noise of sh_out at codes 1, 3, 8 and
+63, the channel's response to 1,000 electrons at the same codes probed at
+csa_out, v1, sh_out and out, the crest at 50,000 electrons, and the
+detector alone. The enc_search bench holds the model's ENC of an event at
+release against the schematic's at 23 codes and both leakages at tt (rows
+``model_enc_10pa`` and ``model_enc_1na``, at most 5%). The model's held step is compared
 with a transistor channel run at codes 1, 8 and 63 and at 1,000, 20,000 and
 100,000 electrons. The worst difference at each corner is given below
 (model against schematic). The offsets are fitted at 1,000 electrons, so the

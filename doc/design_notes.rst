@@ -574,11 +574,12 @@ Layout
     excursion over two peaking times, so the long frames of the low codes
     carry more slow noise than the ENC of an event at release. A halving
     took codes 12 to 15 straight from d = 3 to d = 1, where the walk could
-    settle. The search now probes the lower side first after every move,
-    counts reversals over the moves until a second move in the same
-    direction, and halves d once only, after six reversals, rounding up.
-    The search bench reads 38 steps and 3.19% at 10 pA, 87 steps and 3.27%
-    at 1 nA, with no failure.
+    settle. The search then probed the lower side first after every move,
+    counted reversals over the moves until a second move in the same
+    direction, and halved d once only, after six reversals, rounding up
+    (the halving changed again in 7.9). The search bench then read 38
+    steps and 3.19% at 10 pA, 87 steps and 3.27% at 1 nA, with no failure,
+    around the model of that time (7.8).
 
 6.7 Bench speed-up
     CI took 31 min 50 s on 8 cores, over its aim of 30 minutes. The ngspice
@@ -861,12 +862,81 @@ Layout
     The search figure is the spread of the peak-held baseline over a frame of
     two peaking times, while the model's ENC is that of the held step for an
     event at release. At 10 pA both have their least value at code 4. At
-    1 nA the ENC is least at code 6, while the figure is nearly flat from
-    code 6 to code 16, so a search that ends at code 14 to 18 lies 7 to 12%
-    above the least ENC. With the ENC weighted over one peaking time instead
-    of the crest time, the least ENC moved to code 12 and the searches at
-    10 pA ended low. The crest time is kept, because it is the held step of an
-    event at release.
+    1 nA the ENC is least at code 12 and lies within 2.5% of it from code 7
+    to code 20, while the figure falls by 4 to 7% a code up to code 8 and is
+    flat within 3% from code 17 to code 37, where the ENC reaches 12% above
+    its least (model at tt, a scratch run of its frame rule over 8,192
+    frames at each code). With the ENC weighted over one peaking time instead
+    of the crest time, the least ENC moved and the searches at 10 pA ended
+    low. The crest time is kept, because it is the held step of an event at
+    release.
+
+7.8 Model ENC at 1 nA
+    The model took its noise from the block runs at 10 pA and reached 1 nA
+    by adding shot noise for the leakage and Rf's current. The enc_search
+    bench (schematic at tt, 23 codes) put the least ENC of an event at
+    release at code 4 (467.6 e-) with 10 pA and at code 12 (639.6 e-) with
+    1 nA, while that model was up to 12.0% off at 10 pA (codes 1 and 63)
+    and 28.7% at 1 nA (code 1), and put the least at 1 nA at code 6, which
+    the schematic puts 5.8% above its least. Split by cause on the same
+    runs:
+
+    - The crest at 1 nA was 4.5% low. Rf's exponent, taken between the
+      levels at two leakages, was 30.8 mV, while Rf's own current over its
+      transconductance at 1 nA is 33.3 mV; and 1/Cf, read 1 us after the
+      charge, had lost a few percent to Rf's decay, whose time constant is
+      near 16 us at 1 nA.
+    - The crest time of the two-stage fit was 8% early at code 1 with 1 nA
+      and about 15% late at code 63, and the held noise of an event at
+      release follows the crest time.
+    - Rf's own noise (its drain current noise, 1/f and gate current) made
+      45% of the sh_out noise from 300 Hz to 20 kHz at 1 nA (scratch noise
+      split at tt, code 8), and the fit at code 8 alone left the shaper's
+      own noise, which falls with the code's current, unfitted.
+
+    The model bench now runs every block run at 10 pA and at 1 nA and fits
+    one parameter set at each: Rf's exponent from its own current and
+    transconductance at that leakage, 1/Cf with Rf's decay undone, tau2 set
+    so that the fitted crest comes at the measured crest time, and six noise
+    terms (shot, Rf 1/f, series 1/f and white at the input, the shaper's own
+    1/f falling with the code, and 1/f at sh_out) fitted to the sh_out
+    spectra of codes 1, 3, 8 and 63, each point weighted by its share of the
+    held variance. The enc_search bench at tt then reads the model within
+    3.46% at 10 pA (code 63) and 4.31% at 1 nA (code 2), with the least at
+    codes 4 and 12 as on the schematic, and the model bench reads 0.744% and
+    a tau ratio of 0.938 at tt.
+
+7.9 Search on the corrected model
+    Around the corrected model the search of 7.7 read 38 steps and 3.33% at
+    10 pA, but 133 steps and 5.73% at 1 nA: four of the five seeds that
+    start at code 1 settled at code 5 (search bench, 20 seeds). One
+    estimate of the figure has a relative spread of 5.4% at 1 nA, while
+    codes 5 and 6 differ by 5% (model, 300 estimates a code, scratch run), so
+    a climb at d = 1 stops where the figure is still falling. Three
+    attempts, each a search bench run of 20 seeds on a copy of the logic:
+
+    - Six reversals at d = 1 to settle: 78 steps and 3.33% at 10 pA, 173
+      steps and 5.73% at 1 nA (not kept).
+    - Eight reversals: 156 steps at 10 pA, two seeds unsettled after 200
+      steps at 1 nA, 5.73% (not kept).
+    - A step of at least 2 before the first halving, and a second halving
+      after six more reversals at d > 1, so that d = 1 reaches code 19: 91
+      steps and 3.33% at 10 pA, 114 steps and 1.43% at 1 nA (kept).
+
+    On 120 seeds a leakage (``tests/search/run.py --seeds 120``), the
+    rule before the change (on a copy of the previous logic) read 61 steps and no seed outside the band at
+    10 pA, but at 1 nA 14 seeds settled at codes 4 and 5 (up to 13.57%)
+    and two did not settle. The kept rule settles every seed, within 99
+    steps at 10 pA and 161 at 1 nA, with two seeds outside the band at each
+    leakage: codes 9 (5.24%) and 15 (13.86%) at 10 pA, codes 4 (8.78%) and
+    3 (13.57%) at 1 nA. These stay listed in ``signoff/pending``. A scratch
+    copy of the rule in Python on the model's frames, which settled seeds 64
+    and 119 at 10 pA and seed 45 at 1 nA where the bench did, though not
+    every seed alike, put 1,024 baseline frames and four test frames an
+    estimate at no miss in 240 seeds at 1 nA but 5 at 10 pA, for four times
+    the search time; it was not built. Near the edges of the
+    band the ENC changes by 1 to 3% a code, under the spread of one
+    estimate.
 
 8 Supply rejection
 ------------------

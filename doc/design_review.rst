@@ -233,8 +233,9 @@ reviewed by reviewers who had no part in them. The search rule of the plan
 (perturbation d = max(1, c/4), settled after four reversals at d = 1) cannot
 settle above code 7, and at 1 nA it wandered over a flat figure, so the
 search now probes the lower side first, counts reversals over its moves and
-halves d once after six reversals (``doc/logic.rst``, section 6, and the
-design notes, section 6.6). It can therefore settle at codes 1 to 11 only.
+halves d after six reversals (``doc/logic.rst``, section 6, and the
+design notes, sections 6.6 and 7.9). It keeps d at 2 or more until the first
+halving and halves it at most twice, so it settles at codes 1 to 19 only.
 The model's ENC is that of the held step for an event at release, while the
 search figure holds the largest excursion over a frame, and the two differ
 at 1 nA (design notes, section 7.7). Both stand as open questions for the
@@ -342,3 +343,8 @@ mode, which is not built yet, and stay open in ``signoff/pending``.
      - Denser DAC units, wider Gm3 diodes, detector keeper (design notes,
        section 12).
      - Every row at fast_hot.
+   * - R29
+     - The model's 1 nA noise came from 10 pA runs; the search passed on it.
+     - serious
+     - Fits at both leakages; search rule changed (design notes, 7.8, 7.9).
+     - model_enc_10pa, model_enc_1na; search rows.

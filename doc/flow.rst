@@ -84,25 +84,26 @@ Derate                       ``-early 0.95``, ``-late 1.05``               5% on
 The figures below come from ``signoff sim signoff/gourdpulse.toml flow
 --corner tt`` on the routed layout of the logic with its extracted
 parasitics, and the channel's schematic with the extracted DAC array. The
-run took 3 min 30 s of wall time on two cores. It printed
-``violations = 0`` and ``worst_slack_ns = 0.177``, the hold slack of ``clk``
-at the fast corner. The table below gives the figures of each corner.
+run took 4 min 25 s of wall time, with other runs on the machine. It
+printed ``violations = 0`` and ``worst_slack_ns = 0.163``, the hold slack
+of ``clk`` at the fast corner. The table below gives the figures of each corner.
 
 ==============================  ======  ======  ==========
 Figure                          Slow    Fast    Limit
 ==============================  ======  ======  ==========
 Detailed-route DRC errors       0               at most 0
-Setup slack, ``clk`` (ns)       74.793  77.960  at least 0
-Setup slack, asynchronous (ns)  78.018  79.254  at least 0
-Hold slack, ``clk`` (ns)        0.445   0.177   at least 0
-Hold slack, asynchronous (ns)   19.385  19.727  at least 0
-Logic power (uW)                16.70   23.87   at most 50
+Setup slack, ``clk`` (ns)       74.649  77.918  at least 0
+Setup slack, asynchronous (ns)  78.158  79.310  at least 0
+Hold slack, ``clk`` (ns)        0.417   0.163   at least 0
+Hold slack, asynchronous (ns)   19.626  19.816  at least 0
+Logic power (uW)                16.99   24.26   at most 50
 ==============================  ======  ======  ==========
 
-The channel drew 0.6202 mW at code 63 at tt in the same run, so the IP
-draws 0.6440 mW (at most 0.8 mW). The routed block holds 2,632 standard
-cells with 217 flip-flops and one clock gate, 31,288 um2 of cells on a
-272.4 um square die (56% utilisation).
+The channel drew 0.6253 mW at code 63 at tt in the same run, so the IP
+draws 0.6496 mW (at most 0.8 mW). The routed block's final netlist holds
+2,713 standard-cell instances with 218 flip-flops and one clock gate, and
+the flow reports 32,068 um2 of design area on a 273.5 um square die (57%
+utilisation).
 
 The power of the logic before the clock gate, from the same activity run on
 the routed block of the previous revision, and the power with OpenSTA's
@@ -120,21 +121,22 @@ Logic power                                Slow      Fast
 Single clock, default activity (flow)      470 uW    720 uW
 Single clock, activity of the run          201.8 uW  309.0 uW
 Gated clock, activity of the run           22.05 uW  32.01 uW
-Gated clock, small clock buffers           16.70 uW  23.87 uW
+Gated clock, small clock buffers           16.99 uW  24.26 uW
 =========================================  ========  ========
 
-At the fast corner the 23.87 uW are 13.22 uW in the flip-flops (9.56 uW of
-it in the 12 of the timer), 7.94 uW in the clock tree and the gate, and
-2.71 uW in the other cells. 0.92 uW of the total is leakage. The flow's own
-final report, with default activity on the data nets, now gives 36 uW at
-slow and 53 uW at fast, because that activity does not pass through the
+On the revision before the search's second halving, the 23.87 uW drawn
+at the fast corner were 13.22 uW in the flip-flops (9.56 uW of it in the
+12 of the timer), 7.94 uW in the clock tree and the gate, and 2.71 uW in
+the other cells, with 0.92 uW of leakage. The flow's own final report,
+with default activity on the data nets, gives 33.7 uW at slow and 49.7 uW
+at fast in the run above, because that activity does not pass through the
 clock gate.
 
 3 Limitations
 -------------
 
 The activity run starts at the reset code 8, and the searches of the search
-bench settle at codes 3 to 11. A search at code 63 runs about 4.4 times as
+bench settle at codes 2 to 18. A search at code 63 runs about 4.4 times as
 many frames a second. A scratch run of the same flow with ``START_CODE`` set
 to 63 (through the flow's ``VERILOG_TOP_PARAMS``), with the same activity
 testbench through the first two estimates at codes 63 and 48, gave

@@ -45,7 +45,7 @@ Register             Bits   Content
 ===================  =====  ====================================================
 ``base``             6      present code of the search
 ``up``               1      side of the next probe (1 toward higher codes)
-``halved``           1      perturbation halved, rounded up
+``halvings``         2      halvings of the perturbation, 0 to 2
 ``holds``            3      comparisons won by the present code at d = 1
 ``wide_holds``       3      comparisons won by the present code at d > 1
 ``moved_up``         1      direction of the last move (with ``moved``)
@@ -173,10 +173,11 @@ only the first estimate after reset can meet in practice.
 6 Search
 --------
 
-The perturbation is d = max(1, c / 4) for code c (c shifted right by two).
-The probe is c + d or c - d by the side ``up``, clamped to 1 to 63. At code
-63 the probe is always downward and at code 1 always upward. Each step is one
-comparison of the present code with its probe, from two fresh estimates:
+The perturbation is d = c / 4 for code c (c shifted right by two), at least
+2 until the first halving. The probe is c + d or c - d by the side ``up``,
+clamped to 1 to 63. At code 63 the probe is always downward and at code 1
+always upward. Each step is one comparison of the present code with its
+probe, from two fresh estimates:
 
 - If the probe has the lower figure, the search moves to it, and the next
   probe is on the lower side.
@@ -186,39 +187,49 @@ comparison of the present code with its probe, from two fresh estimates:
 
 Both counts are kept over the moves, and they are cleared only by a second
 move in the same direction as the last one, which marks a walk down or up a
-slope. Six reversals at d greater than 1 halve d once, rounding up, so the
-perturbation of codes 8 to 11 becomes 1 and that of codes 12 and above stays
-2 or more. Four reversals at d = 1 set ``settled``, which can therefore
-happen at codes 1 to 11 only. The search then stops, the code holds, and the
+slope. Six reversals at d greater than 1 halve d, rounding up, at most
+twice: after one halving d is c / 8 rounded up, 1 at codes 1 to 11, and
+after two it is c / 16 rounded up, 1 at codes 1 to 19. Four reversals at
+d = 1 set ``settled``, which can therefore happen at codes 1 to 19 only,
+and only after a halving. The search then stops, the code holds, and the
 sequencer keeps running baseline frames at that code, without test frames,
 so that the chip's ADC sees the held output of every frame. A new search
 needs a reset.
 
-The lower side is probed first after a move, and the halved step is
-limited to codes 11 and below, because the figure weights slow noise more
-than the ENC of an event at release does. The baseline reading holds the
-largest excursion over two peaking times, which at 1 nA makes the figure
-nearly flat from code 6 to code 19 (least near codes 10 to 12), while the
-ENC is least at code 6 and is 5.5% above that at code 13. The figures of
-the search bench with this rule, from the clean-clone CI run with the
-committed typical parameter file, are given in the table below. The bench
-gave the same figures after the longer wait and the clock gate, because
-neither changes the order of the frames (``make search``).
+One estimate of the figure has a relative spread of about 5% (the spread
+of 256 readings and one test height), and at 1 nA neighbouring low codes
+differ by about as much, so a walk at d = 1 could stop at codes 4 and 5,
+which lie 6 to 9% above the least ENC. The step of at least 2 before the
+first halving makes a climb from the low codes compare codes two apart.
+The lower side is probed first after a move, and settling is limited to
+codes 19 and below, because the baseline reading holds the largest
+excursion over two peaking times, which weights slow noise more than the
+ENC of an event at release does. At 1 nA the figure is flat within 3% from
+code 17 to code 37, while the ENC is least at code 12, lies within 2.5% of
+it from code 7 to code 20 and is 12% above it at code 37. At 10 pA both
+are least at code 4 (model records, and design notes, section 7.7).
 
-=========  ===========  ============  =============
-Leakage    Worst steps  Worst excess  Settled codes
-=========  ===========  ============  =============
-10 pA      72           2.92%         3 to 7
-1 nA       113          3.82%         3 to 10
-=========  ===========  ============  =============
+The figures of the search bench with this rule, with the committed typical
+parameter files, are given in the table below (``make search``). The
+schematic excess is that of the settled code on the schematic's ENC at tt
+from the enc_search bench.
 
-On 120 seeds of the same rotation of start codes and rest shifts, run with a
-Python copy of the rule on the model's earlier typical parameter file and not
-run again since, 3 seeds at 10 pA settled outside the 5%
-band (code 2 once, code 9 twice) and none at 1 nA. The rule cannot settle
-above code 11, so a channel whose least-noise code is higher will run
-without settling. The design review (row R1) put the least-ENC code at
-1 nA near code 14 before the behavioural model placed it at code 6.
+=========  ===========  ============  ================  =============
+Leakage    Worst steps  Worst excess  Schematic excess  Settled codes
+=========  ===========  ============  ================  =============
+10 pA      91           3.33%         4.38%             2 to 6
+1 nA       114          1.43%         2.24%             8 to 18
+=========  ===========  ============  ================  =============
+
+On 120 seeds a leakage of the same rotation of start codes and rest
+shifts (``tests/search/run.py --seeds 120``, with this rule and the
+committed parameter files), every seed settled, within 99 steps at 10 pA
+and 161 at 1 nA, and two seeds at each leakage settled outside the 5% band:
+code 9 (5.24%) and code 15 (13.86%) at 10 pA, code 4 (8.78%) and code 3
+(13.57%) at 1 nA. These misses are listed in ``signoff/pending``. One
+estimate's spread of about 5% is the limit: near the edges of the band the
+ENC changes by 1 to 3% a code, and a walk at d = 1 can stop there (design
+notes, section 7.9).
 
 7 Verification
 --------------
@@ -226,9 +237,11 @@ without settling. The design review (row R1) put the least-ENC code at
 7.1 Search bench
     ``make search`` runs the sign-off bench ``search`` (``tests/search/run.py``),
     a cocotb testbench on Icarus around the behavioural model of the channel
-    with its typical parameter file. Each seed starts from reset at one of
-    codes 1, 8, 32 and 63 (``START_CODE`` of that build) and runs until
-    ``settled`` rises, or fails after 200 steps. There are 20 seeds at 10 pA
+    with its typical parameter files, one fitted at each leakage
+    (``gourdpulse/params_tt_10pa.toml`` and ``params_tt_1na.toml``). Each
+    seed starts from reset at one of codes 1, 8, 32 and 63 (``START_CODE``
+    of that build) and runs until ``settled`` rises, or fails after 200
+    steps. There are 20 seeds at 10 pA
     and 20 at 1 nA. The model's rest level moves by 20 mV from one seed to
     the next, over -40 to +40 mV. On every ``adc_start`` the bench takes the
     held voltage of that frame from the model (a test frame when ``tp`` rose
@@ -251,8 +264,11 @@ without settling. The design review (row R1) put the least-ENC code at
 
     The steps of a seed are its comparisons, counted as pairs of test frames.
     The excess is the model's ENC at the settled code over its least ENC over
-    all 63 codes. The bench prints the worst steps and excess of each leakage
-    over its seeds and the sum of failed checks and unsettled seeds. A seed
+    all 63 codes, at that leakage. The bench prints the worst steps and
+    excess of each leakage over its seeds, the worst excess on the
+    schematic's ENC table (``gourdpulse/enc_schematic.toml``, from the
+    enc_search bench at tt by ``make enc-table``), and the sum of failed
+    checks and unsettled seeds. A seed
     that has not settled after 200 steps is stopped and counts as 201 steps
     and one failure, with the excess of the code it holds. A failed check
     fails that seed's test, and the bench then exits non-zero after printing
@@ -281,7 +297,7 @@ without settling. The design review (row R1) put the least-ENC code at
     ``gradient_sign`` inverts the comparison, so the search climbs toward the
     higher figure, and row ``search_enc_10pa`` must fail. With the patch
     applied to the present logic, a run of the search bench read an excess of
-    105.00% at 10 pA and 59.90% at 1 nA, and 16 of the 40 seeds did not
+    66.68% at 10 pA and 43.03% at 1 nA, and 8 of the 40 seeds did not
     settle.
 
 7.4 System bench

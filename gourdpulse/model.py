@@ -15,13 +15,16 @@ ADC_BITS = 10
 ADC_LOW = 0.2
 ADC_HIGH = 1.0
 CODES = range(1, 64)
-FIT_CODES = (1, 8, 63)
+FIT_CODES = (1, 3, 8, 63)
+# The leakages of the search. The block runs are made at each, and the model
+# fits one parameter set at each: params_CORNER_NAME.toml.
+LEAKAGES = {"10pa": 10e-12, "1na": 1e-9}
 
 SECTIONS = {
     "csa": ("charge_gain", "rise", "rest", "slope", "gate_current"),
     "shaper": ("codes", "tau1", "tau2", "gain", "expansion", "offset"),
     "detector": ("gain", "rest"),
-    "noise": ("shot", "flicker", "white", "output_flicker", "leakage"),
+    "noise": ("shot", "rf_flicker", "flicker", "white", "shaper_flicker", "output_flicker", "leakage"),
 }
 
 
@@ -43,10 +46,12 @@ class Params:
     detector_gain: float
     detector_rest: float    # held output after release, V
     shot: float             # input current noise, A^2/Hz, leakage's own shot noise removed
+    rf_flicker: float       # A^2, 1/f noise of Rf's current at the input
     flicker: float          # A^2/Hz^2, series 1/f referred to the input current
     white: float            # A^2/Hz^3, series white referred to the input current
+    shaper_flicker: float   # V^2, 1/f noise of the transconductors at the shaper input, at code 1
     output_flicker: float   # V^2, 1/f noise of the shaper at sh_out
-    leakage: float          # leakage of the noise fit, A
+    leakage: float          # leakage of the fit, A
 
     def shaping(self, code):
         """tau1, tau2 and gain at any code, interpolated in log(code) between the fitted codes."""
@@ -86,9 +91,16 @@ def load_params(path):
         codes=list(shaper["codes"]), tau1=list(shaper["tau1"]), tau2=list(shaper["tau2"]),
         shaper_gain=list(shaper["gain"]), expansion=list(shaper["expansion"]), offset=list(shaper["offset"]),
         detector_gain=detector["gain"], detector_rest=detector["rest"],
-        shot=noise["shot"], flicker=noise["flicker"], white=noise["white"],
-        output_flicker=noise["output_flicker"], leakage=noise["leakage"],
+        shot=noise["shot"], rf_flicker=noise["rf_flicker"], flicker=noise["flicker"], white=noise["white"],
+        shaper_flicker=noise["shaper_flicker"], output_flicker=noise["output_flicker"], leakage=noise["leakage"],
     )
+
+
+def params_path(folder, corner, name):
+    """The parameter file fitted at one corner and at the leakage of that name."""
+    if name not in LEAKAGES:
+        raise ValueError(f"no fit at a leakage named {name}")
+    return Path(folder) / f"params_{corner}_{name}.toml"
 
 
 def write_params(params, path, header):
@@ -176,25 +188,39 @@ def input_noise(params, frequency, leakage):
     """Input current noise density, A^2/Hz.
 
     The fitted white term holds Rf's shot noise at the fitting leakage; Rf
-    carries any change of leakage, and the leakage brings its own shot noise.
+    carries any change of leakage, and the leakage brings its own shot
+    noise. Rf's 1/f noise grows with the square of its current.
     """
     shot = params.shot + 2 * ELECTRON * (leakage - params.leakage) + 2 * ELECTRON * leakage
-    return max(shot, 0.0) + params.flicker * frequency + params.white * frequency ** 2
+    rf_scale = ((leakage + params.gate_current) / (params.leakage + params.gate_current)) ** 2
+    return (max(shot, 0.0) + params.rf_flicker * rf_scale / frequency
+            + params.flicker * frequency + params.white * frequency ** 2)
+
+
+def csa_transfer(params, frequency, leakage):
+    """Input current to csa_out, V/A, linearised at rest: Cf with Rf's pole."""
+    tau_f = params.slope / (params.charge_gain * (leakage + params.gate_current))
+    s = 2j * math.pi * frequency
+    return params.charge_gain * tau_f / (1 + s * tau_f) / (1 + s * params.rise)
+
+
+def shaper_transfer(params, code, frequency):
+    """csa_out to sh_out: the CR stage, then the RC stage with its gain."""
+    tau1, tau2, gain = params.shaping(code)
+    s = 2j * math.pi * frequency
+    return gain * (s * tau1 / (1 + s * tau1)) / (1 + s * tau2)
 
 
 def transfer(params, code, frequency, leakage):
     """Input current to sh_out, V/A, linearised at rest."""
-    tau1, tau2, gain = params.shaping(code)
-    tau_f = params.slope / (params.charge_gain * (leakage + params.gate_current))
-    s = 2j * math.pi * frequency
-    csa = params.charge_gain * tau_f / (1 + s * tau_f) / (1 + s * params.rise)
-    return csa * gain * (s * tau1 / (1 + s * tau1)) / (1 + s * tau2)
+    return csa_transfer(params, frequency, leakage) * shaper_transfer(params, code, frequency)
 
 
 def output_noise(params, code, frequency, leakage):
-    """sh_out noise density, V^2/Hz: the input noise through the channel, and the shaper's own 1/f."""
+    """sh_out noise density, V^2/Hz: the input noise through the channel and the shaper's own 1/f."""
     through = input_noise(params, frequency, leakage) * np.abs(transfer(params, code, frequency, leakage)) ** 2
-    return through + params.output_flicker / frequency
+    shaper = params.shaper_flicker / (code * frequency) * np.abs(shaper_transfer(params, code, frequency)) ** 2
+    return through + shaper + params.output_flicker / frequency
 
 
 def enc(params, code, leakage):

@@ -8,7 +8,8 @@ import tomllib
 from pathlib import Path
 from xml.etree import ElementTree
 
-LEAKAGES = {"10pa": 10e-12, "1na": 1e-9}
+from gourdpulse.model import LEAKAGES
+
 START_CODES = (1, 8, 32, 63)
 REST_SHIFTS = (-0.04, -0.02, 0.0, 0.02, 0.04)
 STEP_LIMIT = 200
@@ -144,7 +145,7 @@ def read_records(path, names):
         try:
             record = json.loads(line)
             records[record["name"]] = record
-            for key in ("leakage_name", "steps", "settled", "code", "excess_pct", "failures"):
+            for key in ("leakage_name", "steps", "settled", "code", "excess_pct", "schematic_excess_pct", "failures"):
                 record[key]
         except (json.JSONDecodeError, KeyError, TypeError):
             raise ValueError(f"{path}:{number}: garbled record") from None
@@ -156,7 +157,11 @@ def read_records(path, names):
 
 # ---- figures ----
 def figures(records):
-    """Worst steps and ENC excess of each leakage over its seeds, and the failed checks."""
+    """Worst steps and ENC excess of each leakage over its seeds, and the failed checks.
+
+    The excess is judged on the model's own ENC; the excess of the same
+    settled codes on the schematic's ENC table is printed beside it.
+    """
     result = {}
     for name in LEAKAGES:
         chosen = [record for record in records if record["leakage_name"] == name]
@@ -165,5 +170,6 @@ def figures(records):
         result[f"steps_{name}"] = max(record["steps"] if record["settled"] else STEP_LIMIT + 1
                                       for record in chosen)
         result[f"enc_excess_{name}_pct"] = max(record["excess_pct"] for record in chosen)
+        result[f"schematic_excess_{name}_pct"] = max(record["schematic_excess_pct"] for record in chosen)
     result["failures"] = sum(record["failures"] + (0 if record["settled"] else 1) for record in records)
     return result

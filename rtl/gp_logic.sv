@@ -60,7 +60,7 @@ module gp_logic #(
     // ---- search ----
     logic [5:0]              base;
     logic                    up;
-    logic                    halved;
+    logic [1:0]              halvings;
     logic                    moved;
     logic                    moved_up;
     logic [2:0]              holds;
@@ -140,10 +140,16 @@ module gp_logic #(
     logic [5:0]              probe;
     logic                    probe_up;
 
-    // A halved step rounds up, so codes 12 and above keep a step of at least
-    // 2 and the search settles only at codes 1 to 11.
+    // Before the first halving the step is at least 2, so that a climb from
+    // the low codes is judged over two codes, whose figures differ by more
+    // than the noise of an estimate. Each halving rounds up, and after the
+    // second the step is 1 at codes 1 to 19, where the search can settle.
     always_comb begin
-        step = halved ? 6'(({1'b0, base[5:2]} + 5'd1) >> 1) : 6'(base[5:2]);
+        case (halvings)
+            2'd0:    step = (base[5:2] < 4'd2) ? 6'd2 : 6'(base[5:2]);
+            2'd1:    step = 6'(({1'b0, base[5:2]} + 5'd1) >> 1);
+            default: step = 6'(({2'b0, base[5:2]} + 6'd3) >> 2);
+        endcase
         if (step == 6'd0)
             step = 6'd1;
         probe_up = up;
@@ -269,7 +275,7 @@ module gp_logic #(
             valid_base      <= 1'b0;
             base            <= 6'(START_CODE);
             up              <= 1'b0;
-            halved          <= 1'b0;
+            halvings        <= '0;
             moved           <= 1'b0;
             moved_up        <= 1'b0;
             holds           <= '0;
@@ -420,7 +426,8 @@ module gp_logic #(
                                 holds <= holds + 1'b1;
                             end else if (wide_holds == 3'(SHRINK - 1)) begin
                                 wide_holds <= '0;
-                                halved     <= 1'b1;
+                                if (halvings != 2'd2)
+                                    halvings <= halvings + 1'b1;
                             end else
                                 wide_holds <= wide_holds + 1'b1;
                         end

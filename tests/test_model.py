@@ -11,12 +11,14 @@ from gourdpulse import model, model_bench
 
 
 def ideal(tau1=4e-6, tau2=4e-6, gain=4.0):
-    """A channel with no Rf discharge and a fast CSA."""
+    """A channel with no Rf discharge and a fast CSA, at the fitted codes."""
+    count = len(model.FIT_CODES)
     return model.Params(
         corner="test", charge_gain=2e12, rise=1e-9, rest=0.4, slope=1.0, gate_current=0.0,
-        codes=[1, 8, 63], tau1=[tau1] * 3, tau2=[tau2] * 3, shaper_gain=[gain] * 3, offset=[0.0] * 3, expansion=[0.0] * 3,
-        detector_gain=5.0, detector_rest=0.3, shot=1e-28, flicker=1e-32, white=1e-37,
-        output_flicker=1e-12, leakage=10e-12)
+        codes=list(model.FIT_CODES), tau1=[tau1] * count, tau2=[tau2] * count, shaper_gain=[gain] * count,
+        offset=[0.0] * count, expansion=[0.0] * count,
+        detector_gain=5.0, detector_rest=0.3, shot=1e-28, rf_flicker=1e-25, flicker=1e-32, white=1e-37,
+        shaper_flicker=1e-10, output_flicker=1e-12, leakage=10e-12)
 
 
 # ---- pulse response ----
@@ -55,11 +57,11 @@ def test_light_pulse_loses_against_a_short_pulse():
 
 def test_shaping_interpolates_between_fitted_codes():
     params = ideal()
-    params.tau1 = [50e-6, 6e-6, 0.8e-6]
+    params.tau1 = [50e-6, 20e-6, 6e-6, 0.8e-6]
     tau1, _, _ = params.shaping(8)
     assert tau1 == pytest.approx(6e-6)
-    assert params.shaping(4)[0] == pytest.approx(math.exp(np.interp(math.log(4), np.log([1, 8, 63]),
-                                                                     np.log([50e-6, 6e-6, 0.8e-6]))))
+    assert params.shaping(4)[0] == pytest.approx(math.exp(np.interp(math.log(4), np.log([1, 3, 8, 63]),
+                                                                     np.log([50e-6, 20e-6, 6e-6, 0.8e-6]))))
 
 
 # ---- noise and ADC ----
@@ -67,8 +69,10 @@ def test_enc_grows_with_white_noise_by_its_root():
     params = ideal()
     low = model.enc(params, 8, 10e-12)
     params.shot *= 4
+    params.rf_flicker *= 4
     params.flicker *= 4
     params.white *= 4
+    params.shaper_flicker *= 4
     params.output_flicker *= 4
     assert model.enc(params, 8, 10e-12) == pytest.approx(2 * low, rel=1e-3)
 
@@ -120,17 +124,23 @@ def test_parameter_file_without_a_key_fails(tmp_path):
 
 
 # ---- fits ----
-def test_levels_give_exponent_and_gate_current():
-    slope, gate, rest = model_bench.fit_levels([(1e-10, 0.4 + 0.03 * math.log(120 / 30), 120e-12),
-                                                (1e-11, 0.4, 30e-12)])
-    assert slope == pytest.approx(0.03)
+def test_level_gives_exponent_and_gate_current():
+    slope, gate, rest = model_bench.fit_level(1e-9, 0.52, 1.02e-9, 1.02e-9 / 0.0333)
+    assert slope == pytest.approx(0.0333)
     assert gate == pytest.approx(20e-12)
-    assert rest == pytest.approx(0.4)
+    assert rest == pytest.approx(0.52)
 
 
-def test_levels_that_fall_with_leakage_fail():
+def test_level_with_rf_short_of_the_leakage_fails():
     with pytest.raises(ValueError):
-        model_bench.fit_levels([(1e-11, 0.45, 30e-12), (1e-10, 0.40, 120e-12)])
+        model_bench.fit_level(1e-9, 0.52, 0.9e-9, 3e-8)
+
+
+def test_rf_decay_is_undone_from_the_step():
+    slope, standing, charge_gain = 0.033, 1.02e-9, 2e12
+    tau_f = slope / (charge_gain * standing)
+    step_gain = charge_gain * math.exp(-model_bench.CSA_READ / tau_f)
+    assert model_bench.undo_rf_decay(step_gain, slope, standing) == pytest.approx(charge_gain, rel=1e-6)
 
 
 def test_csa_step_and_rise():
@@ -156,28 +166,53 @@ def test_shaper_fit_recovers_unequal_time_constants():
     assert gain == pytest.approx(3.0, rel=0.01)
 
 
+def test_shaper_fit_puts_the_crest_where_it_is_measured():
+    # a third pole that the two-pole fit does not hold: the fit keeps the crest time
+    code = 8
+    event = 20e-6
+    time = np.linspace(0, event + 100e-6 / code, 20001)
+    csa = 0.4 + 1e-3 * (time > event)
+    v1 = 0.4 + signal.lsim(signal.lti([1.0], [6e-6, 1.0]), csa - 0.4, time)[1]
+    stage = signal.lti([3.0], np.polymul([4e-6, 1.0], [1e-6, 1.0]))
+    sh = 0.6 + signal.lsim(stage, (csa - 0.4) - (v1 - 0.4), time)[1]
+    tau1, tau2, gain = model_bench.fit_shaper(time, csa, sh, v1, event, code)
+    window = time >= event
+    fitted = signal.lsim(signal.lti([gain], [tau2, 1.0]), (csa - 0.4) - (v1 - 0.4), time)[1]
+    assert time[np.argmax(fitted)] == pytest.approx(time[np.argmax(sh)], abs=2 * (time[1] - time[0]))
+    assert fitted[window].max() == pytest.approx((sh - 0.6)[window].max(), rel=2e-3)
+
+
 def test_expansion_fit_recovers_its_value():
     params = ideal()
-    params.expansion = [0.0, 8.0, 0.0]
+    params.expansion = [0.0, 0.0, 8.0, 0.0]
     crest = model.response(params, 8, model_bench.LARGE_CHARGE, model_bench.FIT_LEAKAGE,
                            duration=3 * model.peaking_time(params, 8))[1].max()
-    params.expansion = [0.0, 0.0, 0.0]
-    model_bench.fit_expansion(params, 8, crest)
-    assert params.expansion[1] == pytest.approx(8.0, rel=1e-3)
+    params.expansion = [0.0, 0.0, 0.0, 0.0]
+    model_bench.fit_expansion(params, 8, crest, model_bench.FIT_LEAKAGE)
+    assert params.expansion[2] == pytest.approx(8.0, rel=1e-3)
 
 
-def test_noise_fit_recovers_its_terms(tmp_path):
+@pytest.mark.parametrize("leakage", [10e-12, 1e-9])
+def test_noise_fit_recovers_its_terms(leakage):
     params = ideal()
+    params.slope, params.gate_current, params.leakage = 0.033, 20e-12, leakage
     frequency = np.logspace(0, 7, 71)
-    density = model.input_noise(params, frequency, 10e-12) - 4 * model.ELECTRON * 10e-12 \
-        + params.output_flicker / frequency / np.abs(model.transfer(params, 8, frequency, 10e-12)) ** 2
-    path = tmp_path / "noise_input.txt"
-    np.savetxt(path, np.column_stack([frequency, np.sqrt(density), np.sqrt(density)]), header="f i o")
-    shot, flicker, white, output_flicker = model_bench.fit_noise(path, params)
-    assert shot == pytest.approx(params.shot - 4 * model.ELECTRON * 10e-12, rel=0.02)
-    assert flicker == pytest.approx(params.flicker, rel=0.02)
-    assert white == pytest.approx(params.white, rel=0.02)
-    assert output_flicker == pytest.approx(params.output_flicker, rel=0.02)
+    spectra = {}
+    for code in model.FIT_CODES:
+        # the deck's leakage source is silent: its own shot noise is the model's to add
+        silent = 2 * model.ELECTRON * leakage * np.abs(model.transfer(params, code, frequency, leakage)) ** 2
+        spectra[code] = frequency, model.output_noise(params, code, frequency, leakage) - silent
+    fitted = model_bench.fit_noise(spectra, params, leakage)
+    expected = [params.shot, params.rf_flicker, params.flicker, params.white, params.shaper_flicker,
+                params.output_flicker]
+    assert fitted == pytest.approx(expected, rel=0.02)
+
+
+def test_short_noise_file_fails(tmp_path):
+    path = tmp_path / "noise_8+1e-11"
+    np.savetxt(path, np.ones((5, 3)), header="f i o")
+    with pytest.raises(ValueError):
+        model_bench.read_noise(path)
 
 
 def test_garbled_response_fails(tmp_path):

@@ -28,9 +28,9 @@ def results_xml(path, outcomes):
     path.write_text(f"<testsuites><testsuite name='all' package='bench'>{''.join(cases)}</testsuite></testsuites>")
 
 
-def record(name, leakage_name, steps, settled=True, excess=1.0, failures=0, code=5):
+def record(name, leakage_name, steps, settled=True, excess=1.0, failures=0, code=5, schematic=2.0):
     return {"name": name, "leakage_name": leakage_name, "steps": steps, "settled": settled,
-            "code": code, "excess_pct": excess, "failures": failures}
+            "code": code, "excess_pct": excess, "schematic_excess_pct": schematic, "failures": failures}
 
 
 # ---- cases ----
@@ -110,13 +110,15 @@ def test_records_missing_file_fails(tmp_path):
 # ---- figures ----
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_worst_seed(order):
-    records = [record("a", "10pa", 12, excess=4.0), record("b", "10pa", 40, excess=1.0),
-               record("c", "1na", 7, excess=0.5), record("d", "1na", 3, excess=2.5, failures=2)][::order]
+    records = [record("a", "10pa", 12, excess=4.0), record("b", "10pa", 40, excess=1.0, schematic=6.0),
+               record("c", "1na", 7, excess=0.5, schematic=0.5), record("d", "1na", 3, excess=2.5, failures=2)][::order]
     result = search.figures(records)
     assert result["steps_10pa"] == 40
     assert result["enc_excess_10pa_pct"] == 4.0
+    assert result["schematic_excess_10pa_pct"] == 6.0
     assert result["steps_1na"] == 7
     assert result["enc_excess_1na_pct"] == 2.5
+    assert result["schematic_excess_1na_pct"] == 2.0
     assert result["failures"] == 2
 
 

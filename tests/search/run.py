@@ -16,6 +16,7 @@ sys.path += [str(ROOT), str(BENCH)]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
+from gourdpulse.model import LEAKAGES, params_path  # noqa: E402
 from gourdpulse.search import (BENCH_COUNTS, COMPRESSION, START_CODES, cases, figures, read_records,  # noqa: E402
                                read_results)
 
@@ -28,7 +29,8 @@ def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=20, help="seeds at each leakage")
     parser.add_argument("--jobs", type=int, default=4, help="parallel simulations, at most 4")
-    parser.add_argument("--params", default="gourdpulse/params_tt.toml")
+    parser.add_argument("--params-dir", default="gourdpulse", help="folder of the model's parameter files")
+    parser.add_argument("--corner", default="tt", help="corner of the parameter files")
     parser.add_argument("--out", default="build/search")
     return parser.parse_args()
 
@@ -60,7 +62,7 @@ def simulate(start, chosen, params, out):
             "SEARCH_CASES": json.dumps(chosen),
             "SEARCH_COMPRESSION": str(COMPRESSION),
             "SEARCH_START_CODE": str(start),
-            "SEARCH_PARAMS": str(params),
+            "SEARCH_PARAMS": json.dumps(params),
             "SEARCH_RECORD": str(record),
         },
         log_file=folder / "test.log",
@@ -77,9 +79,10 @@ def main():
         sys.exit("run.py: --jobs takes 1 to 4")
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    params = (ROOT / args.params).resolve()
-    if not params.is_file():
-        sys.exit(f"run.py: no model parameter file {params}")
+    params = {name: str(params_path((ROOT / args.params_dir).resolve(), args.corner, name)) for name in LEAKAGES}
+    missing = [path for path in params.values() if not Path(path).is_file()]
+    if missing:
+        sys.exit(f"run.py: no model parameter file {missing[0]}")
     if importlib.util.find_spec("gourdpulse.model") is None:
         sys.exit("run.py: the behavioural model gourdpulse.model is missing")
     table = cases(args.seeds)

@@ -8,6 +8,7 @@ import cocotb
 from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from gourdpulse.enc_search import load_table
 from gourdpulse.model import Channel, load_params
 from gourdpulse.search import SETTLE_PEAKING_TIMES, STEP_LIMIT, excess_pct, load_peaking, longest_peaking
 
@@ -18,7 +19,10 @@ AFTER_SETTLED_FRAMES = 16
 CASES = json.loads(os.environ.get("SEARCH_CASES", "[]"))
 COMPRESSION = int(os.environ["SEARCH_COMPRESSION"])
 START_CODE = int(os.environ["SEARCH_START_CODE"])
-PARAMS = load_params(os.environ["SEARCH_PARAMS"])
+# the model's parameter set fitted at each leakage of the search
+PARAMS = {name: load_params(path) for name, path in json.loads(os.environ["SEARCH_PARAMS"]).items()}
+# the schematic's ENC of every code at each leakage, from the enc_search bench
+SCHEMATIC_ENCS = load_table()
 RECORD = os.environ["SEARCH_RECORD"]
 ENCS = {}
 
@@ -146,7 +150,8 @@ def least_encs(channel, leakage):
 async def search(dut, case):
     await reset(dut)
 
-    channel = Channel(PARAMS, case["leakage"], rest_shift=case["rest_shift"], seed=case["seed"])
+    channel = Channel(PARAMS[case["leakage_name"]], case["leakage"], rest_shift=case["rest_shift"],
+                      seed=case["seed"])
     checker = Checker(dut, channel, dut._log)
     if level(dut.code) != START_CODE:
         checker.fail(f"code {dut.code.value} after reset, not {START_CODE}")
@@ -170,12 +175,14 @@ async def search(dut, case):
             checker.fail("code, test frames or settled moved after settling")
 
     excess = excess_pct(least_encs(channel, case["leakage"]), code)
-    record = dict(case, steps=steps, settled=settled, code=code, excess_pct=excess, failures=checker.failures,
-                  trace=checker.trace)
+    schematic = excess_pct(SCHEMATIC_ENCS[case["leakage_name"]], code)
+    record = dict(case, steps=steps, settled=settled, code=code, excess_pct=excess, schematic_excess_pct=schematic,
+                  failures=checker.failures, trace=checker.trace)
     with open(RECORD, "a") as handle:
         handle.write(json.dumps(record) + "\n")
-    dut._log.info("%s: start %d, code %d after %d steps, settled %s, excess %.2f%%, %d failed checks",
-                  case["name"], case["start"], code, steps, settled, excess, checker.failures)
+    dut._log.info("%s: start %d, code %d after %d steps, settled %s, excess %.2f%% (schematic %.2f%%), "
+                  "%d failed checks", case["name"], case["start"], code, steps, settled, excess, schematic,
+                  checker.failures)
 
     # A seed that does not settle fails rows search_steps and search_bench
     # through its record, and the bench carries on, so that a planted fault

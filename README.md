@@ -89,8 +89,9 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 | system_adc, system_cosim, system levels and supply current | bench checks and windows | | met at every corner | | met |
 | model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.61% | 12.2% (2.5% at slow) | fast_hot, code 1 | missed |
 | model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | | 1.089 (down to 0.973) | slow | met |
-| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 72 and 113 | | met |
-| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model) | at most 5% | | 2.92% and 3.82% | | met |
+| model_enc_10pa, model_enc_1na: model's ENC of an event at release against the schematic's, 23 codes (model) | at most 5% at tt | 3.46% and 4.31% | | tt, codes 63 and 2 | met |
+| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 91 and 114 | | met |
+| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model; 4.38% and 2.24% on the schematic's ENC) | at most 5% | | 3.33% and 1.43% | | met |
 | search_bench: failed checks of the cocotb bench | 0 | | 0 | | met |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | | 0 | | met |
 | flow_violations: routing and DRC markers of the stock OpenROAD flow | 0 | | 0 | | met |
@@ -161,11 +162,16 @@ for each. The longer benches at those corners (CSA gain, detector and shaper loo
 run outside CI with `make crossings`, which writes `doc/crossings.rst`. The mismatch record with the
 mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`, outside CI).
 
-The behavioural model (`gourdpulse/model.py`) is fitted at each corner by the model bench from block
-runs of the channel, and its parameter files (`gourdpulse/params_CORNER.toml`, made by
-`make model-params`) feed the search bench (typical corner) and the model records
+The behavioural model (`gourdpulse/model.py`) is fitted at each corner and at each leakage of the search
+(10 pA and 1 nA) by the model bench from block runs of the channel, and its parameter files
+(`gourdpulse/params_CORNER_10pa.toml` and `params_CORNER_1na.toml`, made by `make model-params`) feed
+the search bench (typical corner) and the model records
 (`doc/model_records.rst`, `make model-records`): ENC against code at 10 pA and 1 nA and linearity at
-every code, at every corner. The search logic, its sequencer, its rule and its benches are described in
+every code, at every corner. The enc_search bench (`benches/enc_search.sp`) takes the schematic's ENC
+of an event at release, as the search judges it, at 23 codes and both leakages at tt, and holds the
+model's ENC against it (rows model_enc_10pa and model_enc_1na); `make enc-table` writes the table of it
+(`gourdpulse/enc_schematic.toml`) on which the search bench also prints its settled codes' excess. The
+search logic, its sequencer, its rule and its benches are described in
 `doc/logic.rst`. The search bench runs the RTL with every frame and wait shortened tenfold, because the
 model's frames are independent samples; the reset test and the flow use the product's counts. The logic
 goes through the stock OpenROAD flow at the slow and fast corners with a 5% derate (`make flow`, also
@@ -202,7 +208,7 @@ make test
 `signoff run` on every configuration in `signoff/`, and prints the open items. One bench runs at one
 corner with `make BENCH CORNER=slow` (for example `make enc CORNER=slow`), the search logic's benches
 with `make search` and `make logic-reset`, the model's parameter files and records with
-`make model-params` and `make model-records`, the datasheet's plots with `make datasheet` (which also needs matplotlib), the gm/ID tables with
+`make model-params`, `make enc-table` and `make model-records`, the datasheet's plots with `make datasheet` (which also needs matplotlib), the gm/ID tables with
 `make gmid`, the mismatch record with `make mismatch`, the crossings record with `make crossings`, the
 CsI(Tl) record with `make csi`, the logic flow with its power from a gate-level run with `make flow`,
 and the table of peaking times that the search bench checks its waits against with `make peaking-table`.
