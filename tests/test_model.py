@@ -153,14 +153,19 @@ def test_csa_step_and_rise():
     assert rise == pytest.approx(50e-9, rel=0.02)
 
 
-def test_shaper_fit_recovers_unequal_time_constants():
-    code = 8
+def shaper_pulse(stage):
+    """A step of 1 mV at csa_out through a CR stage of 6 us and the given RC stage, at code 8."""
     event = 20e-6
-    time = np.linspace(0, event + 100e-6 / code, 20001)
+    time = np.linspace(0, event + 100e-6 / 8, 20001)
     csa = 0.4 + 1e-3 * (time > event)
     v1 = 0.4 + signal.lsim(signal.lti([1.0], [6e-6, 1.0]), csa - 0.4, time)[1]
-    sh = 0.6 + signal.lsim(signal.lti([3.0], [4e-6, 1.0]), (csa - 0.4) - (v1 - 0.4), time)[1]
-    tau1, tau2, gain = model_bench.fit_shaper(time, csa, sh, v1, event, code)
+    sh = 0.6 + signal.lsim(stage, (csa - 0.4) - (v1 - 0.4), time)[1]
+    return time, csa, sh, v1, event
+
+
+def test_shaper_fit_recovers_unequal_time_constants():
+    time, csa, sh, v1, event = shaper_pulse(signal.lti([3.0], [4e-6, 1.0]))
+    tau1, tau2, gain = model_bench.fit_shaper(time, csa, sh, v1, event, 8)
     assert tau1 == pytest.approx(6e-6, rel=0.01)
     assert tau2 == pytest.approx(4e-6, rel=0.01)
     assert gain == pytest.approx(3.0, rel=0.01)
@@ -168,14 +173,8 @@ def test_shaper_fit_recovers_unequal_time_constants():
 
 def test_shaper_fit_puts_the_crest_where_it_is_measured():
     # a third pole that the two-pole fit does not hold: the fit keeps the crest time
-    code = 8
-    event = 20e-6
-    time = np.linspace(0, event + 100e-6 / code, 20001)
-    csa = 0.4 + 1e-3 * (time > event)
-    v1 = 0.4 + signal.lsim(signal.lti([1.0], [6e-6, 1.0]), csa - 0.4, time)[1]
-    stage = signal.lti([3.0], np.polymul([4e-6, 1.0], [1e-6, 1.0]))
-    sh = 0.6 + signal.lsim(stage, (csa - 0.4) - (v1 - 0.4), time)[1]
-    tau1, tau2, gain = model_bench.fit_shaper(time, csa, sh, v1, event, code)
+    time, csa, sh, v1, event = shaper_pulse(signal.lti([3.0], np.polymul([4e-6, 1.0], [1e-6, 1.0])))
+    tau1, tau2, gain = model_bench.fit_shaper(time, csa, sh, v1, event, 8)
     window = time >= event
     fitted = signal.lsim(signal.lti([gain], [tau2, 1.0]), (csa - 0.4) - (v1 - 0.4), time)[1]
     assert time[np.argmax(fitted)] == pytest.approx(time[np.argmax(sh)], abs=2 * (time[1] - time[0]))
