@@ -102,7 +102,7 @@ Rest level of ``out``              after release, 30 samples           0.254    
 Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.471               0.540     V
 DAC DNL                            extracted array, 30 samples                             0.095     LSB
 Power                              code 63                                       0.625               mW
-Power with the logic               code 63, logic at its fast corner             0.649               mW
+Power with the logic               code 63, logic at its fast corner             0.650               mW
 Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     460       689       830       e-/mV
 Start-up time                      supply ramp                         1.64      2.28      3.51      ms
 =================================  ==================================  ========  ========  ========  ======
@@ -234,21 +234,22 @@ Rf's current and transconductance, .noise of sh_out at codes 1, 3, 8 and
 csa_out, v1, sh_out and out, the crest at 50,000 electrons, and the
 detector alone. The enc_search bench holds the model's ENC of an event at
 release against the schematic's at 23 codes and both leakages at tt (rows
-``model_enc_10pa`` and ``model_enc_1na``, at most 5%). The model's held step is compared
-with a transistor channel run at codes 1, 8 and 63 and at 1,000, 20,000 and
-100,000 electrons. The worst difference at each corner is given below
-(model against schematic). The offsets are fitted at 1,000 electrons, so the
+``model_enc_10pa`` and ``model_enc_1na``, at most 5%; 3.46% and 4.31%).
+The model's held step is compared with a transistor channel run at codes 1,
+8 and 63 and at 1,000, 20,000 and 100,000 electrons, at 10 pA. The worst
+difference at each corner is given below, with the fit at 10 pA (model
+against schematic, from the clean-clone CI run of the README's results). The offsets are fitted at 1,000 electrons, so the
 points at 20,000 and 100,000 electrons are the test of the model.
 
-=========  ====================  ==================  ================  ============
+=========  ====================  ==================  =================  ============
 Corner     Worst difference (%)  Rf exponent (mV)    Gate current (pA)  tau2 / tau1
-=========  ====================  ==================  ================  ============
-tt         0.61                  30.9                21.3              1.039
-slow       2.46                  37.2                7.6               1.089
-fast       0.87                  26.0                52.3              1.009
-slow_cold  0.82                  25.7                10.0              1.029
-fast_hot   12.17                 37.7                16.9              0.973
-=========  ====================  ==================  ================  ============
+=========  ====================  ==================  =================  ============
+tt         0.74                  30.8                21.3               0.938
+slow       1.68                  37.2                7.6                0.917
+fast       1.05                  25.9                52.3               0.976
+slow_cold  0.88                  25.6                10.0               0.947
+fast_hot   12.27                 37.7                16.9               0.939
+=========  ====================  ==================  =================  ============
 
 At fast_hot the worst difference is at code 1 and 20,000 electrons, where
 the transistor detector holds a slow crest 11% short and the model's one

@@ -42,9 +42,9 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (35 min 37 s wall time and 254 CPU minutes on 8 cores; a
-second clean-clone run of the final commit, whose changes after it are documents, took 36 min 57 s and 265
-CPU minutes; both are over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`). They are from the schematic of every
+runs `signoff run` on the three configurations (44 min 35 s wall time and 276 CPU minutes on 8 cores,
+over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`; the changes after that run are
+documents). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
 marked model, which come from the behavioural model, and the logic's rows, which come from its RTL or,
 for power, from its routed gate-level netlist. Typ is the tt corner, and Worst is the worst over the five
@@ -87,8 +87,8 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 | system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 0 | 1 | slow | met |
 | system_frames, system_unknown_outputs | 29 frames, 0 | 29, 0 | 29, 0 | every corner | met |
 | system_adc, system_cosim, system levels and supply current | bench checks and windows | | met at every corner | | met |
-| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.61% | 12.2% (2.5% at slow) | fast_hot, code 1 | missed |
-| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | | 1.089 (down to 0.973) | slow | met |
+| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.74% | 12.3% (1.7% at slow) | fast_hot, code 1 | missed |
+| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | 0.938 | 0.917 (up to 0.976) | slow | met |
 | model_enc_10pa, model_enc_1na: model's ENC of an event at release against the schematic's, 23 codes (model) | at most 5% at tt | 3.46% and 4.31% | | tt, codes 63 and 2 | met |
 | search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 91 and 114 | | met |
 | search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model; 4.38% and 2.24% on the schematic's ENC) | at most 5% | | 3.33% and 1.43% | | met |
@@ -96,8 +96,8 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 | logic_reset: output bits unknown after reset (Icarus) | 0 | | 0 | | met |
 | flow_violations: routing and DRC markers of the stock OpenROAD flow | 0 | | 0 | | met |
 | flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | | 0.166 ns | | met |
-| logic_power: gp_logic from a gate-level run's switching, slow and fast | at most 50 uW | | 23.95 uW | fast | met |
-| ip_power: channel at code 63 plus logic | at most 0.8 mW at tt | 0.649 mW | | tt | met |
+| logic_power: gp_logic from a gate-level run's switching, slow and fast | at most 50 uW | | 24.26 uW | fast | met |
+| ip_power: channel at code 63 plus logic | at most 0.8 mW at tt | 0.650 mW | | tt | met |
 
 The crossing configuration `signoff/gourdpulse_crossings.toml` gave the figures below on the same run.
 Its channel row is judged against the nominal gain, at code 8 only, so codes 1 and 63 and the band of 12%
@@ -117,21 +117,22 @@ slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9).
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| gourdpulse | linearity | 5 | 1,814 |
-| gourdpulse | startup | 32 | 1,709 |
-| gourdpulse | enc | 5 | 1,538 |
-| gourdpulse | model | 10 | 1,516 |
-| gourdpulse | dac_dnl | 30 | 1,436 |
-| gourdpulse | peaking | 5 | 1,244 |
-| gourdpulse | system | 5 | 991 |
-| gourdpulse | channel | 87 | 834 |
-| gourdpulse | peaking_ends | 60 | 582 |
-| gourdpulse | flow | 1 | 298 |
-| gourdpulse | csa_loop | 25 | 214 |
-| gourdpulse | supply | 5 | 158 |
-| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 271 |
-| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 169 |
-| gp_dac_array | dac_dnl | 30 | 1,486 |
+| gourdpulse | model | 10 | 2,731 |
+| gourdpulse | startup | 32 | 1,742 |
+| gourdpulse | linearity | 5 | 1,631 |
+| gourdpulse | dac_dnl | 30 | 1,431 |
+| gourdpulse | peaking | 5 | 1,279 |
+| gourdpulse | enc | 5 | 1,223 |
+| gourdpulse | system | 5 | 1,065 |
+| gourdpulse | channel | 87 | 693 |
+| gourdpulse | peaking_ends | 60 | 533 |
+| gourdpulse | flow | 1 | 301 |
+| gourdpulse | enc_search | 1 | 283 |
+| gourdpulse | csa_loop | 25 | 183 |
+| gourdpulse | supply | 5 | 154 |
+| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 330 |
+| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 150 |
+| gp_dac_array | dac_dnl | 30 | 1,399 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
 same run its layout has no DRC error, matches its schematic in LVS, and gives 0.095 LSB of DNL over 30
