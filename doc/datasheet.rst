@@ -220,10 +220,10 @@ exponential I-V around the standing current of the leakage and the input
 device's gate current, and csa_out follows with the CSA's rise time. The CR
 stage is a follower-integrator (tau1) and the RC stage gives the gain, with
 a small expansion at full scale, through tau2. The detector adds its gain
-less a release offset at each code. The noise is shot, Rf's 1/f (which grows
-with the square of its current), series 1/f and series white at the input,
-the shaper's own 1/f, which falls with the code's current, and 1/f at
-sh_out. Seeded records of that noise, read through a 10-bit ADC of 0.2 to
+less a release offset at each code. The noise is shot and 1/f current at
+the input (Rf's current), series 1/f and series white at the input, the
+shaper's own 1/f, which falls with the code's current, and 1/f at sh_out,
+each fitted at each leakage. Seeded records of that noise, read through a 10-bit ADC of 0.2 to
 1.0 V, feed the search bench.
 
 Its parameters come from block runs at each corner through the model bench

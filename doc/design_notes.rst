@@ -898,13 +898,17 @@ Layout
     one parameter set at each: Rf's exponent from its own current and
     transconductance at that leakage, 1/Cf with Rf's decay undone, tau2 set
     so that the fitted crest comes at the measured crest time, and six noise
-    terms (shot, Rf 1/f, series 1/f and white at the input, the shaper's own
-    1/f falling with the code, and 1/f at sh_out) fitted to the sh_out
-    spectra of codes 1, 3, 8 and 63, each point weighted by its share of the
-    held variance. The enc_search bench at tt then reads the model within
-    3.46% at 10 pA (code 63) and 4.31% at 1 nA (code 2), with the least at
-    codes 4 and 12 as on the schematic, and the model bench reads 0.744% and
-    a tau ratio of 0.938 at tt.
+    terms (shot, 1/f current for Rf, series 1/f and white at the input,
+    the shaper's own 1/f falling with the code, and 1/f at sh_out) fitted
+    to the sh_out spectra of codes 1, 3, 8 and 63, each point weighted by
+    its share of the held variance. Every term is fitted as a coefficient at or above zero:
+    at 1 nA the fit puts the input 1/f term at zero at every corner and
+    holds Rf's noise in the shot term (5.35e-28 A^2/Hz at tt, 1.6 times
+    2qI of Rf's current) and the shaper's term; at 10 pA the input 1/f term
+    is non-zero at every corner but fast_hot. The enc_search bench at tt
+    then reads the model within 3.46% at 10 pA (code 63) and 4.31% at 1 nA
+    (code 2), with the least at codes 4 and 12 as on the schematic, and the
+    model bench reads 0.744% and a tau ratio of 0.938 at tt.
 
 7.9 Search on the corrected model
     Around the corrected model the search of 7.7 read 38 steps and 3.33% at

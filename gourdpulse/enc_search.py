@@ -32,8 +32,6 @@ from gourdpulse.enc import held_variance, read_spectra
 from gourdpulse.spicefiles import read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAKAGES = model.LEAKAGES
-DECK_LEAKAGES = {"10pa": "1e-11", "1na": "1e-9"}     # as the deck writes them in its file names
 TABLE = ROOT / "gourdpulse" / "enc_schematic.toml"
 
 
@@ -76,7 +74,7 @@ def load_table(path=TABLE):
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: garbled schematic ENC table ({error})") from None
     result = {}
-    for name in LEAKAGES:
+    for name in model.LEAKAGES:
         values = table.get(name, {}).get("enc_e")
         if not isinstance(values, list) or len(values) != 63 or not all(
                 isinstance(value, (int, float)) and value > 0 for value in values):
@@ -106,24 +104,25 @@ def main(argv=None):
     folder = Path(args.folder)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        fits = {name: model.load_params(model.params_path(args.params_dir, corner, name)) for name in LEAKAGES}
+        fits = {name: model.load_params(model.params_path(args.params_dir, corner, name)) for name in model.LEAKAGES}
         peak_file = folder / "enc_search_peak.txt"
         electrons = read_rows(peak_file, "electrons", 1)[0][0]
         rows = read_rows(peak_file, "peak", 5)
-        tables = {}
-        for name, leakage in LEAKAGES.items():
-            peaks = {int(code): (rise, delay) for leak, code, rise, delay, _ in rows
-                     if math.isclose(leak, leakage, rel_tol=1e-6)}
-            if not peaks:
+        tables, levels = {}, {}
+        for name, leakage in model.LEAKAGES.items():
+            chosen = [row for row in rows if math.isclose(row[0], leakage, rel_tol=1e-6)]
+            if not chosen:
                 raise ValueError(f"{peak_file}: no peak at {leakage:g} A")
-            spectra = read_spectra(folder / f"enc_search_spectrum_{DECK_LEAKAGES[name]}")
+            peaks = {int(code): (rise, delay) for _, code, rise, delay, _ in chosen}
+            levels[name] = {int(code): (rise, delay, rest) for _, code, rise, delay, rest in chosen}
+            spectra = read_spectra(folder / f"enc_search_spectrum_{model.DECK_LEAKAGES[name]}")
             tables[name] = schematic_enc(spectra, peaks, electrons)
         write_table(folder / "enc_schematic.toml", corner, tables)
     except (OSError, ValueError) as error:
         print(f"enc_search: {error}", file=sys.stderr)
         return 1
 
-    for name, leakage in LEAKAGES.items():
+    for name, leakage in model.LEAKAGES.items():
         table = tables[name]
         params = fits[name]
         modelled = {code: model.enc(params, code, leakage) for code in table}
@@ -140,6 +139,12 @@ def main(argv=None):
         print(f"model_best_code_{name} = {model_code}")
         print(f"model_best_excess_{name}_pct = {100 * (every_code(table)[model_code - 1] / value - 1):.2f}")
         print(f"model_err_{name}_pct = {100 * error:.2f}")
+        # levels that move when a block is dead or a code does not arrive
+        rise, _, rest = levels[name][8]
+        print(f"csa_rest_{name}_v = {rest:.4f}")
+        print(f"rise_8_{name}_mv = {1e3 * rise:.3f}")
+        for number in (1, 63):
+            print(f"crest_{number}_{name}_us = {1e6 * levels[name][number][1]:.3f}")
     return 0
 
 

@@ -19,6 +19,8 @@ FIT_CODES = (1, 3, 8, 63)
 # The leakages of the search. The block runs are made at each, and the model
 # fits one parameter set at each: params_CORNER_NAME.toml.
 LEAKAGES = {"10pa": 10e-12, "1na": 1e-9}
+# The same leakages as the benches' foreach loops write them in file names
+DECK_LEAKAGES = {"10pa": "1e-11", "1na": "1e-9"}
 
 SECTIONS = {
     "csa": ("charge_gain", "rise", "rest", "slope", "gate_current"),
