@@ -42,7 +42,7 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (44 min 35 s wall time and 276 CPU minutes on 8 cores,
+runs `signoff run` on the three configurations (43 min 26 s wall time and 275 CPU minutes on 8 cores,
 over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`; the changes after that run are
 documents). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
@@ -117,22 +117,22 @@ slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9).
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| gourdpulse | model | 10 | 2,731 |
-| gourdpulse | startup | 32 | 1,742 |
-| gourdpulse | linearity | 5 | 1,631 |
-| gourdpulse | dac_dnl | 30 | 1,431 |
-| gourdpulse | peaking | 5 | 1,279 |
-| gourdpulse | enc | 5 | 1,223 |
-| gourdpulse | system | 5 | 1,065 |
-| gourdpulse | channel | 87 | 693 |
-| gourdpulse | peaking_ends | 60 | 533 |
-| gourdpulse | flow | 1 | 301 |
-| gourdpulse | enc_search | 1 | 283 |
-| gourdpulse | csa_loop | 25 | 183 |
-| gourdpulse | supply | 5 | 154 |
-| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 330 |
-| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 150 |
-| gp_dac_array | dac_dnl | 30 | 1,399 |
+| gourdpulse | model | 10 | 2,572 |
+| gourdpulse | linearity | 5 | 1,952 |
+| gourdpulse | enc | 5 | 1,637 |
+| gourdpulse | startup | 32 | 1,558 |
+| gourdpulse | dac_dnl | 30 | 1,365 |
+| gourdpulse | peaking | 5 | 1,351 |
+| gourdpulse | system | 5 | 907 |
+| gourdpulse | channel | 87 | 658 |
+| gourdpulse | peaking_ends | 60 | 474 |
+| gourdpulse | flow | 1 | 285 |
+| gourdpulse | enc_search | 1 | 281 |
+| gourdpulse | csa_loop | 25 | 192 |
+| gourdpulse | supply | 5 | 131 |
+| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 290 |
+| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 135 |
+| gp_dac_array | dac_dnl | 30 | 1,377 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
 same run its layout has no DRC error, matches its schematic in LVS, and gives 0.095 LSB of DNL over 30
