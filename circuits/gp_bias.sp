@@ -36,18 +36,29 @@ XMN0  vcn   vcn  vss  vss sg13_lv_nmos w=2.8u l=8u $ vcn near 0.49 V: 0.17 V for
 * always-on PMOS keeps vcn off ground, which starts the reference branch.
 XSU   vcn   vss  vdd  vdd sg13_lv_pmos w=0.15u l=40u  $ 50 to 220 nA, small beside the 5 uA diode
 
-* ---- reference string ----
-* 5 uA through 120 kohm of rppd gives 0.60 V with a 100 mV vtp tap
+* ---- test-pulse string ----
+* 5 uA through 20 kohm of rppd gives the 100 mV vtp. XRS1 keeps XMS3's
+* drain near 0.6 V, close to the drains of the other copies.
 XMS3  vstring pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ copy into the string
 XRS1  vstring vtp vss rppd w=0.5u l=195u           $ 100 kohm, string to vtp
 XRS2  vtp   vss  vss rppd w=0.5u l=39u              $ 20 kohm, vtp to ground
 
+* ---- vref branch ----
+* vref sets the baseline of sh_out, and the peak detector resets out one
+* Vgs of its follower XMC (3 uA in 2.4/1 um) under that baseline. vref is
+* therefore one Vgs of an NMOS at XMC's density above a resistor drop, so
+* out resets to about that drop at every process, temperature and resistor
+* corner.
+XMS5  vrdiode pdiode vdd vdd sg13_lv_pmos w=8u l=4u  $ 5 uA copy, like XMS3
+XMV   vrdiode vrdiode vrsrc vss sg13_lv_nmos w=4u l=1u $ 1.25 uA per um, XMC's density in reset
+XRV   vrsrc vss  vss  rppd w=0.5u l=122u             $ 62 kohm: 0.31 V, near out's reset level, so XMV's body effect is XMC's
+
 * ---- vref filter ----
 * vref reaches sh_out through Gm3 with a gain near one, so the 1/f noise of
-* XMS0, XMS2 and XMS3 is filtered near 400 Hz, below every code's frame.
+* XMS0, XMS2, XMS5 and XMV is filtered near 400 Hz, below every code's frame.
 * The capacitor is MIM because a MOS gate would leak through XRF. Gm3's own
 * gate draws up to 80 pA (ff, 85 C), which shifts vref by under 2 mV.
-XRF   vstring vref vss rhigh w=0.5u l=6800u         $ 20 Mohm, carries only gate leakage
+XRF   vrdiode vref vss rhigh w=0.5u l=6800u         $ 20 Mohm, carries only gate leakage
 XCF   vref  vss  cap_cmim w=115u l=115u             $ 20 pF
 
 * ---- decoupling ----

@@ -13,6 +13,6 @@ The table below gives the held steps and the ballistic deficit at each code.
 ====  ================  ==================  ======  ===========
 Code  Short pulse (mV)  CsI(Tl) pulse (mV)  Ratio   Deficit (%)
 ====  ================  ==================  ======  ===========
-8     47.18             46.52               0.9859  1.4
-63    48.43             34.35               0.7093  29.1
+8     47.22             46.55               0.9858  1.4
+63    48.48             34.33               0.7081  29.2
 ====  ================  ==================  ======  ===========

@@ -34,20 +34,25 @@ The ports of the analog channel ``gp_channel`` are listed below. The logic's
 ports are listed in the search logic's description (``doc/logic.rst``,
 section 1).
 
-=============  =========  ================================  ==============================================
-Port           Direction  Range                             Function
-=============  =========  ================================  ==============================================
-``in``         in         0.05 to 0.25 V, set by the CSA    photodiode cathode; electrons arrive, leakage of 0 to 1 nA leaves
-``out``        out        0.2 to 1.0 V, 1 pF                held pulse height for the ADC; rests near 0.29 V after release
-``iref``       in         10 uA                             bias reference, sunk from the supply
-``code[5:0]``  in         CMOS                              shaper code 1 to 63; 0 switches the shaper off
-``tp``         in         CMOS                              rising edge takes 5 fC from ``in``, the sign of an event
-``pd_rst``     in         CMOS                              high resets and auto-zeroes the detector; falling edge releases it
-``csa_out``    out        0.3 to 0.7 V                      CSA output, test only, gates only
-``sh_out``     out        vref (about 0.6 V) plus the pulse shaper output, test only
-``vdd``        supply     1.08 to 1.32 V                    supply
-``vss``        supply     0 V                               ground
-=============  =========  ================================  ==============================================
+=============  =========  ====================================  ====================================================================
+Port           Direction  Range                                 Function
+=============  =========  ====================================  ====================================================================
+``in``         in         0.05 to 0.25 V, set by the CSA        photodiode cathode; electrons arrive, leakage of 0 to 1 nA leaves
+``out``        out        0.2 to 1.0 V, 1 pF                    held pulse height for the ADC; rests at 0.30 to 0.39 V after release
+``iref``       in         10 uA                                 bias reference, sunk from the supply
+``code[5:0]``  in         CMOS                                  shaper code 1 to 63; 0 switches the shaper off
+``tp``         in         CMOS                                  rising edge takes 5 fC from ``in``, the sign of an event
+``pd_rst``     in         CMOS                                  high resets and auto-zeroes the detector; falling edge releases it
+``csa_out``    out        0.3 to 0.7 V                          CSA output, test only, gates only
+``sh_out``     out        vref (0.56 to 0.75 V) plus the pulse  shaper output, test only
+``vdd``        supply     1.08 to 1.32 V                        supply
+``vss``        supply     0 V                                   ground
+=============  =========  ====================================  ====================================================================
+
+The rest of ``out`` and the range of vref are those of a scratch sweep of
+the channel on the schematic over the specification's ranges (five process
+corners, both supply and temperature ends, typical, bcs and wcs passives;
+design notes, section 11.11).
 
 3 Operating conditions
 ----------------------
@@ -85,43 +90,40 @@ the row names, and Typ is tt.
 =================================  ==================================  ========  ========  ========  ======
 Parameter                          Conditions                          Min       Typ       Max       Unit
 =================================  ==================================  ========  ========  ========  ======
-ENC at the best code               50 pF, 10 pA, detector noise in     536       647       793       e- rms
+ENC at the best code               50 pF, 10 pA, detector noise in     548       644       793       e- rms
 Best code for ENC                  50 pF, 10 pA                                  9
-Charge gain at code 8              20,000 e-, 50 ns pulse              13.52     14.99     16.52     mV/fC
-Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.53               17.61     mV/fC
-Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.882     0.982     1.084
-Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.682     0.772     0.853
-Held test charge height            code 8, over 75 mV                  0.887     0.990     1.079
-Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.38      0.60      1.68      % FS
-Peaking time, code 63                                                  0.88      1.11      1.41      us
-Peaking time, code 1                                                   31.6      43.5      50.3      us
+Charge gain at code 8              20,000 e-, 50 ns pulse              13.57     15.00     16.48     mV/fC
+Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.39               17.55     mV/fC
+Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.885     0.983     1.081
+Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.686     0.773     0.856
+Held test charge height            code 8, over 75 mV                  0.885     0.991     1.084
+Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.42      0.59      1.71      % FS
+Peaking time, code 63                                                  0.88      1.11      1.42      us
+Peaking time, code 1                                                   31.6      43.7      50.3      us
 CSA phase margin                   5 to 50 pF                          56.9                86.5      deg
 CSA open-loop gain                 50 pF, 10 pA and 1 nA               76.8                96.0      dB
 Peak detector phase margin                                             58.2      66.1      72.2      deg
-Rest level of ``out``              after release, 30 samples           0.254               0.304     V
-Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.471               0.540     V
+Rest level of ``out``              after release, 30 samples           0.296               0.374     V
+Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.558               0.596     V
 DAC DNL                            extracted array, 30 samples                             0.095     LSB
-Power                              code 63                                       0.625               mW
-Power with the logic               code 63, logic at its fast corner             0.650               mW
-Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     460       689       830       e-/mV
-Start-up time                      supply ramp                         1.64      2.28      3.51      ms
+Power                              code 63                                       0.632               mW
+Power with the logic               code 63, logic at its fast corner             0.656               mW
+Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     459       688       830       e-/mV
+Start-up time                      supply ramp                         1.64      2.32      3.61      ms
 =================================  ==================================  ========  ========  ========  ======
 
 The figures under mismatch (30 samples, fixed seeds) are given below as the
 mean and the mean less and plus three sigma, from the mismatch record
-(``doc/mismatch.rst``). That record was made before the bias sink and the
-rest level of the CSA were changed, and before the DAC units, Gm3's
-degeneration and the detector's keeper were changed for ff at 85 C. It has
-not been run again; the 30-sample rows of the table above come from this
-revision.
+(``doc/mismatch.rst``, ``make mismatch``, on the schematic of this revision).
 
 ===========================  =========  ======  ==============  ==============
 Figure                       Corner     Mean    Mean - 3 sigma  Mean + 3 sigma
 ===========================  =========  ======  ==============  ==============
-Held step ratio, code 8      tt         0.981   0.957           1.005
-Rest level of ``out`` (V)    slow_cold  0.269   0.249           0.290
-Peaking time, code 63 (us)   slow       1.403   1.381           1.425
-Peaking time, code 1 (us)    fast       34.32   33.06           35.57
+Held step ratio, code 8      tt         0.980   0.957           1.003
+Rest level of ``out`` (V)    tt         0.340   0.319           0.361
+Rest level of ``out`` (V)    slow_cold  0.357   0.335           0.378
+Peaking time, code 63 (us)   slow       1.416   1.395           1.437
+Peaking time, code 1 (us)    fast       33.81   32.32           35.31
 ===========================  =========  ======  ==============  ==============
 
 Three rows of the specification are missed on the schematic and are listed

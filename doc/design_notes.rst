@@ -22,8 +22,9 @@ in the named bench, at tt unless a corner is given.
 
 1.2 Reference string spread
     A string of rhigh gave vref from 0.69 V to 0.94 V over the corners,
-    because rhigh rises strongly at cold and at the wcs corner. The string is
-    now rppd, and vref stays between 0.52 V and 0.63 V.
+    because rhigh rises strongly at cold and at the wcs corner. An rppd
+    string then gave 0.52 to 0.63 V. The string now gives vtp only, and
+    vref is one NMOS Vgs above an rppd drop (11.11).
 
 1.3 Bias noise in the ENC
     The enc bench put 23% of the output noise power at code 1 in gp_bias,
@@ -51,7 +52,7 @@ in the named bench, at tt unless a corner is given.
     At the best code (code 10 at tt) the enc bench put 23% of the output
     noise power at ``sh_out`` in XMS0, XMS2 and XMS3, which reach it through
     Gm3 with a gain near one below the shaper's corner. vref drives only the
-    gates of Gm3, so the string tap now feeds vref through a 20 Mohm rhigh
+    gates of Gm3, so its source now feeds vref through a 20 Mohm rhigh
     (XRF) into a 20 pF MIM capacitor (XCF), a corner near 400 Hz, below
     1/D at every code. A MOS capacitor was not used, because its gate
     leakage would flow through XRF. Gm3's gate draws 8 to 77 pA at ff
@@ -1285,7 +1286,8 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     channel reads 0.873 at 1.08 V and 0.882 at 1.32 V). ``signoff
     validate`` accepts the configuration without a tt corner, so none is
     listed. Its rows are the channel (0.88 to 1.12), peaking at codes 63
-    and 1, and the CSA phase margin at 5 and 50 pF. The other blocks'
+    and 1, the CSA phase margin at 5 and 50 pF, and the rest level of
+    ``out`` at ss with bcs passives and -20 C at both supply ends (11.11). The other blocks'
     benches, the CSA's open-loop gain and the channel at 0 and 1 nA run
     at the same corners in ``make crossings`` only, and
     ``doc/crossings.rst`` keeps their record. The configuration's own
@@ -1405,6 +1407,131 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     slow_cold, where the replica sets vgf (before: the previous revision in
     a copy of the tree). The peaking (all codes), dac_dnl, power,
     test_charge and model benches were not rerun.
+
+11.11 Rest level of out with ss devices, bcs passives and -20 C
+    At ss, bcs passives and -20 C, ``out`` rested at 0.164 V after release
+    at 1.08 V and 0.172 V at 1.32 V (channel bench in the crossing
+    configuration), under the ADC's floor of 0.2 V: events under about
+    13,000 e- and every baseline reading of the search would read 0. In
+    reset ``out`` sits one Vgs of the follower XMC under the gate, and the
+    gate follows the baseline of ``sh_out``, which is vref. vref was 5 uA
+    through the rppd string, 0.527 V there against 0.594 V at tt, and XMC's
+    Vgs at its 3 uA of reset current was 0.378 V against 0.325 V. The
+    crossing configuration has a rest_level row there since, at 1.08 and
+    1.32 V with 30 mismatch samples: 0.155 to 0.187 V on the previous
+    netlists.
+
+    A scratch sweep gives the spread: a copy of the channel bench with
+    100,000 e- at code 8, on the schematic with the DAC array extracted, at
+    60 points (tt, ss, ff, sf and fs; 1.08 and 1.32 V; -20 and 85 C;
+    typical, bcs and wcs passives). The attempts were judged on it.
+
+    ==============================================  ==============  ==========  ==========================
+    Attempt                                         Rest (V)        Top (V)     Result
+    ==============================================  ==============  ==========  ==========================
+    previous netlists                               0.164 to 0.428  0.645       rest under 0.2 V
+    XMC and XMD four times wider, same currents     0.240 to 0.523  0.739       held step -1.3% (below)
+    53 kohm of rppd in XP2's source                 not swept                   pedestal 60 mV (below)
+    vref one NMOS Vgs above a resistor drop (kept)  0.298 to 0.393  0.608       kept
+    ==============================================  ==============  ==========  ==========================
+
+    The wider follower lowered its Vgs by 76 to 95 mV and kept the
+    detector loop's phase margin at 65 degrees (pd_loop at tt, slow_cold
+    and fast_hot), but it couples the gate's fall into hold (from about
+    0.37 V at the crest to 0.03 V) onto ``out`` through four times the
+    gate-source overlap: after the crest ``out`` fell by 0.55 mV against
+    0.12 mV (tt, 20,000 e-), so the held step at 20,000 e- fell by 1.3%
+    and the channel read 0.875 at slow, against 0.88.
+
+    The resistor in the source of the preamplifier's feedback device gives
+    the preamplifier an offset of about 90 mV, which the auto-zero stores,
+    so the gate and ``out`` reset higher by that much while the balance in
+    peak mode is unchanged (``out`` in reset 85 mV higher at tt). But the
+    degenerated side has a third of its transconductance, and the change
+    of the OTA's state at release then reached ``out`` as a pedestal of
+    60 mV against 20 mV at tt; the held step at 20,000 e- rose by 3.7%, and
+    3 of the 60 sweep runs stopped on the time step.
+
+    vref now comes from its own branch of gp_bias: a 5 uA copy into the
+    diode XMV, at XMC's density in reset (1.25 uA per um, L = 1 um), over
+    XRV, 62 kohm of rppd. Its source sits near ``out``'s level, so its body
+    effect is XMC's too. ``out`` then resets to about XRV's drop, and its
+    rest no longer takes the Vgs of XMC or the rppd drop of vref in full.
+    Over the sweep vref spans 0.561 to 0.753 V (0.527 to 0.683 V before),
+    the held step over the crest of ``sh_out`` stays within 4.956 to 5.003
+    (4.948 to 5.005), and the gate reaches at most 0.868 V at the crest of
+    a full-scale event (ss, wcs, -20 C, 1.32 V; 0.772 V before) with the
+    detector's gain still 4.99 there. The held step at 100,000 e- moved by
+    -1.5% to +1.5% against the previous netlists at the same points, all in
+    the crest of ``sh_out``: vref is Gm3's input common mode (11.2), and
+    the shaper's gain falls where vref rose (cold) and rises where it fell
+    (hot). XRV is chosen so that vref at fast_hot stays at its previous
+    level (0.570 against 0.565 V), where test_charge and
+    system_test_height have the least room: with 51 kohm the held step at
+    100,000 e- fell 1.5% there (same sweep).
+
+    On the crossing configuration the rest_level row reads 0.287 to
+    0.321 V over the 60 samples (ss, bcs passives, -20 C, 1.08 and 1.32 V),
+    and its channel row 1.087 at ss with bcs passives when cold (1.110
+    before), 1.078 when hot (1.041), 0.874 at ff with wcs passives when
+    cold (0.880) and 0.866 when hot (0.878).
+
+    The table below gives the rows that moved, from the last clean-clone
+    run of the previous netlists (before) and ``signoff run
+    signoff/gourdpulse.toml --only spec`` on these (after), at the corner
+    of the worse value.
+
+    ==========================  ==========  ===============  ===============
+    Row (figure)                Corner      Before           After
+    ==========================  ==========  ===============  ===============
+    rest_level (V)              slow_cold   0.254            0.345
+    rest_level (V)              fast        not judged       0.296
+    rest_level_top (V)          tt          0.540            0.596
+    channel (held_ratio)        slow        0.882            0.888
+    channel                     slow_cold   0.895            0.885
+    channel, highest            fast        1.084            1.081
+    channel_mismatch            tt          0.969 to 1.006   0.961 to 0.993
+    test_charge                 fast        0.887 or more    0.885
+    test_charge                 fast_hot    0.887            0.890
+    system_test_height          fast        0.885 or more    0.885
+    search_enc_10pa (%)         model       3.33             5.28
+    search_enc_1na (%)          model       1.43             3.67
+    gain_tracking (mV/fC)       fast        16.52            16.48 (fast_hot)
+    gain_codes_low (mV/fC)      slow_cold   12.53            12.39
+    gain_codes_high (mV/fC)     fast        17.61            17.55
+    linearity (% FS)            fast        1.68             1.71
+    enc (e-)                    tt          647              644
+    enc                         fast_hot    793              793
+    peaking_mismatch_long (us)  fast        33.1             32.5
+    power (mW)                  tt          0.625            0.632
+    model_agreement (%)         fast_hot    12.3             11.7
+    system_baseline_step (LSB)  slow        1                1.83
+    ==========================  ==========  ===============  ===============
+
+    system_baseline_step misses at slow. The first reading at the new code
+    is 0.85 mV above the settled ones on ``out`` (the bench's waveform at
+    the conversion times), against 0.90 mV with the previous netlists
+    (same bench at slow, a copy of the previous tree), so the step was
+    already over one LSB (0.78 mV); the ADC words read 178 and then 177 on
+    the previous netlists and 228, 227 and then 226 on these, as ``out``
+    now rests 39 mV higher and the levels fall differently between words.
+    The excess comes from the first pedestal after the long reset of the
+    code change (36.5 mV against 35.8 mV after the short resets at slow),
+    and it is listed in ``signoff/pending``.
+
+    The model's parameter files were fitted again on these netlists
+    (``make model-params``); the detector copy of the model bench now
+    starts its steps from vref through a unity buffer, so the model's rest
+    of ``out`` follows the channel's (0.341 V at tt, 0.291 V with the
+    former fixed 0.6 V input). The ENC the model gives against code hardly
+    moved (at 10 pA code 9 is 5.3% over the least at code 4, 5.2% before),
+    but the search bench's walks, which draw their noise from the model,
+    moved with it: one of the 20 seeds at 10 pA now settles at code 9, so
+    search_enc_10pa reads 5.28%, and the planted gradient_sign fault, whose
+    row it is, can no longer be told from the clean run. On 120 seeds four
+    seeds settle outside the band (three at 10 pA, one at 1 nA) against
+    four before. Both stay listed in ``signoff/pending``, with the other
+    misses of the search (7.9).
 
 12 Fast transistors at 85 C
 ---------------------------

@@ -348,3 +348,9 @@ mode, which is not built yet, and stay open in ``signoff/pending``.
      - serious
      - Fits at both leakages; search rule changed (design notes, 7.8, 7.9).
      - model_enc_10pa, model_enc_1na; search rows.
+   * - R30
+     - At ss, bcs passives, -20 C out rested at 0.16 V, under the ADC's 0.2 V.
+     - serious
+     - vref is one NMOS Vgs at the follower's density above an rppd drop
+       (design notes, 11.11).
+     - rest_level at ss_bcs_cold, both supply ends (crossings).

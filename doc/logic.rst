@@ -217,16 +217,18 @@ from the enc_search bench.
 =========  ===========  ============  ================  =============
 Leakage    Worst steps  Worst excess  Schematic excess  Settled codes
 =========  ===========  ============  ================  =============
-10 pA      91           3.33%         4.38%             2 to 6
-1 nA       114          1.43%         2.24%             8 to 18
+10 pA      59           5.28%         4.36%             3 to 9
+1 nA       135          3.67%         5.76%             6 to 19
 =========  ===========  ============  ================  =============
 
 On 120 seeds a leakage of the same rotation of start codes and rest
 shifts (``tests/search/run.py --seeds 120``, with this rule and the
-committed parameter files), every seed settled, within 99 steps at 10 pA
-and 161 at 1 nA, and two seeds at each leakage settled outside the 5% band:
-code 9 (5.24%) and code 15 (13.86%) at 10 pA, code 4 (8.78%) and code 3
-(13.57%) at 1 nA. These misses are listed in ``signoff/pending``. One
+committed parameter files), every seed settled, within 81 steps at 10 pA
+and 173 at 1 nA, and three seeds at 10 pA settled outside the 5% band, at
+code 9 (5.28%, twice) and code 10 (6.69%), and one at 1 nA, at code 4
+(8.81%). On the bench's own 20 seeds one seed at 10 pA settles at code 9,
+so search_enc_10pa is missed. These misses are listed in
+``signoff/pending``. One
 estimate's spread of about 5% is the limit: near the edges of the band the
 ENC changes by 1 to 3% a code, and a walk at d = 1 can stop there (design
 notes, section 7.9).

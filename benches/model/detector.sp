@@ -13,8 +13,11 @@ Xbias iref ib_csa ib_pd ib_dac vref vtp vdd 0 gp_bias
 
 * ---- input and reset ----
 * Steps through the shaper's output impedance: 2 mV, then 10 mV (a fifth of
-* full scale at the detector input) after a second reset.
-Vstep step 0 pwl(0 0.6 20u 0.6 21u 0.602 45u 0.602 46u 0.6 65u 0.6 66u 0.61)
+* full scale at the detector input) after a second reset. They start from
+* vref, the shaper's baseline, taken through a unity buffer so that the
+* steps do not load its filter.
+Ebase base  0 vref 0 1
+Vstep step base pwl(0 0 20u 0 21u 2m 45u 2m 46u 0 65u 0 66u 10m)
 Rstep step in 170k
 Cstep in 0 4.6p
 Vrst  rst_drive 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 44u 0 44.002u {vdd} 50u {vdd} 50.002u 0)

@@ -30,13 +30,13 @@ The table below lists the ports of `gp_channel`.
 | Port | Direction | Range | Meaning |
 |---|---|---|---|
 | `in` | in | about 0.05 to 0.25 V (set by the CSA) | photodiode cathode; electrons arrive here, leakage of 0 to 1 nA flows out |
-| `out` | out | 0.2 to 1.0 V | held pulse height for the chip's ADC, 1 pF load; rests near 0.3 V after release |
+| `out` | out | 0.2 to 1.0 V | held pulse height for the chip's ADC, 1 pF load; rests at 0.30 to 0.39 V after release (0.34 V at tt) |
 | `iref` | in | 10 uA | bias reference current, sunk from the supply |
 | `code[5:0]` | in | CMOS, 0 or vdd | shaper bias code; codes 1 to 63 are used, 0 switches the shaper off |
 | `tp` | in | CMOS, 0 or vdd | rising edge injects 5 fC of test charge with the sign of an event |
 | `pd_rst` | in | CMOS, 0 or vdd | high resets and auto-zeroes the peak detector; its falling edge releases it |
 | `csa_out` | out | 0.3 to 0.7 V | CSA output, for test only; drives gates only |
-| `sh_out` | out | vref (about 0.6 V) plus the pulse | shaper output, for test only |
+| `sh_out` | out | vref (0.56 to 0.75 V) plus the pulse | shaper output, for test only |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V | supply and ground |
 
 ## Results
@@ -159,7 +159,8 @@ corner, at codes 1, 8 and 63. The split of the ripple by node is in the design n
 A third configuration, `signoff/gourdpulse_crossings.toml`, runs the channel, peaking and CSA loop
 benches at the passive crossings that the sign-off corners do not combine: ss transistors with bcs
 passives and ff transistors with wcs passives, each at -20 and 85 C, all at 1.08 V, the worse supply end
-for each. The longer benches at those corners (CSA gain, detector and shaper loops, DAC DNL, start-up)
+for each, and the rest level of `out` at ss with bcs passives and -20 C at 1.08 and 1.32 V with 30
+mismatch samples. The longer benches at those corners (CSA gain, detector and shaper loops, DAC DNL, start-up)
 run outside CI with `make crossings`, which writes `doc/crossings.rst`. The mismatch record with the
 mean and three sigma of each figure is `doc/mismatch.rst` (`make mismatch`, outside CI).
 
