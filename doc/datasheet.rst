@@ -105,7 +105,7 @@ CSA open-loop gain                 50 pF, 10 pA and 1 nA               76.8     
 Peak detector phase margin                                             58.2      66.1      72.2      deg
 Rest level of ``out``              after release, 30 samples           0.296               0.374     V
 Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.558               0.596     V
-DAC DNL                            extracted array, 30 samples                             0.095     LSB
+DAC DNL                            extracted array, 30 samples                             0.078     LSB
 Power                              code 63                                       0.632               mW
 Power with the logic               code 63, logic at its fast corner             0.656               mW
 Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     459       688       830       e-/mV
@@ -126,16 +126,19 @@ Peaking time, code 63 (us)   slow       1.416   1.395           1.437
 Peaking time, code 1 (us)    fast       33.81   32.32           35.31
 ===========================  =========  ======  ==============  ==============
 
-Three rows of the specification are missed on the schematic and are listed
-with their best figures in ``signoff/pending``: the CSA open-loop gain
-(87.9 dB at 10 pA and 76.8 dB at 1 nA at slow, 79.2 dB at 10 pA at ff and
-85 C, against 90 dB), the charge gain at the end codes (12.53 mV/fC at
-code 1 at slow_cold and 17.61 mV/fC at code 63 at fast, 17.50 mV/fC at ff
-and 85 C, against 13.2 to 16.8 mV/fC), and the model's agreement with the
-transistors at ff and 85 C (section 8). The gain at code 8, which the
+Four rows of the specification are missed and are listed with their best
+figures in ``signoff/pending``: the CSA open-loop gain (87.9 dB at 10 pA
+and 76.8 dB at 1 nA at slow, 79.2 dB at 10 pA at ff and 85 C, against
+90 dB), the charge gain at the end codes (12.39 mV/fC at code 1 at
+slow_cold and 17.55 mV/fC at code 63 at fast, 17.51 mV/fC at ff and 85 C,
+against 13.2 to 16.8 mV/fC), the model's agreement with the transistors at
+ff and 85 C (section 8), all on the schematic, and the search's ENC at
+10 pA (section 7, on the model). The gain at code 8, which the
 charge-gain row judges, is inside its band at every corner. The supply
 ripple row of the project (at most 100 e- per mV) is missed by a factor of
-five to eight and is listed as well.
+five to eight and is listed as well, and so is the first baseline reading
+after a code change at slow (1.83 LSB against 1; design notes, section
+11.11).
 
 5 Charge gain, noise and pulse shape
 ------------------------------------
@@ -208,7 +211,9 @@ toward the lower figure, with codes clamped to 1 to 63. It settles at codes
 around the model's typical parameters, fitted at each leakage, with 20
 seeds at each leakage. The figures of the last search bench run are
 given in the README's results, and the codes over the steps of every seed
-are plotted below (model).
+are plotted below (model). One seed at 10 pA settles at code 9, 5.28% over
+the least ENC against at most 5%, and on 120 seeds three at 10 pA and one
+at 1 nA settle outside the band; these are listed in ``signoff/pending``.
 
 .. image:: plots/search_steps.png
    :width: 95%
@@ -236,7 +241,7 @@ Rf's current and transconductance, .noise of sh_out at codes 1, 3, 8 and
 csa_out, v1, sh_out and out, the crest at 50,000 electrons, and the
 detector alone. The enc_search bench holds the model's ENC of an event at
 release against the schematic's at 23 codes and both leakages at tt (rows
-``model_enc_10pa`` and ``model_enc_1na``, at most 5%; 3.46% and 4.31%).
+``model_enc_10pa`` and ``model_enc_1na``, at most 5%; 3.39% and 4.19%).
 The model's held step is compared with a transistor channel run at codes 1,
 8 and 63 and at 1,000, 20,000 and 100,000 electrons, at 10 pA. The worst
 difference at each corner is given below, with the fit at 10 pA (model
@@ -246,17 +251,17 @@ points at 20,000 and 100,000 electrons are the test of the model.
 =========  ====================  ==================  =================  ============
 Corner     Worst difference (%)  Rf exponent (mV)    Gate current (pA)  tau2 / tau1
 =========  ====================  ==================  =================  ============
-tt         0.74                  30.8                21.3               0.938
-slow       1.68                  37.2                7.6                0.917
-fast       1.05                  25.9                52.3               0.976
-slow_cold  0.88                  25.6                10.0               0.947
-fast_hot   12.27                 37.7                16.9               0.939
+tt         0.77                  30.8                21.3               0.933
+slow       0.67                  37.2                7.6                0.918
+fast       1.05                  25.9                52.3               0.963
+slow_cold  0.75                  25.6                10.1               0.920
+fast_hot   10.44                 37.7                16.9               0.941
 =========  ====================  ==================  =================  ============
 
 At fast_hot the worst difference is at code 1 and 20,000 electrons, where
 the transistor detector holds a slow crest 11% short and the model's one
 detector gain does not follow it (design notes, section 12.6). The other
-points at fast_hot agree within 2.2%.
+points at fast_hot agree within 3.5%.
 
 The long records (ENC against code at 10 pA and 1 nA, linearity at every
 code and the light-pulse gain) are in ``doc/model_records.rst``. The model's
@@ -270,7 +275,7 @@ longest wait of a frame.
 Only the DAC unit array is drawn, by ``layout/gp_dac_array.py``: 63 cascoded
 PMOS units and a dummy in an 8 x 8 common-centroid placement, bit lines
 routed symmetrically, a dummy ring and a guard ring. Its configuration
-``signoff/gp_dac_array.toml`` finds no DRC error, an LVS match and 0.095 LSB
+``signoff/gp_dac_array.toml`` finds no DRC error, an LVS match and 0.078 LSB
 of DNL over 30 samples on the extraction. The picture at the head of this
 datasheet is made by ``make layout-png``.
 

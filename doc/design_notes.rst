@@ -1477,9 +1477,9 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     cold (0.880) and 0.866 when hot (0.878).
 
     The table below gives the rows that moved, from the last clean-clone
-    run of the previous netlists (before) and ``signoff run
-    signoff/gourdpulse.toml --only spec`` on these (after), at the corner
-    of the worse value.
+    run of the previous netlists (before) and the clean-clone run of these
+    (after), at the corner of the worse value; channel at slow_cold before
+    is from a channel bench run of the previous netlists.
 
     ==========================  ==========  ===============  ===============
     Row (figure)                Corner      Before           After
@@ -1504,7 +1504,7 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     enc                         fast_hot    793              793
     peaking_mismatch_long (us)  fast        33.1             32.5
     power (mW)                  tt          0.625            0.632
-    model_agreement (%)         fast_hot    12.3             11.7
+    model_agreement (%)         fast_hot    12.3             10.4
     system_baseline_step (LSB)  slow        1                1.83
     ==========================  ==========  ===============  ===============
 

@@ -42,7 +42,7 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (43 min 26 s wall time and 275 CPU minutes on 8 cores,
+runs `signoff run` on the three configurations (41 min 27 s wall time and 237 CPU minutes on 8 cores,
 over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`; the changes after that run are
 documents). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
@@ -53,51 +53,51 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 
 | Row | Limit | Typ | Worst | Where | Status |
 |---|---|---|---|---|---|
-| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.982 | 0.982 | tt | met |
-| channel: the same at every corner | 0.88 to 1.12 | 0.982 | 0.882 (up to 1.084) | slow | met |
-| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.882 (up to 1.084) | slow, 1.08 V, 85 C | met |
-| channel_dark: no leakage | 0.88 to 1.12 | | 0.886 (up to 1.088) | slow | met |
-| channel_1na: 1 nA of leakage | at least 0.65 | 0.772 | 0.682 | slow | met |
-| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.969 to 1.006 | tt | met |
-| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.990 | 0.887 (up to 1.079) | fast_hot | met |
-| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 647 e- (code 9) | 793 e- (down to 536) | fast_hot | met |
-| enc_stretch (stretch) | at most 800 e- at tt | 647 e- | 647 e- | tt | met |
-| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.60% FS | 1.68% FS | fast | met |
-| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 14.99 | 13.52 (up to 16.52) | slow | met |
-| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 14.99 | 16.52 (16.46 at fast_hot) | fast | met |
-| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.37 | 12.53 | slow_cold, code 1 | missed |
-| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.61 | 17.61 | fast, code 63 | missed |
+| channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.983 | 0.983 | tt | met |
+| channel: the same at every corner | 0.88 to 1.12 | 0.983 | 0.885 (up to 1.081) | slow_cold | met |
+| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.885 (up to 1.081) | slow, 1.08 V, -20 C | met |
+| channel_dark: no leakage | 0.88 to 1.12 | | 0.887 (up to 1.084) | slow_cold | met |
+| channel_1na: 1 nA of leakage | at least 0.65 | 0.773 | 0.686 | slow | met |
+| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.961 to 0.993 | tt | met |
+| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.991 | 0.885 (up to 1.084) | fast | met |
+| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 644 e- (code 9) | 793 e- (down to 548) | fast_hot | met |
+| enc_stretch (stretch) | at most 800 e- at tt | 644 e- | 644 e- | tt | met |
+| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.59% FS | 1.71% FS | fast | met |
+| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 15.00 | 13.57 (up to 16.48) | slow | met |
+| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 15.00 | 16.48 (16.46 at fast) | fast_hot | met |
+| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.45 | 12.39 | slow_cold, code 1 | missed |
+| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.60 | 17.55 | fast, code 63 | missed |
 | csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | 93.8 dB | 76.8 dB (up to 96.0) | slow, 1 nA | missed |
 | csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 60.6 deg | 56.9 deg | slow_cold, 5 pF | met |
-| peaking_short | at most 1.5 us | 1.11 us | 1.41 us | slow | met |
-| peaking_long | at least 30 us | 43.5 us | 31.6 us | fast_hot | met |
+| peaking_short | at most 1.5 us | 1.11 us | 1.42 us | slow | met |
+| peaking_long | at least 30 us | 43.7 us | 31.6 us | fast_hot | met |
 | peaking_monotonic | 0 reversals | 0 | 0 | every corner | met |
 | peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.43 us | slow | met |
-| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 33.1 us | fast | met |
-| dac_dnl: 30 samples, extracted array | at most 0.6 LSB | | 0.095 LSB | tt | met |
-| rest_level: released rest at out, 30 samples | at least 0.2 V | | 0.254 V | slow_cold | met |
-| rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.540 V | tt | met |
-| power: code 63 | at most 0.8 mW | 0.625 mW | 0.625 mW | tt | met |
-| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 689 | 830 (down to 460) | fast_hot | missed |
+| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 32.5 us | fast | met |
+| dac_dnl: 30 samples, extracted array | at most 0.6 LSB | | 0.078 LSB | tt | met |
+| rest_level: released rest at out, 30 samples, tt, slow_cold and fast | at least 0.2 V | | 0.296 V (up to 0.374) | fast | met |
+| rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.596 V | tt | met |
+| power: code 63 | at most 0.8 mW | 0.632 mW | 0.632 mW | tt | met |
+| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 688 | 830 (down to 459) | fast_hot | missed |
 | pd_phase_margin | at least 45 deg | 66.1 deg | 58.2 deg | fast | met |
 | shaper_phase_margin | at least 60 deg | 93.1 deg | 92.9 deg | fast | met |
-| startup | at most 10 ms | 2.28 ms | 3.51 ms | slow_cold | met |
+| startup | at most 10 ms | 2.32 ms | 3.61 ms | slow_cold | met |
 | startup_csa_level, startup_shaper_level, startup_supply | windows about the operating point | | met at every corner, supply and temperature end | | met |
-| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.083) | fast_hot | met |
-| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 0 | 1 | slow | met |
+| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.083) | fast and fast_hot | met |
+| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 0 | 1.83 | slow | missed |
 | system_frames, system_unknown_outputs | 29 frames, 0 | 29, 0 | 29, 0 | every corner | met |
 | system_adc, system_cosim, system levels and supply current | bench checks and windows | | met at every corner | | met |
-| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.74% | 12.3% (1.7% at slow) | fast_hot, code 1 | missed |
-| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | 0.938 | 0.917 (up to 0.976) | slow | met |
-| model_enc_10pa, model_enc_1na: model's ENC of an event at release against the schematic's, 23 codes (model) | at most 5% at tt | 3.46% and 4.31% | | tt, codes 63 and 2 | met |
-| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 91 and 114 | | met |
-| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model; 4.38% and 2.24% on the schematic's ENC) | at most 5% | | 3.33% and 1.43% | | met |
+| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.77% | 10.4% (1.05% at fast) | fast_hot, code 1 | missed |
+| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | 0.933 | 0.918 (up to 0.963) | slow | met |
+| model_enc_10pa, model_enc_1na: model's ENC of an event at release against the schematic's, 23 codes (model) | at most 5% at tt | 3.39% and 4.19% | | tt | met |
+| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 59 and 135 | | met |
+| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model; 4.36% and 5.76% on the schematic's ENC) | at most 5% | | 5.28% and 3.67% | | 10 pA missed, 1 nA met |
 | search_bench: failed checks of the cocotb bench | 0 | | 0 | | met |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | | 0 | | met |
 | flow_violations: routing and DRC markers of the stock OpenROAD flow | 0 | | 0 | | met |
-| flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | | 0.166 ns | | met |
+| flow_slack: worst setup or hold slack, slow and fast, 5% derate | at least 0 ns | | 0.163 ns | | met |
 | logic_power: gp_logic from a gate-level run's switching, slow and fast | at most 50 uW | | 24.26 uW | fast | met |
-| ip_power: channel at code 63 plus logic | at most 0.8 mW at tt | 0.650 mW | | tt | met |
+| ip_power: channel at code 63 plus logic | at most 0.8 mW at tt | 0.656 mW | | tt | met |
 
 The crossing configuration `signoff/gourdpulse_crossings.toml` gave the figures below on the same run.
 Its channel row is judged against the nominal gain, at code 8 only, so codes 1 and 63 and the band of 12%
@@ -105,10 +105,11 @@ about the typical value are not checked at the crossings.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.878 (up to 1.110) | ff_wcs_hot | missed |
+| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.866 (up to 1.087) | ff_wcs_hot | missed |
 | peaking_short: code 63 | at most 1.5 us | 1.31 us | ss_bcs_hot | met |
 | peaking_long: code 1 | at least 30 us | 37.7 us | ff_wcs_hot | met |
 | csa_phase_margin: 5 and 50 pF | at least 55 deg | 58.6 deg | ff_wcs_cold, 5 pF | met |
+| rest_level: rest at out, ss_bcs_cold, 1.08 and 1.32 V, 30 samples | at least 0.2 V | 0.287 V (up to 0.321) | ss_bcs_cold, 1.08 V | met |
 
 The table below gives the run time of each bench on that run, summed over its runs (the wall time of each
 single-threaded run, from its files), in seconds. The enc sweep runs every code to 24 and every fourth above
@@ -117,25 +118,25 @@ slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9).
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| gourdpulse | model | 10 | 2,572 |
-| gourdpulse | linearity | 5 | 1,952 |
-| gourdpulse | enc | 5 | 1,637 |
-| gourdpulse | startup | 32 | 1,558 |
-| gourdpulse | dac_dnl | 30 | 1,365 |
-| gourdpulse | peaking | 5 | 1,351 |
-| gourdpulse | system | 5 | 907 |
-| gourdpulse | channel | 87 | 658 |
-| gourdpulse | peaking_ends | 60 | 474 |
-| gourdpulse | flow | 1 | 285 |
-| gourdpulse | enc_search | 1 | 281 |
-| gourdpulse | csa_loop | 25 | 192 |
-| gourdpulse | supply | 5 | 131 |
-| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 290 |
-| gourdpulse_crossings | csa_loop, peaking_ends, channel | 16 | 135 |
-| gp_dac_array | dac_dnl | 30 | 1,377 |
+| gourdpulse | model | 10 | 2,436 |
+| gourdpulse | linearity | 5 | 1,606 |
+| gourdpulse | startup | 32 | 1,557 |
+| gourdpulse | enc | 5 | 1,253 |
+| gourdpulse | dac_dnl | 30 | 1,143 |
+| gourdpulse | peaking | 5 | 1,099 |
+| gourdpulse | channel | 117 | 938 |
+| gourdpulse | system | 5 | 875 |
+| gourdpulse | peaking_ends | 60 | 490 |
+| gourdpulse | enc_search | 1 | 293 |
+| gourdpulse | flow | 1 | 270 |
+| gourdpulse | csa_loop | 25 | 169 |
+| gourdpulse | supply | 5 | 107 |
+| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 257 |
+| gourdpulse_crossings | channel, csa_loop, peaking_ends | 76 | 552 |
+| gp_dac_array | dac_dnl | 30 | 1,204 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
-same run its layout has no DRC error, matches its schematic in LVS, and gives 0.095 LSB of DNL over 30
+same run its layout has no DRC error, matches its schematic in LVS, and gives 0.078 LSB of DNL over 30
 samples on the extraction. The layout is shown in `doc/gp_dac_array_layout.png`, drawn by `make layout-png`.
 
 The ENC is estimated from `.noise`, because ngspice has no periodic noise analysis and its devices are
