@@ -30,7 +30,7 @@ The table below lists the ports of `gp_channel`.
 | Port | Direction | Range | Meaning |
 |---|---|---|---|
 | `in` | in | about 0.05 to 0.25 V (set by the CSA) | photodiode cathode; electrons arrive here, leakage of 0 to 1 nA flows out |
-| `out` | out | 0.2 to 1.0 V | held pulse height for the chip's ADC, 1 pF load; rests at 0.30 to 0.39 V after release (0.34 V at tt) |
+| `out` | out | 0.2 to 1.0 V | held pulse height for the chip's ADC, 1 pF load; rests at 0.30 to 0.39 V after release (0.34 V at tt; schematic sweep, design notes 11.11) |
 | `iref` | in | 10 uA | bias reference current, sunk from the supply |
 | `code[5:0]` | in | CMOS, 0 or vdd | shaper bias code; codes 1 to 63 are used, 0 switches the shaper off |
 | `tp` | in | CMOS, 0 or vdd | rising edge injects 5 fC of test charge with the sign of an event |
