@@ -63,11 +63,9 @@ XST7  stand7  bias_n  stand8  vss  sg13_lv_nmos w=0.15u l=10u
 XST8  stand8  bias_n  vss     vss  sg13_lv_nmos w=0.15u l=10u
 
 * ---- Reset pull-downs ----
-* While rst is high, out and replica follow the gate down by one Vgs. The
-* gate follows in, whose baseline vref is one Vgs at XMC's density above a
-* resistor drop (gp_bias), so out resets near 0.3 V at every corner. The
-* currents keep the 3:1 ratio of XMC to XMD, so both nodes reset to about
-* the same level.
+* While rst is high, out and replica follow the gate down by one Vgs, to
+* near 0.3 V at every corner (vref, gp_bias). The currents keep the 3:1
+* ratio of XMC to XMD, so both nodes reset to about the same level.
 XM11  out     late    pull1   vss  sg13_lv_nmos w=1u    l=0.13u
 XM12  pull1   late    pull    vss  sg13_lv_nmos w=0.15u l=0.13u $ narrow, so the keeper outruns its leakage
 XM13  pull    ramp    vss     vss  sg13_lv_nmos w=2.7u  l=2u   $ 3 uA: returns a full-scale hold in 0.3 us
