@@ -1470,6 +1470,11 @@ same with ``signoff/gourdpulse_crossings.toml``, each run once.
     system_test_height have the least room: with 51 kohm the held step at
     100,000 e- fell 1.5% there (same sweep).
 
+    The leakage hardly moves the rest: with 0 and 1 nA at the five
+    sign-off corners it stays within 1.7 mV of its 10 pA value (channel
+    bench runs of the clean-clone CI), and over the supply and temperature
+    ends of channel_crossings it spans 0.300 to 0.383 V.
+
     On the crossing configuration the rest_level row reads 0.287 to
     0.321 V over the 60 samples (ss, bcs passives, -20 C, 1.08 and 1.32 V),
     and its channel row 1.087 at ss with bcs passives when cold (1.110
