@@ -42,7 +42,7 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (41 min 27 s wall time and 237 CPU minutes on 8 cores,
+runs `signoff run` on the three configurations (38 min 25 s wall time and 220 CPU minutes on 8 cores,
 over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`; the changes after that run are
 documents). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
@@ -118,22 +118,22 @@ slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9).
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| gourdpulse | model | 10 | 2,436 |
-| gourdpulse | linearity | 5 | 1,606 |
-| gourdpulse | startup | 32 | 1,557 |
-| gourdpulse | enc | 5 | 1,253 |
-| gourdpulse | dac_dnl | 30 | 1,143 |
-| gourdpulse | peaking | 5 | 1,099 |
-| gourdpulse | channel | 117 | 938 |
-| gourdpulse | system | 5 | 875 |
-| gourdpulse | peaking_ends | 60 | 490 |
-| gourdpulse | enc_search | 1 | 293 |
-| gourdpulse | flow | 1 | 270 |
-| gourdpulse | csa_loop | 25 | 169 |
-| gourdpulse | supply | 5 | 107 |
-| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 257 |
-| gourdpulse_crossings | channel, csa_loop, peaking_ends | 76 | 552 |
-| gp_dac_array | dac_dnl | 30 | 1,204 |
+| gourdpulse | model | 10 | 2,285 |
+| gourdpulse | linearity | 5 | 1,522 |
+| gourdpulse | startup | 32 | 1,322 |
+| gourdpulse | enc | 5 | 1,208 |
+| gourdpulse | dac_dnl | 30 | 1,165 |
+| gourdpulse | peaking | 5 | 1,042 |
+| gourdpulse | channel | 117 | 805 |
+| gourdpulse | system | 5 | 749 |
+| gourdpulse | peaking_ends | 60 | 405 |
+| gourdpulse | flow | 1 | 279 |
+| gourdpulse | enc_search | 1 | 247 |
+| gourdpulse | csa_loop | 25 | 160 |
+| gourdpulse | supply | 5 | 116 |
+| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 265 |
+| gourdpulse_crossings | channel, csa_loop, peaking_ends | 76 | 496 |
+| gp_dac_array | dac_dnl | 30 | 1,149 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
 same run its layout has no DRC error, matches its schematic in LVS, and gives 0.078 LSB of DNL over 30
