@@ -130,8 +130,10 @@ Four rows of the specification are missed and are listed with their best
 figures in ``signoff/pending``: the CSA open-loop gain (87.9 dB at 10 pA
 and 76.8 dB at 1 nA at slow, 79.2 dB at 10 pA at ff and 85 C, against
 90 dB), the charge gain at the end codes (12.39 mV/fC at code 1 at
-slow_cold and 17.55 mV/fC at code 63 at fast, 17.51 mV/fC at ff and 85 C,
-against 13.2 to 16.8 mV/fC), the model's agreement with the transistors at
+slow_cold and 17.55 mV/fC at code 32 at fast, 17.51 mV/fC at code 63 at ff
+and 85 C, against 13.2 to 16.8 mV/fC; and 12.64 mV/fC at code 63 at
+slow_cold, 18.2% under its typical 15.44 mV/fC, where the CR stage's tail
+leaves saturation), the model's agreement with the transistors at
 ff and 85 C (section 8), all on the schematic, and the search's ENC at
 10 pA (section 7, on the model). The gain at code 8, which the
 charge-gain row judges, is inside its band at every corner. The supply

@@ -8,7 +8,8 @@ mV against fC. The nonlinearity is the worst deviation from that line, in
 percent of the fitted full-scale step at the largest charge. The charge gain
 is the slope at code 8, and its spread is the range of the slopes over all
 codes relative to the slope at code 8. The lowest and highest slopes over
-the codes are printed as well, because the search may settle on any code.
+the codes are printed as well, because the search may settle on any code,
+and so is the slope at code 63, whose shaper currents are the highest.
 """
 
 import argparse
@@ -22,6 +23,7 @@ from gourdpulse.spicefiles import read_rows
 
 ELECTRON_FC = 1.602176634e-4
 GAIN_CODE = 8
+TOP_CODE = 63
 
 
 def fit(charge_fc, step_mv):
@@ -63,6 +65,9 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
+    if TOP_CODE not in gains:
+        print(f"linearity: no steps at code {TOP_CODE}", file=sys.stderr)
+        return 1
     for code in sorted(gains):
         print(f"* code {code:2d}: {gains[code]:.3f} mV/fC, {nonlinearity[code]:.3f} % FS")
     print(f"inl_pct = {max(nonlinearity.values()):.4f}")
@@ -70,6 +75,7 @@ def main(argv=None):
     print(f"gain_spread_pct = {spread:.3f}")
     print(f"gain_min_mv_fc = {min(gains.values()):.4f}")
     print(f"gain_max_mv_fc = {max(gains.values()):.4f}")
+    print(f"gain_63_mv_fc = {gains[TOP_CODE]:.4f}")
     return 0
 
 

@@ -69,3 +69,11 @@ def test_lowest_and_highest_gain_are_printed(tmp_path, capsys):
     assert "gain_min_mv_fc = 13.0000" in printed
     assert "gain_max_mv_fc = 16.5000" in printed
     assert "gain_mv_fc = 15.0000" in printed
+    assert "gain_63_mv_fc = 16.5000" in printed
+
+
+def test_steps_without_code_63_fail(tmp_path):
+    path = tmp_path / "linearity.txt"
+    points = rows(1, 13.0) + rows(8, 15.0)
+    path.write_text("".join(f"point {code} {electrons} {step}\n" for code, electrons, step in points))
+    assert linearity.main([str(path)]) == 1

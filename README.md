@@ -66,7 +66,8 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 | charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 15.00 | 13.57 (up to 16.48) | slow | met |
 | gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 15.00 | 16.48 (16.46 at fast) | fast_hot | met |
 | gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.45 | 12.39 | slow_cold, code 1 | missed |
-| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.60 | 17.55 | fast, code 63 | missed |
+| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.60 | 17.55 | fast, code 32 | missed |
+| gain_code63: slope at code 63 within 12% of its typical 15.44 mV/fC | 13.59 to 17.29 mV/fC | 15.44 | 12.64 (up to 17.51) | slow_cold | missed |
 | csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | 93.8 dB | 76.8 dB (up to 96.0) | slow, 1 nA | missed |
 | csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 60.6 deg | 56.9 deg | slow_cold, 5 pF | met |
 | peaking_short | at most 1.5 us | 1.11 us | 1.42 us | slow | met |
