@@ -74,9 +74,11 @@ XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quie
 * low leakage and near it at 1 nA.
 * va is the 2.5 uA copy of ib on an rppd, low enough that the PMOS cascode
 * keeps its room at 1 nA when hot.
-* vr is a replica of one side of the Gm1/Gm2 core (XM1 and XD1 of
-* gp_ota_split) at 25 and 12 times their density at code 63. The extra drop
-* stands for most of the tail's saturation voltage and the Rf gate offset.
+* vr stands for one side of the Gm1/Gm2 core (XM1 and XD1 of
+* gp_ota_split) at code 63: an NMOS diode for each, in 10/1 um fingers on
+* 1.25 uA. Their density and their narrow fingers, against the core's 64 um
+* ones, put vr over the core's two Vgs by the room its tail needs and the
+* Rf gate offset.
 * vr takes over only with slow devices when cold, where a current times a
 * resistor left the core's tail in triode at code 63 with bcs passives. It
 * is not set higher, because the shaper's gain rises by 0.24% for every
@@ -85,8 +87,8 @@ XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quie
 XRA   va   vss  vss  rppd w=0.5u l=395u                       $ about 205 kohm
 XMPR  vr   ibf  vdd  vdd  sg13_lv_pmos w=4.25u l=14u          $ half of XMPF
 XMPS  vr   hd   vdd  vdd  sg13_lv_pmos w=1.25u l=14u          $ half of XMPG
-XMRA  vr   vr   nr   vss  sg13_lv_nmos w=10u   l=1u           $ one finger of the pair device
-XMRD  nr   nr   vss  vss  sg13_lv_nmos w=10u   l=1u           $ one finger of the diode
+XMRA  vr   vr   nr   vss  sg13_lv_nmos w=10u   l=1u           $ for the pair device
+XMRD  nr   nr   vss  vss  sg13_lv_nmos w=10u   l=1u           $ for the diode
 XMRP  vgf  vgf  va   va   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRQ  vgf  vgf  vr   vr   sg13_lv_pmos w=15u   l=4u   ng=100
 XMRS  vgf  vn5  vss  vss  sg13_lv_nmos w=0.15u l=8u

@@ -30,18 +30,18 @@
 .subckt gp_ota inp inn out itail vdd vss
 
 * ---- input pair, as in gp_ota_split ----
-XM1  d1   inp   s1   vss sg13_lv_nmos w=880u l=1u  ng=88
-XM2  d2   inn   s2   vss sg13_lv_nmos w=880u l=1u  ng=88
+XM1  d1   inp   s1   vss sg13_lv_nmos w=896u l=1.5u ng=14
+XM2  d2   inn   s2   vss sg13_lv_nmos w=896u l=1.5u ng=14
 
 * ---- diode degeneration ----
 * At ff and 85 C every degeneration diode sits under one UT and works
 * partly as a resistor. Gm3's input is at vref, about 0.2 V above the
 * core's, so with the core's diodes its own stayed further out of triode,
-* and Gm2 / Gm3 rose by 10% from -20 to 85 C at ff. Twice the core's width
-* matches the core's share of triode. 2.5 times also takes out the 1.4%
-* that the crest at code 8 gains there from the mirror delay.
-XD1  s1   s1    tail vss sg13_lv_nmos w=1100u l=1u ng=110
-XD2  s2   s2    tail vss sg13_lv_nmos w=1100u l=1u ng=110
+* and Gm2 / Gm3 rose with temperature at ff. 2.5 times the core's width,
+* in the core's 64/4 um fingers, matches the core's share of triode and
+* takes out what the crest at code 8 gains there from the mirror delay.
+XD1  s1   s1    tail vss sg13_lv_nmos w=640u l=4u ng=10
+XD2  s2   s2    tail vss sg13_lv_nmos w=640u l=4u ng=10
 
 * ---- tail, eleven DAC units ----
 XMT  tail itail vss  vss sg13_lv_nmos w=22u  l=36u ng=11
@@ -85,15 +85,26 @@ XNB  mb   n3    vss  vss sg13_lv_nmos w=6u   l=10u ng=12
 .subckt gp_ota_split inp inn out1 out4 itail vdd vss
 
 * ---- input pair ----
-XM1  d1   inp   s1   vss sg13_lv_nmos w=880u l=1u  ng=88
-XM2  d2   inn   s2   vss sg13_lv_nmos w=880u l=1u  ng=88
+* The tail sits under csa_out by the Vgs of the pair and of a diode, and
+* at code 63 with ss devices at -20 C its units need about 0.17 V of drain
+* to carry 0.9 of their share. The lv NMOS carries more current per micron
+* in wide fingers, most when its threshold is high: at 0.2 V of Vgs, 64 um
+* fingers carry five times as much as 10 um ones at ss and -20 C, and 1.8
+* times at ff and 85 C (gm/ID tables, scripts/gmid.py --width). In 64 um
+* fingers the pair's Vgs is 42 mV lower at ss and -20 C.
+* L = 1.5 um: at 1 um the shaper ran 3% faster at code 1 at ff and 85 C,
+* too close to the 30 us peaking time.
+XM1  d1   inp   s1   vss sg13_lv_nmos w=896u l=1.5u ng=14
+XM2  d2   inn   s2   vss sg13_lv_nmos w=896u l=1.5u ng=14
 
 * ---- diode degeneration ----
-* Widens the linear range by about 1 + n. Their Vgs is only 2 Ut at code 1.
-* Twice as wide, they turned partly resistive and raised Gm per ampere at
-* code 1 by a third.
-XD1  s1   s1    tail vss sg13_lv_nmos w=440u l=1u  ng=44
-XD2  s2   s2    tail vss sg13_lv_nmos w=440u l=1u  ng=44
+* Widens the linear range by about 1 + n. At code 1 at ff and 85 C the
+* diodes sit at 3 mV and work as resistors, so their conductance at zero
+* bias sets Gm there. Four 64/4 um fingers have that conductance of 440 um
+* of 10/1 um fingers within 7%, and at ss and -20 C, where the width effect
+* is strongest, a Vgs at code 63 26 mV under theirs.
+XD1  s1   s1    tail vss sg13_lv_nmos w=256u l=4u ng=4
+XD2  s2   s2    tail vss sg13_lv_nmos w=256u l=4u ng=4
 
 * ---- tail, eleven DAC units ----
 * The core's own noise falls with its current. With two units it was half
@@ -106,14 +117,16 @@ XMT  tail itail vss  vss sg13_lv_nmos w=22u  l=36u ng=11
 * leaves XP2 at least 0.07 of the side current at -20 C. The bleed costs
 * about 2.5% of the core's Gm, because M1's drain conductance now works
 * against a smaller diode gm.
-* XQC1 and XQC2 copy the diodes at the density of one tail unit and hold
+* XQC1 and XQC2 copy the diodes for the current of one tail unit and hold
 * XMQ's drain at the tail voltage, so the bleed stays a fixed share of the
 * tail current when the tail leaves saturation. With XMQ's drain at pb the
 * bleed kept its current while the tail fell, took all of the side current
-* and cut XP1 off.
+* and cut XP1 off. One 32/4 um finger each holds qt within 3.5 mV of the
+* tail at code 63 wherever the tail is near its knee (tt, slow, slow_cold
+* and fast), and the bleed within 0.5% of its share.
 XMQ  qt   itail vss  vss sg13_lv_nmos w=2u   l=36u
-XQC1 pb   s1    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
-XQC2 pb   s2    qt   vss sg13_lv_nmos w=40u  l=1u  ng=4
+XQC1 pb   s1    qt   vss sg13_lv_nmos w=32u  l=4u
+XQC2 pb   s2    qt   vss sg13_lv_nmos w=32u  l=4u
 XQD  pb   pb    vdd  vdd sg13_lv_pmos w=8u   l=8u  ng=4
 XQ1  d1   pb    vdd  vdd sg13_lv_pmos w=26u  l=8u  ng=13
 XQ2  d2   pb    vdd  vdd sg13_lv_pmos w=26u  l=8u  ng=13

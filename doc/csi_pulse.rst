@@ -13,6 +13,6 @@ The table below gives the held steps and the ballistic deficit at each code.
 ====  ================  ==================  ======  ===========
 Code  Short pulse (mV)  CsI(Tl) pulse (mV)  Ratio   Deficit (%)
 ====  ================  ==================  ======  ===========
-8     47.22             46.55               0.9858  1.4
-63    48.48             34.33               0.7081  29.2
+8     47.23             46.54               0.9853  1.5
+63    49.69             35.29               0.7103  29.0
 ====  ================  ==================  ======  ===========

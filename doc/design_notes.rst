@@ -1715,3 +1715,72 @@ the named corner.
     against ngspice's 7) with up to 200 Newton iterations a time point
     lets every corner, crossing and supply and temperature end finish, in
     about 55 s a run against 40 s.
+
+12.8 Tail room at code 63 with ss devices at -20 C
+    With the 2/36 um units of 12.2 the charge gain at code 63 at slow_cold
+    fell to 12.64 mV/fC, 18.2% under its 15.44 mV/fC at tt (linearity
+    bench), where the 6/12 um units had left it 10.3% under. Split at
+    20,000 e- on a scratch copy of the channel bench at code 63: the CSA
+    step 9.1% under tt (the wcs MIM), the detector's held over crest equal,
+    and the shaper's crest over the CSA step 11.2% under. The CR stage's
+    tail sits under csa_out by the Vgs of the pair and of a degeneration
+    diode, 0.20 V each at ss and -20 C against 0.11 and 0.13 V at tt, and
+    kept 0.108 V of drain, where its eleven units carried 0.70 of their
+    share of the DAC current. Gm3's tail, under vref, kept 0.29 V and 0.98
+    of its share, so Gm2 / Gm3 fell to 0.71 of its tail ratio against 0.89
+    at tt. The 2/36 um units need more drain voltage than the 6/12 um ones
+    at the same current. The rows at code 8 did not see it: there the
+    units need less room, and the rows that judge every code take their
+    lowest gain at code 1, from another cause (11.8).
+
+    The attempts below were judged on scratch decks that include the
+    netlists at the named corner: the operating point at code 63 (Gm2 /
+    Gm3 as the core's tail current over Gm3's), the channel and linearity
+    benches (codes 8 and 63) and the peaking_ends bench.
+
+    ==========================================  =========================  ======================================
+    Attempt                                     Gm2 / Gm3 at code 63,       Result
+                                                slow_cold (tt)
+    ==========================================  =========================  ======================================
+    previous netlist                            0.713 (0.886)              12.64 mV/fC at slow_cold, -18.2%
+    vr on twice its current                     0.793 (0.893)              csa_out 32 mV higher there
+    vr on four times its current                0.887 (0.917)              CSA gain at slow_cold 89.5 dB at
+                                                                           10 pA, 77.4 dB at 1 nA (92.6, 88.0)
+    pair and diodes in 64/2 um fingers          0.931 (0.967)              code 63 -9.7%, but code 8 at
+                                                                           fast_hot 16.83 mV/fC (max 16.58)
+    the same, diodes in 64/8 um fingers         0.930 (0.959)              code 63 at slow peaks at 1.466 us
+    pair 64/1.5 um, diodes 64/4 um (kept)       0.911 (0.955)              below
+    ==========================================  =========================  ======================================
+
+    The lv NMOS carries more current per micron in wide fingers, and the
+    more the higher its threshold: at 0.2 V of Vgs and 1 um, 64 um fingers
+    carry 5.0 times as much as 10 um fingers with ss devices at -20 C and
+    1.8 times with ff devices at 85 C (gm/ID tables of scripts/gmid.py at
+    --width 10 and 64). Wide fingers therefore lower the stack most where
+    the tail lacks room. Raising csa_out instead, through vr, costs the
+    CSA its gain, because csa_out rests within 0.2 V of the PMOS cascode at
+    1.08 V (11.3). At code 1 the degeneration diodes sit at a few mV with
+    ff devices at 85 C and work as resistors, so their conductance at zero
+    bias sets Gm there. In 64/2 um fingers that conductance was 2.4 times
+    that of the 10/1 um fingers per micron at fast_hot, which raised the
+    shaper's crest at code 8 there by 1.1% while tt's fell by 0.3%. In 64/8 um fingers
+    it equals that of 10/1 um at fast_hot, but their 3,600 um2 of gate on
+    s1 slowed code 63.
+
+    Kept: the pair of all three transconductors in fourteen 64/1.5 um
+    fingers, the core's diodes in four 64/4 um fingers and Gm3's in ten,
+    which have the 10/1 um fingers' zero-bias conductance at fast_hot
+    within 7%. XQC1 and XQC2, the bleed's copies of the diodes, are one
+    32/4 um finger each, which holds qt within 3.5 mV of the tail at code
+    63 at tt, slow, slow_cold and fast, and 17 mV at fast_hot, where the
+    tail is saturated. At slow_cold the pair's Vgs at code 63 is 42 mV
+    lower and the diode's 26 mV, the tail keeps 0.175 V and carries 0.90
+    of its share, and Gm2 / Gm3 is 0.915 of the tail ratio against 0.958
+    at tt. The pair at 1.5 um in place of 1 um and 38 DAC diode
+    units in place of 37 slow the shaper by about 3% each: the diodes in
+    wide fingers conduct more at zero bias at the cold and typical corners,
+    so code 1 at fast peaked at 31.7 us and at fast_hot at 31.1 us with 37
+    units, too close to 30 us for the mismatch row at fast. C2 is 83.6 um
+    in place of 84.2 um, which puts the gain at code 8 back on its centre:
+    the wider fingers had lowered the channel's held step by 0.1 to 0.7%
+    at the five corners.

@@ -354,3 +354,10 @@ mode, which is not built yet, and stay open in ``signoff/pending``.
      - vref is one NMOS Vgs at the follower's density above an rppd drop
        (design notes, 11.11).
      - rest_level at ss_bcs_cold, both supply ends (crossings).
+   * - R31
+     - At ss, 1.08 V, -20 C code 63 gave 12.64 mV/fC, 18% under tt: the
+       CR stage's 2/36 um tail units had left saturation.
+     - serious
+     - Pair and degeneration diodes in 64 um fingers, 42 and 26 mV lower
+       there (design notes, 12.8).
+     - gain_code63 at every corner.

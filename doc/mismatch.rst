@@ -15,18 +15,18 @@ The table below gives the statistics of each figure.
 ============  =========  ====================  ======  =======  ==============  ==============  ======  =======  ============  ========
 Bench         Corner     Figure                Mean    Sigma    Mean - 3 sigma  Mean + 3 sigma  Lowest  Highest  Limit         3 sigma
 ============  =========  ====================  ======  =======  ==============  ==============  ======  =======  ============  ========
-channel       tt         held_ratio            0.9797  0.00771  0.9566          1.003           0.9614  0.9925   0.95 to 1.05  inside
-channel       tt         rest_v (V)            0.3404  0.00702  0.3193          0.3614          0.3291  0.3587   at least 0.2  inside
-channel       tt         full_scale_top_v (V)  0.5758  0.007    0.5548          0.5968          0.5643  0.596    at most 1     inside
-channel       tt         shaper_gain           1.49    0.0118   1.455           1.526           1.464   1.513    none          no limit
-channel       slow_cold  rest_v (V)            0.3565  0.00703  0.3354          0.3776          0.3446  0.3742   at least 0.2  inside
-channel       slow_cold  full_scale_top_v (V)  0.5684  0.00693  0.5476          0.5892          0.558   0.5873   at most 1     inside
-mismatch      tt         step_1k_mv (mV)       1.924   0.0593   1.746           2.102           1.835   2.166    at least 0    inside
-mismatch      tt         step_100k_mv (mV)     239.1   2        233.1           245.1           234.8   242.4    none          no limit
-mismatch      slow_cold  step_1k_mv (mV)       1.762   0.0296   1.674           1.851           1.695   1.821    at least 0    inside
-mismatch      slow_cold  step_100k_mv (mV)     216.9   2.14     210.5           223.3           212.3   220.6    none          no limit
-peaking_ends  slow       tp_short_us (us)      1.416   0.00702  1.395           1.437           1.398   1.433    at most 1.5   inside
-peaking_ends  fast       tp_long_us (us)       33.81   0.499    32.32           35.31           32.54   34.67    at least 30   inside
+channel       tt         held_ratio            0.98    0.00772  0.9569          1.003           0.9617  0.9926   0.95 to 1.05  inside
+channel       tt         rest_v (V)            0.3405  0.00695  0.3196          0.3613          0.3291  0.3586   at least 0.2  inside
+channel       tt         full_scale_top_v (V)  0.576   0.00696  0.5551          0.5969          0.5646  0.596    at most 1     inside
+channel       tt         shaper_gain           1.491   0.0118   1.455           1.526           1.464   1.513    none          no limit
+channel       slow_cold  rest_v (V)            0.3565  0.00701  0.3355          0.3776          0.3445  0.3741   at least 0.2  inside
+channel       slow_cold  full_scale_top_v (V)  0.5691  0.00695  0.5483          0.5899          0.5587  0.588    at most 1     inside
+mismatch      tt         step_1k_mv (mV)       1.916   0.0376   1.803           2.028           1.832   1.987    at least 0    inside
+mismatch      tt         step_100k_mv (mV)     239.3   2.03     233.2           245.3           234.9   242.6    none          no limit
+mismatch      slow_cold  step_1k_mv (mV)       1.77    0.0308   1.677           1.862           1.697   1.833    at least 0    inside
+mismatch      slow_cold  step_100k_mv (mV)     218.3   2.23     211.6           225             213.7   222      none          no limit
+peaking_ends  slow       tp_short_us (us)      1.449   0.00751  1.427           1.472           1.434   1.468    at most 1.5   inside
+peaking_ends  fast       tp_long_us (us)       32.25   0.446    30.91           33.59           31.1    33.05    at least 30   inside
 ============  =========  ====================  ======  =======  ==============  ==============  ======  =======  ============  ========
 
 The figures mean the following.
@@ -51,36 +51,36 @@ The table below lists every sample of the channel bench at tt.
 ======  ==========  =======  ================  ===========
 Sample  held_ratio  rest_v   full_scale_top_v  shaper_gain
 ======  ==========  =======  ================  ===========
-1       0.98257     0.33761  0.57375           1.4971
-2       0.99137     0.34148  0.57974           1.5083
-3       0.97609     0.3418   0.57638           1.4842
-4       0.98199     0.33496  0.57096           1.4949
-5       0.98572     0.33433  0.57123           1.4982
-6       0.99043     0.33288  0.5709            1.5055
-7       0.97793     0.33955  0.57457           1.4887
-8       0.97361     0.3368   0.57078           1.479
-9       0.96139     0.35272  0.58377           1.4643
-10      0.97054     0.3349   0.56815           1.4771
-11      0.97459     0.34425  0.57847           1.4807
-12      0.97318     0.33041  0.56429           1.4809
-13      0.98227     0.34243  0.5785            1.4914
-14      0.99252     0.32909  0.56762           1.5126
-15      0.97804     0.34735  0.5824            1.4888
-16      0.98564     0.3375   0.57437           1.5004
-17      0.97977     0.34114  0.5766            1.4893
-18      0.97139     0.33516  0.56861           1.4795
-19      0.97801     0.3441   0.57915           1.4876
-20      0.98063     0.33767  0.57334           1.4891
-21      0.96967     0.33547  0.56851           1.4739
-22      0.99151     0.34861  0.58689           1.5096
-23      0.98714     0.35873  0.59597           1.5023
-24      0.9828      0.33273  0.56892           1.4948
-25      0.98237     0.35041  0.5865            1.4938
-26      0.98052     0.33515  0.57079           1.4934
-27      0.97192     0.34834  0.58191           1.4777
-28      0.98564     0.33509  0.57197           1.499
-29      0.98498     0.34461  0.58132           1.4948
-30      0.96687     0.34542  0.57778           1.4718
+1       0.98291     0.33768  0.5739            1.4974
+2       0.99131     0.34158  0.57981           1.5085
+3       0.9768      0.34182  0.57657           1.4853
+4       0.98237     0.33532  0.57141           1.4953
+5       0.98602     0.33462  0.57159           1.4982
+6       0.99084     0.33304  0.57116           1.5061
+7       0.97756     0.33987  0.57481           1.488
+8       0.97398     0.33692  0.57099           1.4793
+9       0.96173     0.35281  0.58394           1.4645
+10      0.97109     0.33505  0.56843           1.4778
+11      0.97472     0.3444   0.57865           1.4808
+12      0.97306     0.33072  0.56457           1.4806
+13      0.98264     0.34263  0.57878           1.4919
+14      0.99264     0.32906  0.56762           1.5129
+15      0.97889     0.34722  0.58247           1.4898
+16      0.98578     0.33749  0.5744            1.5004
+17      0.98066     0.341    0.57668           1.4905
+18      0.97155     0.33519  0.56868           1.4799
+19      0.9783      0.34423  0.57934           1.4879
+20      0.98135     0.33738  0.57322           1.4902
+21      0.97029     0.33548  0.56867           1.4745
+22      0.99205     0.34864  0.58706           1.5103
+23      0.9878      0.35861  0.59601           1.5032
+24      0.98288     0.33303  0.56925           1.4948
+25      0.98325     0.35042  0.58672           1.4948
+26      0.98054     0.33559  0.57124           1.493
+27      0.97239     0.34828  0.58197           1.4786
+28      0.98547     0.33529  0.57213           1.4986
+29      0.98563     0.34462  0.58149           1.4955
+30      0.96679     0.34554  0.57788           1.4715
 ======  ==========  =======  ================  ===========
 
 channel at slow_cold
@@ -91,36 +91,36 @@ The table below lists every sample of the channel bench at slow_cold.
 ======  =======  ================
 Sample  rest_v   full_scale_top_v
 ======  =======  ================
-1       0.35409  0.56728
-2       0.35927  0.57335
-3       0.3571   0.56807
-4       0.35121  0.56405
-5       0.3507   0.56357
-6       0.34864  0.56376
-7       0.3568   0.56704
-8       0.3536   0.5634
-9       0.36889  0.57512
-10      0.35004  0.55983
-11      0.36029  0.57073
-12      0.34732  0.558
-13      0.35926  0.57199
-14      0.34464  0.56133
-15      0.36235  0.57334
-16      0.35338  0.56632
-17      0.35629  0.56867
-18      0.35195  0.56148
-19      0.36052  0.57271
-20      0.35333  0.56525
-21      0.35085  0.55998
-22      0.3659   0.58067
-23      0.37417  0.5873
-24      0.34936  0.56214
-25      0.36702  0.58012
-26      0.35126  0.56335
-27      0.36368  0.57417
-28      0.35035  0.56381
-29      0.36137  0.57459
-30      0.36099  0.56992
+1       0.35423  0.56815
+2       0.35928  0.57398
+3       0.35712  0.56882
+4       0.35142  0.56494
+5       0.35085  0.56436
+6       0.34876  0.56452
+7       0.35689  0.56762
+8       0.35359  0.56403
+9       0.36901  0.57588
+10      0.35012  0.56056
+11      0.36034  0.57139
+12      0.34743  0.5587
+13      0.35928  0.57272
+14      0.34454  0.56187
+15      0.36226  0.5741
+16      0.35332  0.56688
+17      0.35623  0.56944
+18      0.35189  0.56204
+19      0.36072  0.5736
+20      0.35328  0.566
+21      0.35096  0.56081
+22      0.36593  0.58137
+23      0.37413  0.58799
+24      0.34953  0.5629
+25      0.36704  0.58099
+26      0.35146  0.56412
+27      0.36363  0.5748
+28      0.35028  0.56426
+29      0.36142  0.57537
+30      0.36098  0.57044
 ======  =======  ================
 
 mismatch at tt
@@ -131,36 +131,36 @@ The table below lists every sample of the mismatch bench at tt.
 ======  ==========  ============
 Sample  step_1k_mv  step_100k_mv
 ======  ==========  ============
-1       1.9322      240.54
-2       1.8614      241.98
-3       1.9076      238.24
-4       1.9676      239.16
-5       1.9126      239.84
-6       1.9879      241.4
-7       1.8349      237.68
-8       1.9038      237.37
-9       1.8568      234.75
-10      1.9053      236.6
-11      1.936       237.4
-12      1.9208      237
-13      1.9575      239
-14      1.9724      242.2
-15      1.9249      239.35
-16      1.9189      240.6
-17      1.948       239.81
-18      1.9177      237.02
-19      1.8659      239.38
-20      2.1661      240.76
-21      1.8833      237.16
-22      1.8792      242.37
-23      1.8641      241.81
-24      1.962       239.06
-25      1.9416      240.16
-26      1.9614      238.19
-27      1.9184      237.25
-28      1.9099      239.78
-29      1.8998      240.66
-30      1.8961      235.72
+1       1.9304      240.77
+2       1.8568      242.17
+3       1.9064      238.54
+4       1.9673      239.36
+5       1.9104      240.02
+6       1.9873      241.61
+7       1.8318      237.69
+8       1.9048      237.53
+9       1.8559      234.91
+10      1.9091      236.82
+11      1.934       237.52
+12      1.9215      237.07
+13      1.9485      239.18
+14      1.9762      242.36
+15      1.9218      239.69
+16      1.9168      240.74
+17      1.9517      240.13
+18      1.9245      237.18
+19      1.8675      239.57
+20      1.9264      240.97
+21      1.8797      237.35
+22      1.8739      242.62
+23      1.8814      242.11
+24      1.9583      239.17
+25      1.9472      240.46
+26      1.9585      238.25
+27      1.9165      237.5
+28      1.9072      239.85
+29      1.8998      240.92
+30      1.894       235.8
 ======  ==========  ============
 
 mismatch at slow_cold
@@ -171,36 +171,36 @@ The table below lists every sample of the mismatch bench at slow_cold.
 ======  ==========  ============
 Sample  step_1k_mv  step_100k_mv
 ======  ==========  ============
-1       1.7778      218.59
-2       1.7193      219.97
-3       1.7601      215.84
-4       1.7938      217.1
-5       1.756       217.7
-6       1.8211      219.27
-7       1.6953      215.41
-8       1.7419      215.03
-9       1.7004      212.31
-10      1.741       214.13
-11      1.774       215.03
-12      1.7472      214.63
-13      1.7844      216.72
-14      1.812       220.64
-15      1.7575      217.1
-16      1.7577      218.59
-17      1.7915      217.64
-18      1.7596      214.88
-19      1.7289      217.24
-20      1.7649      218.59
-21      1.7305      214.9
-22      1.749       220.48
-23      1.7632      219.86
-24      1.7922      216.8
-25      1.7932      217.92
-26      1.7871      216.09
-27      1.7879      214.83
-28      1.7638      217.74
-29      1.7603      218.47
-30      1.7602      213.55
+1       1.7876      220.24
+2       1.7256      221.18
+3       1.7681      217.49
+4       1.8019      218.37
+5       1.7625      218.85
+6       1.8334      220.66
+7       1.6974      216.39
+8       1.7492      216.28
+9       1.7057      213.68
+10      1.7513      215.43
+11      1.7816      216.22
+12      1.751       215.79
+13      1.7894      218.18
+14      1.8222      221.97
+15      1.7665      219.04
+16      1.7649      219.83
+17      1.7998      219.41
+18      1.7683      216.19
+19      1.7368      218.65
+20      1.7716      220.38
+21      1.7361      216.45
+22      1.7572      221.79
+23      1.7689      221.44
+24      1.798       217.99
+25      1.8014      219.91
+26      1.7951      217.15
+27      1.7939      216.25
+28      1.7698      218.8
+29      1.7668      220.18
+30      1.7642      214.67
 ======  ==========  ============
 
 peaking_ends at slow
@@ -211,36 +211,36 @@ The table below lists every sample of the peaking_ends bench at slow.
 ======  ===========
 Sample  tp_short_us
 ======  ===========
-1       1.4169
-2       1.4162
-3       1.4212
-4       1.42
-5       1.4186
-6       1.4152
-7       1.4109
-8       1.4129
-9       1.411
-10      1.4165
-11      1.4124
-12      1.4031
-13      1.4207
-14      1.421
-15      1.4285
-16      1.4146
-17      1.4161
-18      1.4129
-19      1.4165
-20      1.4125
-21      1.4103
-22      1.4333
-23      1.4241
-24      1.4157
-25      1.4163
-26      1.4224
-27      1.4082
-28      1.4114
-29      1.4241
-30      1.398
+1       1.4553
+2       1.4439
+3       1.4586
+4       1.4507
+5       1.4488
+6       1.4485
+7       1.4432
+8       1.4422
+9       1.4458
+10      1.446
+11      1.4458
+12      1.4371
+13      1.4547
+14      1.4548
+15      1.4685
+16      1.4473
+17      1.4519
+18      1.4445
+19      1.4495
+20      1.4433
+21      1.4462
+22      1.4595
+23      1.4563
+24      1.4455
+25      1.4545
+26      1.4547
+27      1.4391
+28      1.4465
+29      1.4602
+30      1.4336
 ======  ===========
 
 peaking_ends at fast
@@ -251,34 +251,34 @@ The table below lists every sample of the peaking_ends bench at fast.
 ======  ==========
 Sample  tp_long_us
 ======  ==========
-1       34.496
-2       34.173
-3       34.667
-4       34.142
-5       34.481
-6       33.841
-7       33.523
-8       33.523
-9       32.736
-10      33.8
-11      34.039
-12      33.509
-13      33.635
-14      34.153
-15      34.127
-16      33.979
-17      33.605
-18      33.871
-19      33.596
-20      33.425
-21      33.312
-22      34.393
-23      34.401
-24      33.996
-25      33.345
-26      34.052
-27      32.54
-28      33.761
-29      34.118
-30      33.188
+1       32.946
+2       32.55
+3       33.049
+4       32.426
+5       32.744
+6       32.371
+7       31.925
+8       31.925
+9       31.4
+10      32.226
+11      32.487
+12      32.017
+13      32.061
+14      32.588
+15      32.535
+16      32.42
+17      32.087
+18      32.297
+19      31.953
+20      31.779
+21      31.859
+22      32.747
+23      32.763
+24      32.307
+25      31.804
+26      32.596
+27      31.097
+28      32.17
+29      32.546
+30      31.796
 ======  ==========
