@@ -90,26 +90,26 @@ the row names, and Typ is tt.
 =================================  ==================================  ========  ========  ========  ======
 Parameter                          Conditions                          Min       Typ       Max       Unit
 =================================  ==================================  ========  ========  ========  ======
-ENC at the best code               50 pF, 10 pA, detector noise in     548       644       793       e- rms
+ENC at the best code               50 pF, 10 pA, detector noise in     545       639       789       e- rms
 Best code for ENC                  50 pF, 10 pA                                  9
-Charge gain at code 8              20,000 e-, 50 ns pulse              13.57     15.00     16.48     mV/fC
-Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.39               17.55     mV/fC
-Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.885     0.983     1.081
-Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.686     0.773     0.856
-Held test charge height            code 8, over 75 mV                  0.885     0.991     1.084
-Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.42      0.59      1.71      % FS
-Peaking time, code 63                                                  0.88      1.11      1.42      us
-Peaking time, code 1                                                   31.6      43.7      50.3      us
-CSA phase margin                   5 to 50 pF                          56.9                86.5      deg
+Charge gain at code 8              20,000 e-, 50 ns pulse              13.69     15.01     16.48     mV/fC
+Charge gain, codes 1 to 63         1,000 to 100,000 e-                 12.48               17.78     mV/fC
+Held step for 20,000 e-, code 8    over 15.0 mV/fC times Q             0.887     0.983     1.082
+Held step with 1 nA of leakage     code 8, over 15.0 mV/fC times Q     0.687     0.773     0.861
+Held test charge height            code 8, over 75 mV                  0.886     0.991     1.090
+Integral nonlinearity              1,000 to 100,000 e-, 5 codes        0.39      0.39      1.62      % FS
+Peaking time, code 63                                                  0.88      1.12      1.45      us
+Peaking time, code 1                                                   31.9      40.0      49.0      us
+CSA phase margin                   5 to 50 pF                          59.0                87.1      deg
 CSA open-loop gain                 50 pF, 10 pA and 1 nA               76.8                96.0      dB
 Peak detector phase margin                                             58.2      66.1      72.2      deg
 Rest level of ``out``              after release, 30 samples           0.296               0.374     V
-Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.558               0.596     V
+Top of range of ``out``            rest plus 100,000 e-, 30 samples    0.559               0.596     V
 DAC DNL                            extracted array, 30 samples                             0.078     LSB
 Power                              code 63                                       0.632               mW
 Power with the logic               code 63, logic at its fast corner             0.656               mW
-Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     459       688       830       e-/mV
-Start-up time                      supply ramp                         1.64      2.32      3.61      ms
+Supply ripple at the input         1 kHz to 10 MHz, codes 1, 8, 63     458       691       830       e-/mV
+Start-up time                      supply ramp                         1.64      2.35      3.66      ms
 =================================  ==================================  ========  ========  ========  ======
 
 The figures under mismatch (30 samples, fixed seeds) are given below as the
@@ -120,27 +120,27 @@ mean and the mean less and plus three sigma, from the mismatch record
 Figure                       Corner     Mean    Mean - 3 sigma  Mean + 3 sigma
 ===========================  =========  ======  ==============  ==============
 Held step ratio, code 8      tt         0.980   0.957           1.003
-Rest level of ``out`` (V)    tt         0.340   0.319           0.361
-Rest level of ``out`` (V)    slow_cold  0.357   0.335           0.378
-Peaking time, code 63 (us)   slow       1.416   1.395           1.437
-Peaking time, code 1 (us)    fast       33.81   32.32           35.31
+Rest level of ``out`` (V)    tt         0.341   0.320           0.361
+Rest level of ``out`` (V)    slow_cold  0.357   0.336           0.378
+Peaking time, code 63 (us)   slow       1.449   1.427           1.472
+Peaking time, code 1 (us)    fast_hot   31.79   29.91           33.67
 ===========================  =========  ======  ==============  ==============
+
+Every one of the 30 samples keeps code 1 at fast_hot at 30.46 us or more,
+but the mean less three sigma is 29.91 us, under the 30 us of the
+specification; this is listed in ``signoff/pending``.
 
 Four rows of the specification are missed and are listed with their best
 figures in ``signoff/pending``: the CSA open-loop gain (87.9 dB at 10 pA
 and 76.8 dB at 1 nA at slow, 79.2 dB at 10 pA at ff and 85 C, against
-90 dB), the charge gain at the end codes (12.39 mV/fC at code 1 at
-slow_cold and 17.55 mV/fC at code 32 at fast, 17.51 mV/fC at code 63 at ff
-and 85 C, against 13.2 to 16.8 mV/fC; and 12.64 mV/fC at code 63 at
-slow_cold, 18.2% under its typical 15.44 mV/fC, where the CR stage's tail
-leaves saturation), the model's agreement with the transistors at
-ff and 85 C (section 8), all on the schematic, and the search's ENC at
-10 pA (section 7, on the model). The gain at code 8, which the
-charge-gain row judges, is inside its band at every corner. The supply
-ripple row of the project (at most 100 e- per mV) is missed by a factor of
-five to eight and is listed as well, and so is the first baseline reading
-after a code change at slow (1.83 LSB against 1; design notes, section
-11.11).
+90 dB), the charge gain at the end codes (12.48 mV/fC at code 1 at
+slow_cold and 17.78 mV/fC at code 63 at fast, against 13.2 to 16.8 mV/fC;
+code 63 at fast is also 13.4% over its typical 15.68 mV/fC, against 12%),
+the model's agreement with the transistors at ff and 85 C (section 8), all
+on the schematic, and the search's ENC at 10 pA (section 7, on the model).
+The gain at code 8, which the charge-gain row judges, is inside its band at
+every corner. The supply ripple row of the project (at most 100 e- per mV)
+is missed by a factor of five to eight and is listed as well.
 
 5 Charge gain, noise and pulse shape
 ------------------------------------
@@ -213,9 +213,9 @@ toward the lower figure, with codes clamped to 1 to 63. It settles at codes
 around the model's typical parameters, fitted at each leakage, with 20
 seeds at each leakage. The figures of the last search bench run are
 given in the README's results, and the codes over the steps of every seed
-are plotted below (model). One seed at 10 pA settles at code 9, 5.28% over
-the least ENC against at most 5%, and on 120 seeds three at 10 pA and one
-at 1 nA settle outside the band; these are listed in ``signoff/pending``.
+are plotted below (model). One seed at 10 pA settles at code 9, 5.71% over
+the least ENC against at most 5%, and on 120 seeds two at 10 pA, both at
+code 9, settle outside the band; these are listed in ``signoff/pending``.
 
 .. image:: plots/search_steps.png
    :width: 95%

@@ -1749,7 +1749,7 @@ the named corner.
     pair and diodes in 64/2 um fingers          0.931 (0.967)              code 63 -9.7%, but code 8 at
                                                                            fast_hot 16.83 mV/fC (max 16.58)
     the same, diodes in 64/8 um fingers         0.930 (0.959)              code 63 at slow peaks at 1.466 us
-    pair 64/1.5 um, diodes 64/4 um (kept)       0.911 (0.955)              below
+    pair 64/1.5 um, diodes 64/4 um (kept)       0.915 (0.958)              below
     ==========================================  =========================  ======================================
 
     The lv NMOS carries more current per micron in wide fingers, and the
@@ -1784,3 +1784,22 @@ the named corner.
     in place of 84.2 um, which puts the gain at code 8 back on its centre:
     the wider fingers had lowered the channel's held step by 0.1 to 0.7%
     at the five corners.
+
+    On the kept netlist (``signoff sim`` of the linearity and peaking
+    benches at the five corners, schematic with the DAC array extracted)
+    the slope at code 63 is 15.68 mV/fC at tt, 14.11 at slow_cold (10.0%
+    under), 14.55 at slow, 17.24 at fast_hot and 17.78 at fast, 13.4% over
+    tt, where the mirror delay of 3.10 raises the crest at the short
+    peaking times; gain_code63 stays listed for fast alone. The slope at
+    code 8 spans 13.69 to 16.48 mV/fC. Code 63 peaks at 1.450 us at slow,
+    and code 1 at 31.85 us at fast_hot and 32.35 us at fast; under 30
+    mismatch samples code 1 is at least 31.10 us at fast and 30.46 us at
+    fast_hot, and code 63 at slow at most 1.468 us (``make mismatch``, and
+    the rows peaking_mismatch_short and peaking_mismatch_long, the latter
+    now at fast_hot, where code 1 is shortest).
+
+    At fast_hot the peaking time at code 1 under mismatch has a sigma of
+    0.63 us, so its mean less three sigma is 29.91 us, while every one of
+    the 30 samples is at least 30.46 us; code 63 at slow is 1.472 us at
+    three sigma. The two ends leave under 1% between them, and the
+    three-sigma figure at code 1 stays listed in ``signoff/pending``.

@@ -209,8 +209,8 @@ the design and the row that covers it. Figures are from the schematic.
      - Code 1 at fast fell under 30 us in one of 30 samples.
      - serious
      - Larger tail units and DAC diode, both ends re-centred.
-     - peaking_mismatch_short at slow and peaking_mismatch_long at fast, 30
-       samples each, on the peaking_ends bench.
+     - peaking_mismatch_short at slow and peaking_mismatch_long at fast_hot,
+       now the shortest long end, 30 samples each, on the peaking_ends bench.
    * - R16
      - The startup bench passed a dead channel (6.8 ms with csa_out at
        64 uV).

@@ -82,20 +82,20 @@ frame.
 
 The wait must last at least five peaking times at every code and corner.
 The peaking time times the code is not constant, as the frame's count
-assumes. It grows from 44 us at code 1 to 70 us at code 63 at tt, and to
-89 us at code 63 at slow, so a wait of a fixed number of code-cycles is
+assumes. It grows from 40 us at code 1 to 70 us at code 63 at tt, and to
+91 us at code 63 at slow, so a wait of a fixed number of code-cycles is
 shortest, in peaking times, at the high codes and the slow corner. The table
 below gives the wait in peaking times of the peaking bench at each sign-off
 corner (schematic, ``make peaking-table``). The least over all codes and
-corners is 5.57, at code 25 at slow. The earlier count of 2500 gave 3.65
-at code 20 at slow.
+corners is 5.47, at code 40 at slow. The earlier count of 2500 gave 3.65
+at code 20 at slow, on the netlists of that time.
 
 =========  ======  ======  ======  =========  ========  ===========
 Code       tt      slow    fast    slow_cold  fast_hot  Wait (us)
 =========  ======  ======  ======  =========  ========  ===========
-1          9.23    8.04    11.83   7.98       12.72     401.6
-8          7.21    5.82    9.26    7.21       9.85      51.6
-63         7.17    5.65    9.06    6.80       7.71      8.0
+1          10.04   8.96    12.42   8.19       12.61     401.6
+8          7.33    6.06    9.30    7.24       9.86      51.6
+63         7.16    5.52    9.12    7.46       7.48      8.0
 =========  ======  ======  ======  =========  ========  ===========
 
 The timing parameters and their product values are given in the table below.
@@ -217,16 +217,15 @@ from the enc_search bench.
 =========  ===========  ============  ================  =============
 Leakage    Worst steps  Worst excess  Schematic excess  Settled codes
 =========  ===========  ============  ================  =============
-10 pA      59           5.28%         4.36%             3 to 9
-1 nA       135          3.67%         5.76%             6 to 19
+10 pA      90           5.71%         5.04%             2 to 9
+1 nA       104          3.46%         5.47%             6 to 13
 =========  ===========  ============  ================  =============
 
 On 120 seeds a leakage of the same rotation of start codes and rest
 shifts (``tests/search/run.py --seeds 120``, with this rule and the
-committed parameter files), every seed settled, within 81 steps at 10 pA
-and 173 at 1 nA, and three seeds at 10 pA settled outside the 5% band, at
-code 9 (5.28%, twice) and code 10 (6.69%), and one at 1 nA, at code 4
-(8.81%). On the bench's own 20 seeds one seed at 10 pA settles at code 9,
+committed parameter files), every seed settled, within 94 steps at 10 pA
+and 165 at 1 nA, every seed at 1 nA settled inside the 5% band, and two
+seeds at 10 pA settled outside it, both at code 9 (5.71%). On the bench's own 20 seeds one seed at 10 pA settles at code 9,
 so search_enc_10pa is missed. These misses are listed in
 ``signoff/pending``. One
 estimate's spread of about 5% is the limit: near the edges of the band the
@@ -348,17 +347,18 @@ notes, section 7.9).
     every corner, with the bench's own checks ``adc_errors`` and
     ``cosim_reversals`` (``d_cosim``'s reports of a step accepted before
     the logic's time). One run takes 2.3 to 2.8 minutes. The figures below come from
-    ``signoff sim`` of the bench at each corner on the schematic, with the
-    wait of 4000 code-cycles after a code change.
+    the system bench's runs in ``signoff run signoff/gourdpulse.toml`` on the
+    schematic, with the wait of 4000 code-cycles after a code change.
 
     ==========  ==========  ==========  ========  ==========  ==========  =========
     Corner      test_lsb    test_ratio  baseline  frames      csa_rest    supply
                                         step      read        (V)         (uA)
     ==========  ==========  ==========  ========  ==========  ==========  =========
-    tt          95          0.990       +1        29          0.421       496
-    slow        105         1.094       0         29          0.448       518
-    fast        85          0.885       0         29          0.387       477
-    slow_cold   101         1.052       +1        29          0.492       511
+    tt          95          0.990       0         29          0.423       502
+    slow        104.5       1.089       +1        29          0.448       524
+    fast        85          0.885       0         29          0.391       484
+    slow_cold   102         1.063       +1        29          0.516       523
+    fast_hot    86          0.896       0         29          0.332       476
     ==========  ==========  ==========  ========  ==========  ==========  =========
 
     No output was unknown at any corner. With the earlier wait of 2500

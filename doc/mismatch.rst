@@ -26,7 +26,7 @@ mismatch      tt         step_100k_mv (mV)     239.3   2.03     233.2           
 mismatch      slow_cold  step_1k_mv (mV)       1.77    0.0308   1.677           1.862           1.697   1.833    at least 0    inside
 mismatch      slow_cold  step_100k_mv (mV)     218.3   2.23     211.6           225             213.7   222      none          no limit
 peaking_ends  slow       tp_short_us (us)      1.449   0.00751  1.427           1.472           1.434   1.468    at most 1.5   inside
-peaking_ends  fast       tp_long_us (us)       32.25   0.446    30.91           33.59           31.1    33.05    at least 30   inside
+peaking_ends  fast_hot   tp_long_us (us)       31.79   0.627    29.91           33.67           30.46   33.01    at least 30   outside
 ============  =========  ====================  ======  =======  ==============  ==============  ======  =======  ============  ========
 
 The figures mean the following.
@@ -243,42 +243,42 @@ Sample  tp_short_us
 30      1.4336
 ======  ===========
 
-peaking_ends at fast
---------------------
+peaking_ends at fast_hot
+------------------------
 
-The table below lists every sample of the peaking_ends bench at fast.
+The table below lists every sample of the peaking_ends bench at fast_hot.
 
 ======  ==========
 Sample  tp_long_us
 ======  ==========
-1       32.946
-2       32.55
-3       33.049
-4       32.426
-5       32.744
-6       32.371
-7       31.925
-8       31.925
-9       31.4
-10      32.226
-11      32.487
-12      32.017
-13      32.061
-14      32.588
-15      32.535
-16      32.42
-17      32.087
-18      32.297
-19      31.953
-20      31.779
-21      31.859
-22      32.747
-23      32.763
-24      32.307
-25      31.804
-26      32.596
-27      31.097
-28      32.17
-29      32.546
-30      31.796
+1       31.841
+2       32.313
+3       32.337
+4       32.441
+5       32.893
+6       32.195
+7       32.279
+8       31.528
+9       30.849
+10      31.812
+11      32.06
+12      31.775
+13      32.031
+14      32.289
+15      31.592
+16      31.793
+17      31.335
+18      31.669
+19      31.311
+20      30.553
+21      31.023
+22      32.188
+23      31.453
+24      32.199
+25      31.088
+26      33.006
+27      30.461
+28      32.361
+29      31.837
+30      31.203
 ======  ==========

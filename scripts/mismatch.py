@@ -39,7 +39,7 @@ RUNS = [
     ("peaking_ends", ["slow"], [
         ("tp_short_us", "us", None, 1.5, "peaking time at code 63"),
     ]),
-    ("peaking_ends", ["fast"], [
+    ("peaking_ends", ["fast_hot"], [
         ("tp_long_us", "us", 30.0, None, "peaking time at code 1"),
     ]),
 ]

@@ -54,45 +54,45 @@ sign-off corners (tt, slow, fast, slow_cold and fast_hot) and over the condition
 | Row | Limit | Typ | Worst | Where | Status |
 |---|---|---|---|---|---|
 | channel_typical: held step for 20,000 e- at code 8 over G0 Q | 0.95 to 1.05 | 0.983 | 0.983 | tt | met |
-| channel: the same at every corner | 0.88 to 1.12 | 0.983 | 0.885 (up to 1.081) | slow_cold | met |
-| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.885 (up to 1.081) | slow, 1.08 V, -20 C | met |
-| channel_dark: no leakage | 0.88 to 1.12 | | 0.887 (up to 1.084) | slow_cold | met |
-| channel_1na: 1 nA of leakage | at least 0.65 | 0.773 | 0.686 | slow | met |
-| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.961 to 0.993 | tt | met |
-| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.991 | 0.885 (up to 1.084) | fast | met |
-| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 644 e- (code 9) | 793 e- (down to 548) | fast_hot | met |
-| enc_stretch (stretch) | at most 800 e- at tt | 644 e- | 644 e- | tt | met |
-| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.59% FS | 1.71% FS | fast | met |
-| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 15.00 | 13.57 (up to 16.48) | slow | met |
-| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 15.00 | 16.48 (16.46 at fast) | fast_hot | met |
-| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.45 | 12.39 | slow_cold, code 1 | missed |
-| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.60 | 17.55 | fast, code 32 | missed |
-| gain_code63: slope at code 63 within 12% of its typical 15.44 mV/fC | 13.59 to 17.29 mV/fC | 15.44 | 12.64 (up to 17.51) | slow_cold | missed |
+| channel: the same at every corner | 0.88 to 1.12 | 0.983 | 0.887 (up to 1.082) | slow_cold | met |
+| channel_crossings: 1.08 and 1.32 V, -20 and 85 C | 0.88 to 1.12 | | 0.887 (up to 1.082) | slow, 1.08 V, -20 C | met |
+| channel_dark: no leakage | 0.88 to 1.12 | | 0.890 (up to 1.085) | slow_cold | met |
+| channel_1na: 1 nA of leakage | at least 0.65 | 0.773 | 0.687 | slow_cold | met |
+| channel_mismatch: 30 samples | 0.95 to 1.05 | | 0.962 to 0.993 | tt | met |
+| test_charge: held height of the 5 fC test charge over 75 mV | 0.88 to 1.12 | 0.991 | 0.886 (up to 1.090) | fast | met |
+| enc: ENC at the best code, 50 pF, 10 pA, detector noise included | at most 1,200 e- | 639 e- (code 9) | 789 e- (down to 545) | fast_hot | met |
+| enc_stretch (stretch) | at most 800 e- at tt | 639 e- | 639 e- | tt | met |
+| linearity: 1,000 to 100,000 e-, codes 1, 2, 8, 32, 63 | at most 2% FS | 0.39% FS | 1.62% FS | fast | met |
+| charge_gain: slope at code 8 | 13.2 to 16.8 mV/fC | 15.01 | 13.69 (up to 16.48) | slow_cold | met |
+| gain_tracking: 12% over 14.8 mV/fC | at most 16.58 mV/fC | 15.01 | 16.48 (16.46 at fast_hot) | fast | met |
+| gain_codes_low: lowest slope over the five codes | at least 13.2 mV/fC | 13.57 | 12.48 | slow_cold, code 1 | missed |
+| gain_codes_high: highest slope over the five codes | at most 16.8 mV/fC | 15.68 | 17.78 | fast, code 63 | missed |
+| gain_code63: slope at code 63 within 12% of its typical 15.68 mV/fC | 13.80 to 17.56 mV/fC | 15.68 | 17.78 (down to 14.11) | fast | missed |
 | csa_gain: CSA open-loop gain, 50 pF, 10 pA and 1 nA | at least 90 dB | 93.8 dB | 76.8 dB (up to 96.0) | slow, 1 nA | missed |
-| csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 60.6 deg | 56.9 deg | slow_cold, 5 pF | met |
-| peaking_short | at most 1.5 us | 1.11 us | 1.42 us | slow | met |
-| peaking_long | at least 30 us | 43.7 us | 31.6 us | fast_hot | met |
+| csa_phase_margin: 5, 15 and 50 pF | at least 55 deg | 62.9 deg | 59.0 deg | slow_cold, 5 pF | met |
+| peaking_short | at most 1.5 us | 1.12 us | 1.45 us | slow | met |
+| peaking_long | at least 30 us | 40.0 us | 31.9 us | fast_hot | met |
 | peaking_monotonic | 0 reversals | 0 | 0 | every corner | met |
-| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.43 us | slow | met |
-| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 32.5 us | fast | met |
+| peaking_mismatch_short: code 63, 30 samples | at most 1.5 us | | 1.47 us | slow | met |
+| peaking_mismatch_long: code 1, 30 samples | at least 30 us | | 30.5 us | fast_hot | met |
 | dac_dnl: 30 samples, extracted array | at most 0.6 LSB | | 0.078 LSB | tt | met |
 | rest_level: released rest at out, 30 samples, tt, slow_cold and fast | at least 0.2 V | | 0.296 V (up to 0.374) | fast | met |
 | rest_level_top: rest plus 100,000 e-, 30 samples | at most 1.0 V | | 0.596 V | tt | met |
 | power: code 63 | at most 0.8 mW | 0.632 mW | 0.632 mW | tt | met |
-| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 688 | 830 (down to 459) | fast_hot | missed |
+| supply_rejection: e- per mV of ripple, 1 kHz to 10 MHz, codes 1, 8, 63 | at most 100 | 691 | 830 (down to 458) | fast_hot | missed |
 | pd_phase_margin | at least 45 deg | 66.1 deg | 58.2 deg | fast | met |
-| shaper_phase_margin | at least 60 deg | 93.1 deg | 92.9 deg | fast | met |
-| startup | at most 10 ms | 2.32 ms | 3.61 ms | slow_cold | met |
+| shaper_phase_margin | at least 60 deg | 95.1 deg | 94.9 deg | slow | met |
+| startup | at most 10 ms | 2.35 ms | 3.66 ms | slow_cold | met |
 | startup_csa_level, startup_shaper_level, startup_supply | windows about the operating point | | met at every corner, supply and temperature end | | met |
-| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.083) | fast and fast_hot | met |
-| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 0 | 1.83 | slow | missed |
+| system_test_height: test height read by the logic over 75 mV | 0.88 to 1.12 | 0.990 | 0.885 (up to 1.089) | fast | met |
+| system_baseline_step: first reading after a code change less the settled ones | -1 to +1 LSB | 0 | 1 | slow and slow_cold | met |
 | system_frames, system_unknown_outputs | 29 frames, 0 | 29, 0 | 29, 0 | every corner | met |
 | system_adc, system_cosim, system levels and supply current | bench checks and windows | | met at every corner | | met |
-| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.77% | 10.4% (1.05% at fast) | fast_hot, code 1 | missed |
-| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | 0.933 | 0.918 (up to 0.963) | slow | met |
-| model_enc_10pa, model_enc_1na: model's ENC of an event at release against the schematic's, 23 codes (model) | at most 5% at tt | 3.39% and 4.19% | | tt | met |
-| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 59 and 135 | | met |
-| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model; 4.36% and 5.76% on the schematic's ENC) | at most 5% | | 5.28% and 3.67% | | 10 pA missed, 1 nA met |
+| model_agreement: model against the transistor channel, codes 1, 8, 63, 1k to 100k e- (model) | at most 3% | 0.86% | 10.1% (1.18% at fast) | fast_hot, code 1 | missed |
+| model_time_constants: tau2 over tau1 at code 8 (model) | 0.8 to 1.25 | 0.925 | 0.911 (up to 0.951) | slow | met |
+| model_enc_10pa, model_enc_1na: model's ENC of an event at release against the schematic's, 23 codes (model) | at most 5% at tt | 3.08% and 4.58% | | tt | met |
+| search_steps_10pa, search_steps_1na: steps to settle, 20 seeds each (RTL around the model) | at most 200 | | 90 and 104 | | met |
+| search_enc_10pa, search_enc_1na: ENC of the settled code over the least (RTL around the model; 5.04% and 5.47% on the schematic's ENC) | at most 5% | | 5.71% and 3.46% | | 10 pA missed, 1 nA met |
 | search_bench: failed checks of the cocotb bench | 0 | | 0 | | met |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | | 0 | | met |
 | flow_violations: routing and DRC markers of the stock OpenROAD flow | 0 | | 0 | | met |
@@ -106,10 +106,10 @@ about the typical value are not checked at the crossings.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.866 (up to 1.087) | ff_wcs_hot | missed |
-| peaking_short: code 63 | at most 1.5 us | 1.31 us | ss_bcs_hot | met |
-| peaking_long: code 1 | at least 30 us | 37.7 us | ff_wcs_hot | met |
-| csa_phase_margin: 5 and 50 pF | at least 55 deg | 58.6 deg | ff_wcs_cold, 5 pF | met |
+| channel: held step for 20,000 e- at code 8, 0 and 10 pA | 0.88 to 1.12 | 0.865 (up to 1.089) | ff_wcs_hot | missed |
+| peaking_short: code 63 | at most 1.5 us | 1.28 us | ff_wcs_hot | met |
+| peaking_long: code 1 | at least 30 us | 37.2 us | ff_wcs_hot | met |
+| csa_phase_margin: 5 and 50 pF | at least 55 deg | 60.7 deg | ff_wcs_cold, 5 pF | met |
 | rest_level: rest at out, ss_bcs_cold, 1.08 and 1.32 V, 30 samples | at least 0.2 V | 0.287 V (up to 0.321) | ss_bcs_cold, 1.08 V | met |
 
 The table below gives the run time of each bench on that run, summed over its runs (the wall time of each
@@ -183,9 +183,11 @@ the sign-off bench `flow`); its settings and figures are in `doc/flow.rst`. The 
 `doc/csi_pulse.rst` (`make csi`, outside CI) gives the loss of a 1 us light decay against the testbench's
 50 ns pulse. The datasheet's plots are made by `make datasheet`.
 
-The four planted faults (a Cf drawn too large, C2 of the shaper drawn at half its area, an inverted
-gradient sign in the search, an output left unknown after reset) are caught by `signoff run` on the same run, and the
-DAC array's configuration catches a cut bit wire in its layout.
+Of the four planted faults (a Cf drawn too large, C2 of the shaper drawn at half its area, an inverted
+gradient sign in the search, an output left unknown after reset), `signoff run` catches three on the same
+run. The inverted gradient sign fails search_enc_10pa (68.9%), but that row fails without it too (5.71%),
+so the check cannot tell the two apart and the fault is listed in `signoff/pending`. The DAC array's
+configuration catches a cut bit wire in its layout.
 
 ## Use
 
