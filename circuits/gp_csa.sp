@@ -81,9 +81,9 @@ XMBCS vcp  vn5  vss  vss  sg13_lv_nmos w=60u   l=32u  ng=3   $ 10 uA, for a quie
 * Rf gate offset.
 * vr takes over only with slow devices when cold, where a current times a
 * resistor left the core's tail in triode at code 63 with bcs passives. It
-* is not set higher, because the shaper's gain rises by 0.24% for every
-* 10 mV of csa_out, and ss with bcs passives is already at the top of the
-* channel's gain window.
+* is not set higher: csa_out rests 0.28 V (10 pA) and 0.17 V (1 nA) under
+* the PMOS cascode's source x there, and 78 mV more cost the CSA 3 dB of
+* open-loop gain at 10 pA and 11 dB at 1 nA (design notes, section 12.8).
 XRA   va   vss  vss  rppd w=0.5u l=395u                       $ about 205 kohm
 XMPR  vr   ibf  vdd  vdd  sg13_lv_pmos w=4.25u l=14u          $ half of XMPF
 XMPS  vr   hd   vdd  vdd  sg13_lv_pmos w=1.25u l=14u          $ half of XMPG

@@ -26,7 +26,7 @@ XC1   v1   vss  cap_cmim w=87u l=87u
 * ---- RC stage ----
 * Gm3 equals Gm1 and both carry a core's input gate. C2 is 8% below C1
 * in area, which sets the peak gain at code 8 between the channel row at
-* slow_cold and the gain at fast_hot.
+* slow_cold and the gain at fast and fast_hot.
 XGM3  vref out  out  idac vdd vss gp_ota
 XC2   out  vss  cap_cmim w=83.6u l=83.6u
 

@@ -1757,33 +1757,32 @@ the named corner.
     carry 5.0 times as much as 10 um fingers with ss devices at -20 C and
     1.8 times with ff devices at 85 C (gm/ID tables of scripts/gmid.py at
     --width 10 and 64). Wide fingers therefore lower the stack most where
-    the tail lacks room. Raising csa_out instead, through vr, costs the
-    CSA its gain, because csa_out rests within 0.2 V of the PMOS cascode at
-    1.08 V (11.3). At code 1 the degeneration diodes sit at a few mV with
-    ff devices at 85 C and work as resistors, so their conductance at zero
-    bias sets Gm there. In 64/2 um fingers that conductance was 2.4 times
-    that of the 10/1 um fingers per micron at fast_hot, which raised the
-    shaper's crest at code 8 there by 1.1% while tt's fell by 0.3%. In 64/8 um fingers
-    it equals that of 10/1 um at fast_hot, but their 3,600 um2 of gate on
-    s1 slowed code 63.
+    the tail lacks room. Raising csa_out instead, through vr, costs the CSA
+    its gain, because at slow_cold csa_out rests 0.28 V (10 pA) and 0.17 V
+    (1 nA) under x, the source of the PMOS cascode (11.3). At code 1 the
+    degeneration diodes sit at a few mV with ff devices at 85 C and work as
+    resistors, so their conductance at zero bias sets Gm there. In 64/2 um
+    fingers that conductance was 2.4 times that of the 10/1 um fingers per
+    micron at fast_hot, which raised the shaper's crest at code 8 there by
+    1.1% while tt's fell by 0.3%. In 64/8 um fingers it equals that of 10/1
+    um at fast_hot, but their 3,600 um2 of gate on s1 slowed code 63.
 
     Kept: the pair of all three transconductors in fourteen 64/1.5 um
     fingers, the core's diodes in four 64/4 um fingers and Gm3's in ten,
-    which have the 10/1 um fingers' zero-bias conductance at fast_hot
-    within 7%. XQC1 and XQC2, the bleed's copies of the diodes, are one
-    32/4 um finger each, which holds qt within 3.5 mV of the tail at code
-    63 at tt, slow, slow_cold and fast, and 17 mV at fast_hot, where the
-    tail is saturated. At slow_cold the pair's Vgs at code 63 is 42 mV
-    lower and the diode's 26 mV, the tail keeps 0.175 V and carries 0.90
-    of its share, and Gm2 / Gm3 is 0.915 of the tail ratio against 0.958
-    at tt. The pair at 1.5 um in place of 1 um and 38 DAC diode
-    units in place of 37 slow the shaper by about 3% each: the diodes in
-    wide fingers conduct more at zero bias at the cold and typical corners,
-    so code 1 at fast peaked at 31.7 us and at fast_hot at 31.1 us with 37
-    units, too close to 30 us for the mismatch row at fast. C2 is 83.6 um
-    in place of 84.2 um, which puts the gain at code 8 back on its centre:
-    the wider fingers had lowered the channel's held step by 0.1 to 0.7%
-    at the five corners.
+    which have the 10/1 um fingers' zero-bias conductance at fast_hot within
+    7%. XQC1 and XQC2, the bleed's copies of the diodes, are one 32/4 um
+    finger each, which holds qt within 3.5 mV of the tail at code 63 at tt,
+    slow, slow_cold and fast, and 17 mV at fast_hot, where the tail is
+    saturated. At slow_cold the pair's Vgs at code 63 is 42 mV lower and the
+    diode's 26 mV, the tail keeps 0.175 V and carries 0.90 of its share, and
+    Gm2 / Gm3 is 0.915 of the tail ratio against 0.958 at tt. The pair at
+    1.5 um in place of 1 um and 38 DAC diode units in place of 37 slow the
+    shaper by about 3% each: the diodes in wide fingers conduct more at zero
+    bias at the cold and typical corners, so with 37 units code 1 peaked at
+    31.7 us at fast and 31.1 us at fast_hot, too close to 30 us under
+    mismatch. C2 is 83.6 um in place of 84.2 um, which puts the gain at code
+    8 back on its centre: the wider fingers had lowered the channel's held
+    step by 0.1 to 0.7% at the five corners.
 
     On the kept netlist (``signoff sim`` of the linearity and peaking
     benches at the five corners, schematic with the DAC array extracted)
