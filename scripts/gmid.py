@@ -46,7 +46,7 @@ wrdata {out} @n.xm1.nsg13_lv_{device}[ids] @n.xm1.nsg13_lv_{device}[gm]
 """
 
 
-def sweep(device, length, process, temp, folder, width=WIDTH_UM):
+def sweep(device, length, process, temp, width, folder):
     sign = 1.0 if device == "nmos" else -1.0
     out = folder / f"{device}_{length}.dat"
     deck = DECK.format(
@@ -69,7 +69,7 @@ def sweep(device, length, process, temp, folder, width=WIDTH_UM):
     return table[ids > 1e-13]
 
 
-def write_table(table, path, device, length, process, temp, width=WIDTH_UM):
+def write_table(table, path, device, length, process, temp, width):
     gm_id = table[:, 2] / table[:, 1]
     id_w = table[:, 1] / width
     ft = table[:, 2] / (2 * np.pi * table[:, 4])
@@ -97,7 +97,7 @@ def main():
     kit.prepare_run_folder(folder)
     for device in ("nmos", "pmos"):
         for length in LENGTHS_UM:
-            table = sweep(device, length, args.process, args.temp, folder, args.width)
+            table = sweep(device, length, args.process, args.temp, args.width, folder)
             write_table(table, folder / f"gmid_{device}_L{length}.txt", device, length,
                         args.process, args.temp, args.width)
     print(f"gm/ID tables written to {folder}")
