@@ -42,7 +42,7 @@ The table below lists the ports of `gp_channel`.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of this revision with an empty HOME, which
-runs `signoff run` on the three configurations (49 min 24 s wall time and 312 CPU minutes on 8 cores,
+runs `signoff run` on the three configurations (49 min 44 s wall time and 318 CPU minutes on 8 cores,
 over the 25 minutes aimed at, so `ci_time` stays in `signoff/pending`; the changes after that run are
 documents). They are from the schematic of every
 block, with the DAC unit array simulated from its extracted layout (capacitance only), except the rows
@@ -116,27 +116,27 @@ The table below gives the run time of each bench on that run, summed over its ru
 single-threaded run, from its files), in seconds. The enc sweep runs every code to 24 and every fourth above
 it, with ten noise points a decade from 10 Hz, and rows that set temperature and supply themselves skip
 slow_cold, which would repeat slow (design notes, sections 6.8 and 6.9). Benches whose circuits did not
-change took longer than on the run before as well (the DAC array's dac_dnl 1,350 s against 1,149 s, the
-flow 317 s against 279 s), so part of the rise over that run's 38 min 25 s is the machine's.
+change took longer than on the run before as well (the DAC array's dac_dnl 1,213 s against 1,149 s, the
+flow 351 s against 279 s), so part of the rise over that run's 38 min 25 s is the machine's.
 
 | Configuration | Bench | Runs | Seconds |
 |---|---|---|---|
-| gourdpulse | model | 10 | 2,883 |
-| gourdpulse | linearity | 5 | 2,102 |
-| gourdpulse | startup | 32 | 1,849 |
-| gourdpulse | enc | 5 | 1,769 |
-| gourdpulse | peaking | 5 | 1,529 |
-| gourdpulse | dac_dnl | 30 | 1,395 |
-| gourdpulse | system | 5 | 1,004 |
-| gourdpulse | channel | 117 | 940 |
-| gourdpulse | peaking_ends | 60 | 520 |
-| gourdpulse | flow | 1 | 317 |
-| gourdpulse | enc_search | 1 | 304 |
-| gourdpulse | csa_loop | 25 | 226 |
-| gourdpulse | supply | 5 | 145 |
-| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 334 |
-| gourdpulse_crossings | channel, csa_loop, peaking_ends | 76 | 622 |
-| gp_dac_array | dac_dnl | 30 | 1,350 |
+| gourdpulse | model | 10 | 3,114 |
+| gourdpulse | startup | 32 | 2,073 |
+| gourdpulse | linearity | 5 | 2,020 |
+| gourdpulse | enc | 5 | 1,653 |
+| gourdpulse | dac_dnl | 30 | 1,416 |
+| gourdpulse | peaking | 5 | 1,358 |
+| gourdpulse | channel | 117 | 1,144 |
+| gourdpulse | system | 5 | 1,093 |
+| gourdpulse | peaking_ends | 60 | 659 |
+| gourdpulse | flow | 1 | 351 |
+| gourdpulse | enc_search | 1 | 326 |
+| gourdpulse | csa_loop | 25 | 233 |
+| gourdpulse | supply | 5 | 154 |
+| gourdpulse | test_charge, search, shaper_loop, pd_loop, power, logic_reset | 18 | 385 |
+| gourdpulse_crossings | channel, csa_loop, peaking_ends | 76 | 567 |
+| gp_dac_array | dac_dnl | 30 | 1,213 |
 
 The DAC unit array has its own configuration, `signoff/gp_dac_array.toml`, of kind analog. On the
 same run its layout has no DRC error, matches its schematic in LVS, and gives 0.078 LSB of DNL over 30
